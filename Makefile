@@ -1,0 +1,34 @@
+# ---------------------------------------------------------------------------
+# Makefile    cuadecap benches, tests and sign-off
+# ---------------------------------------------------------------------------
+CONFIG  := signoff/cuadecap.toml
+RUN_DIR := build/signoff/cuadecap
+OFFSET  ?= 0
+
+.PHONY: all droop check test signoff sweep layout flow clean
+
+all: check
+
+# droop bench at the typical corner, with its plot
+droop:
+	signoff sim $(CONFIG) droop --corner tt --at step_offset_ps=$(OFFSET) | tee build/droop_tt.log
+	tclsh scripts/plot_droop.tcl $$(ls -d $(RUN_DIR)/spec/droop/tt*/ | head -n 1)droop.dat doc/droop_tt.png
+
+test:
+	tclsh tests/run.tcl
+
+signoff:
+	signoff run $(CONFIG)
+
+check: test signoff
+
+# longer sweeps, results recorded under runs/
+sweep:
+	tclsh scripts/sweep.tcl
+
+layout flow:
+	@echo "$@: not built yet, listed in signoff/pending" >&2
+	@exit 1
+
+clean:
+	rm -rf build

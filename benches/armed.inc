@@ -1,0 +1,26 @@
+* ---------------------------------------------------------------------------
+* armed.inc    start of the whole-macro benches in the armed state
+* ---------------------------------------------------------------------------
+* The clock-loss detector and the settling flop start where they stand 150 ns
+* after EN rises, so these benches skip a warm-up that the startup bench
+* simulates in full. The dynamic phase flops get a consistent Johnson state,
+* and every decision latch and level shifter starts cleared, because the
+* operating point otherwise leaves cross-coupled pairs at their balance point.
+
+* clock present, settling done
+.ic v(xmacro.xphase.watch_hi)=0 v(xmacro.xphase.watch_lo)=0
++ v(xmacro.xphase.xdone.net1)=0 v(xmacro.xphase.xdone.net2)=0
+
+* phase counter
+.ic v(xmacro.xphase.xstage0.slave)=0 v(xmacro.xphase.xstage1.slave)=0
++ v(xmacro.xphase.xstage2.slave)={vdd} v(xmacro.xphase.xstage3.slave)={vdd}
+
+* decision latches cleared
+.ic v(xmacro.xdetector.xcomp0.q)={vdd} v(xmacro.xdetector.xcomp0.qb)=0 v(xmacro.xdetector.xcomp1.q)={vdd} v(xmacro.xdetector.xcomp1.qb)=0
++ v(xmacro.xdetector.xcomp2.q)={vdd} v(xmacro.xdetector.xcomp2.qb)=0 v(xmacro.xdetector.xcomp3.q)={vdd} v(xmacro.xdetector.xcomp3.qb)=0
+.ic v(xmacro.xclamp.xcomp0.q)={vdd} v(xmacro.xclamp.xcomp0.qb)=0 v(xmacro.xclamp.xcomp1.q)={vdd} v(xmacro.xclamp.xcomp1.qb)=0
++ v(xmacro.xclamp.xcomp2.q)={vdd} v(xmacro.xclamp.xcomp2.qb)=0 v(xmacro.xclamp.xcomp3.q)={vdd} v(xmacro.xclamp.xcomp3.qb)=0
+
+* level shifters low
+.ic v(xmacro.xdetector.xshift0.high)=0 v(xmacro.xdetector.xshift0.highb)={vddh} v(xmacro.xdetector.xshift1.high)=0 v(xmacro.xdetector.xshift1.highb)={vddh}
++ v(xmacro.xdetector.xshift2.high)=0 v(xmacro.xdetector.xshift2.highb)={vddh} v(xmacro.xdetector.xshift3.high)=0 v(xmacro.xdetector.xshift3.highb)={vddh}

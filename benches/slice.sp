@@ -1,0 +1,47 @@
+* slice current and driver timing
+* ---------------------------------------------------------------------------
+* slice.sp    slice current and gate driver timing
+* ---------------------------------------------------------------------------
+
+.option method=gear reltol=1e-4
+
+* supplies
+VDD     vdd     0       {vdd}
+VDDH    vddh    0       {vddh}
+VSSD    0       vssd    0
+VSSB    0       vssb    0
+
+* level shifter model, 150 ps edges through 2 kohm
+VSOURCE source  0       pwl(0 0 5n 0 5.15n {vddh} 25n {vddh} 25.15n 0)
+RSOURCE source  in      2k
+
+* device under test
+XDRIVER vddh    vssd    in      gn      gp      gate_driver
+XSLICE  vdd     vssb    vddh    gn      gp      bank_slice
+
+* 3 ns charge window
+* The window opens when GN crosses VDDH/2. v(elapsed) counts nanoseconds from
+* there and v(charge) integrates the bank current in pC.
+BOPEN   open    0       v = v(gn) > vddh/2 ? 1 : 0
+BCLOCK  0       elapsed i = 1m*v(open)
+CCLOCK  elapsed 0       1p
+BCHARGE 0       charge  i = i(VSSB)*v(open)*(v(elapsed) < 3 ? 1 : 0)
+CCHARGE charge  0       1p
+
+.tran 20p 100n
+
+* measurements
+.meas tran leak          avg  i(VDDH)  from=1n   to=4.5n
+.meas tran vddh_leak_na  param='-leak*1e9'
+.meas tran gn_delay      trig v(in) val='vddh/2' rise=1  targ v(gn) val='vddh/2' rise=1
+.meas tran gn_delay_ps   param='gn_delay*1e12'
+.meas tran turn_on       max  i(VSSB)  from=5n   to=10n
+.meas tran turn_on_ma    param='turn_on*1e3'
+.meas tran charge_3ns_pc find v(charge) at=20n
+
+* The bank is fully discharged when GP falls, so the 1/e point of the
+* recharge is a fixed level between VDD and VDDH.
+.meas tran recharge      trig v(gp) val='vddh/2' fall=1  targ v(xslice.ct) val='vddh-0.3679*(vddh-vdd)' rise=1
+.meas tran recharge_tau_ns param='recharge*1e9'
+
+.end

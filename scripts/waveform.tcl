@@ -1,0 +1,113 @@
+# ---------------------------------------------------------------------------
+# waveform.tcl    reading and measuring ngspice wrdata tables
+# ---------------------------------------------------------------------------
+namespace eval waveform {}
+
+# ---------------------------------------------------------------------------
+# Reading
+# ---------------------------------------------------------------------------
+# A table is a dict: names (column names) and columns (a list of lists).
+# Every line after the header must hold exactly one number a column, and
+# time must rise, or the file is refused.
+proc waveform::read {path} {
+    if {![file exists $path]} {
+        error "waveform: no file $path"
+    }
+    set handle [open $path r]
+    set lines [split [string trim [::read $handle]] "\n"]
+    close $handle
+    if {[llength $lines] < 3} {
+        error "waveform: $path holds no waveform"
+    }
+
+    set names [regexp -all -inline {\S+} [lindex $lines 0]]
+    set count [llength $names]
+    set columns [lrepeat $count {}]
+    set number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+    set last -Inf
+    set row 1
+    foreach line [lrange $lines 1 end] {
+        incr row
+        set values [regexp -all -inline {\S+} $line]
+        if {[llength $values] != $count} {
+            error "waveform: $path line $row has [llength $values] values, not $count"
+        }
+        foreach value $values {
+            if {![regexp $number $value]} {
+                error "waveform: $path line $row has '$value', which is no number"
+            }
+        }
+        set time [lindex $values 0]
+        if {$time < $last} {
+            error "waveform: $path line $row goes back in time"
+        }
+        set last $time
+        for {set i 0} {$i < $count} {incr i} {
+            lset columns $i end+1 [lindex $values $i]
+        }
+    }
+    return [dict create names $names columns $columns]
+}
+
+proc waveform::column {table index} {
+    set columns [dict get $table columns]
+    if {$index >= [llength $columns]} {
+        error "waveform: the table has no column $index"
+    }
+    return [lindex $columns $index]
+}
+
+# ---------------------------------------------------------------------------
+# Measures
+# ---------------------------------------------------------------------------
+# First time the signal crosses level, in the given direction, by linear
+# interpolation. Errors out when it never does.
+proc waveform::crossing {times values level {direction rise}} {
+    set count [llength $times]
+    for {set i 1} {$i < $count} {incr i} {
+        set before [lindex $values [expr {$i - 1}]]
+        set after [lindex $values $i]
+        if {($direction eq "rise" && $before < $level && $after >= $level)
+            || ($direction eq "fall" && $before > $level && $after <= $level)} {
+            set t0 [lindex $times [expr {$i - 1}]]
+            set t1 [lindex $times $i]
+            return [expr {$t0 + ($t1 - $t0) * ($level - $before) / double($after - $before)}]
+        }
+    }
+    error "waveform: the signal never crosses $level ($direction)"
+}
+
+# Time average over [from, to] by the trapezoid rule on the samples inside.
+proc waveform::average {times values from to} {
+    set area 0.0
+    set span 0.0
+    set count [llength $times]
+    for {set i 1} {$i < $count} {incr i} {
+        set t0 [lindex $times [expr {$i - 1}]]
+        set t1 [lindex $times $i]
+        if {$t0 < $from || $t1 > $to} continue
+        set area [expr {$area + 0.5 * ($t1 - $t0) * ([lindex $values [expr {$i - 1}]] + [lindex $values $i])}]
+        set span [expr {$span + $t1 - $t0}]
+    }
+    if {$span <= 0.0} {
+        error "waveform: no samples between $from and $to"
+    }
+    return [expr {$area / $span}]
+}
+
+# Extreme value and its time over [from, to]: kind is min or max.
+proc waveform::extreme {kind times values from to} {
+    set best {}
+    set when {}
+    foreach time $times value $values {
+        if {$time < $from || $time > $to} continue
+        if {$best eq {} || ($kind eq "min" && $value < $best) || ($kind eq "max" && $value > $best)} {
+            set best $value
+            set when $time
+        }
+    }
+    if {$best eq {}} {
+        error "waveform: no samples between $from and $to"
+    }
+    return [list $best $when]
+}
