@@ -21,8 +21,10 @@ Xcode1 t10 t11 t12 t13 vdd_a vss_a code_pins code={code1}
 Xcode2 t20 t21 t22 t23 vdd_a vss_a code_pins code={code2}
 Xcode3 t30 t31 t32 t33 vdd_a vss_a code_pins code={code3}
 
-* macro
-Xmacro vdd_a vss_a vddh_a clk en tm vref
+* macro, with its supply currents sensed at the pins
+Vpin_vdd  vdd_a  vdd_m  0
+Vpin_vddh vddh_a vddh_m 0
+Xmacro vdd_m vss_a vddh_m clk en tm vref
 + t00 t01 t02 t03 t10 t11 t12 t13 t20 t21 t22 t23 t30 t31 t32 t33
 + uv0 uv1 uv2 uv3 ov cuadecap
 

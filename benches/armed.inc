@@ -6,10 +6,13 @@
 * simulates in full. The dynamic phase flops get a consistent Johnson state,
 * and every decision latch and level shifter starts cleared, because the
 * operating point otherwise leaves cross-coupled pairs at their balance point.
+* The StrongARMs on the two phases that are high at t = 0 start precharged,
+* as if their clock had just risen. Holding them decided made the first time
+* step fail, and leaving them free let the operating point fire a slice.
 
 * clock present, settling done
 .ic v(xmacro.xphase.watch_hi)=0 v(xmacro.xphase.watch_lo)=0
-+ v(xmacro.xphase.xdone.net1)=0 v(xmacro.xphase.xdone.net2)=0
++ v(xmacro.xphase.done)={vdd} v(xmacro.xphase.done_bar)=0
 
 * phase counter
 .ic v(xmacro.xphase.xstage0.slave)=0 v(xmacro.xphase.xstage1.slave)=0
@@ -24,3 +27,10 @@
 * level shifters low
 .ic v(xmacro.xdetector.xshift0.high)=0 v(xmacro.xdetector.xshift0.highb)={vddh} v(xmacro.xdetector.xshift1.high)=0 v(xmacro.xdetector.xshift1.highb)={vddh}
 + v(xmacro.xdetector.xshift2.high)=0 v(xmacro.xdetector.xshift2.highb)={vddh} v(xmacro.xdetector.xshift3.high)=0 v(xmacro.xdetector.xshift3.highb)={vddh}
+
+
+* StrongARMs on PH2 and PH3 precharged
+.ic v(xmacro.xdetector.xcomp2.latp)={vdd} v(xmacro.xdetector.xcomp2.latm)={vdd} v(xmacro.xdetector.xcomp2.dip)={vdd} v(xmacro.xdetector.xcomp2.dim)={vdd}
++ v(xmacro.xdetector.xcomp3.latp)={vdd} v(xmacro.xdetector.xcomp3.latm)={vdd} v(xmacro.xdetector.xcomp3.dip)={vdd} v(xmacro.xdetector.xcomp3.dim)={vdd}
+.ic v(xmacro.xclamp.xcomp2.latp)={vdd} v(xmacro.xclamp.xcomp2.latm)={vdd} v(xmacro.xclamp.xcomp2.dip)={vdd} v(xmacro.xclamp.xcomp2.dim)={vdd}
++ v(xmacro.xclamp.xcomp3.latp)={vdd} v(xmacro.xclamp.xcomp3.latm)={vdd} v(xmacro.xclamp.xcomp3.dip)={vdd} v(xmacro.xclamp.xcomp3.dim)={vdd}

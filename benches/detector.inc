@@ -40,7 +40,11 @@ Xdivider vdd_a vss_a clr en tm vref fast_uv fast_ov ref sense_divider
 Xdetector vdd_a vss_a vddh_a ph0 ph1 ph2 ph3 fast_uv ref clr arm
 + t00 t01 t02 t03 t10 t11 t12 t13 t20 t21 t22 t23 t30 t31 t32 t33
 + uv0 uv1 uv2 uv3 fire0 fire1 fire2 fire3 detector_core
-Xclamp vdd_a vss_a ph0 ph1 ph2 ph3 fast_ov ref clr arm ov overshoot_clamp
+
+* The overshoot comparators are stood in for by their preamplifier inputs,
+* 32 um2 of gate on REF and on FAST_OV each, which halves the cost of a run.
+Cov_ref  ref     vss_a 240f
+Cov_fast fast_ov vss_a 240f
 
 * next stages
 Cfire0 fire0 vss_a 30f
@@ -51,4 +55,3 @@ Cuv0   uv0   vss_a 50f
 Cuv1   uv1   vss_a 50f
 Cuv2   uv2   vss_a 50f
 Cuv3   uv3   vss_a 50f
-Cov    ov    vss_a 50f

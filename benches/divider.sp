@@ -18,10 +18,10 @@ Rtrim     tm      vss_a 1k
 Rvref     vref    vss_a 100k
 Xdivider  vdd_divider vss_a clr en tm vref fast_uv fast_ov ref sense_divider
 
-* comparator inputs, eight gates on REF
-Cuv  fast_uv vss_a 60f
-Cov  fast_ov vss_a 60f
-Cref ref     vss_a 120f
+* comparator inputs, about 100 fF each, four on each tap and eight on REF
+Cuv  fast_uv vss_a 400f
+Cov  fast_ov vss_a 400f
+Cref ref     vss_a 800f
 
 .tran 50p 300n
 .save v(vdd_a) v(vss_a) v(fast_uv) v(fast_ov) v(ref) i(vsense)

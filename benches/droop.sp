@@ -10,7 +10,7 @@
 .param vdd=1.2 vddh=3.3 step_offset_ps=0
 .param code0=8 code1=8 code2=8 code3=8
 .param tstep={step_offset_ps*1p + 4n}
-.param tstop={tstep + 36n}
+.param tstop={tstep + 30n}
 
 * ---------------------------------------------------------------------------
 * Passive network: 3.6 nF other decap plus 400 pF

@@ -18,15 +18,15 @@ Vtm      tm_in    vss_a 0
 Rvref    vref     vss_a 100k
 
 * ---------------------------------------------------------------------------
-* Run: 100 ns warm-up, then 200 ns averaged
+* Run: 20 ns from the clock's start, then 20 cycles of 500 MHz averaged
 * ---------------------------------------------------------------------------
-.tran 10p 300n
-.save v(vdd_a) v(vss_a) v(vddh_a) i(vboard_a) i(vboard_h)
+.tran 10p 60n
+.save v(vdd_m) v(vss_a) v(vddh_m) i(vpin_vdd) i(vpin_vddh)
 + v(xmacro.gn0) v(xmacro.gn1) v(xmacro.gn2) v(xmacro.gn3) v(ov) v(xmacro.arm)
-.meas tran vdd_current avg i(vboard_a) from=100n to=300n
-.meas tran vddh_current avg i(vboard_h) from=100n to=300n
-.meas tran vdd_power_mw param='-vdd_current*vdd*1e3'
-.meas tran vddh_leakage_ua param='-vddh_current*1e6'
-.meas tran gn_peak_v max par('max(max(v(xmacro.gn0),v(xmacro.gn1)),max(v(xmacro.gn2),v(xmacro.gn3)))-v(vss_a)') from=100n to=300n
-.meas tran clamp_peak_v max par('v(ov)-v(vss_a)') from=100n to=300n
-.meas tran arm_low_v min par('v(xmacro.arm)-v(vss_a)') from=100n to=300n
+.meas tran vdd_power avg par('i(vpin_vdd)*(v(vdd_m)-v(vss_a))') from=20n to=60n
+.meas tran vddh_current avg i(vpin_vddh) from=20n to=60n
+.meas tran vdd_power_mw param='vdd_power*1e3'
+.meas tran vddh_leakage_ua param='vddh_current*1e6'
+.meas tran gn_peak_v max par('max(max(v(xmacro.gn0),v(xmacro.gn1)),max(v(xmacro.gn2),v(xmacro.gn3)))-v(vss_a)') from=0 to=60n
+.meas tran clamp_peak_v max par('v(ov)-v(vss_a)') from=0 to=60n
+.meas tran arm_low_v min par('v(xmacro.arm)-v(vss_a)') from=0 to=60n

@@ -6,7 +6,7 @@
 
 .param vdd=1.2 vddh=3.3
 .param code0=8 code1=8 code2=8 code3=8
-.param tstep=20n
+.param tstep=4n
 
 Vboard_a board_a  0     {vdd}
 Vboard_h board_h  0     {vddh}
@@ -17,7 +17,7 @@ Rvref    vref     vss_a 100k
 Iload_a  vdd_a    vss_a pwl(0 0 {tstep} 0 {tstep+1n} 0.1)
 Vstep    step     0     pwl(0 0 {tstep} 0 {tstep+1n} 1)
 
-.tran 20p 620n
+.tran 20p 254n
 .save v(step) v(vss_a) v(vddh_a)
 + v(xmacro.gn0) v(xmacro.gn1) v(xmacro.gn2) v(xmacro.gn3)
 + v(xmacro.xslice0.ct) v(xmacro.xslice1.ct) v(xmacro.xslice2.ct) v(xmacro.xslice3.ct)

@@ -9,23 +9,23 @@
 * ---------------------------------------------------------------------------
 * Sequence
 * ---------------------------------------------------------------------------
-* Each supply ramps in 400 ns with the clock stopped and EN low. The clock
-* starts at 0.85 us and EN rises at 0.9 us. The clock stops from 1.2 to
-* 1.3 us, and TRIM_MODE is high from 1.3 to 1.33 us with VREF_TRIM at 0 V.
-.param first_on=0.05u second_on=0.45u
+* Each supply ramps in 100 ns with the clock stopped and EN low. The clock
+* starts at 230 ns and EN rises at 240 ns. The clock stops from 400 to
+* 500 ns, and TRIM_MODE is high from 500 to 520 ns with VREF_TRIM at 0 V.
+.param first_on=20n second_on=120n
 .param vdd_on={vdd_first > 0.5 ? first_on : second_on}
 .param vddh_on={vdd_first > 0.5 ? second_on : first_on}
-.param ten=0.9u
+.param ten=240n tstop_clock=400n trestart=500n tleave=520n
 
-Vboard_a board_a  0     pwl(0 0 {vdd_on} 0 {vdd_on+0.4u} {vdd})
-Vboard_h board_h  0     pwl(0 0 {vddh_on} 0 {vddh_on+0.4u} {vddh})
-Vclock   clock_in restart pulse(0 {vdd} 0.85u 30p 30p 0.22n 0.5n 700)
-Vrestart restart  vss_a   pulse(0 {vdd} 1.3u 30p 30p 0.22n 0.5n)
-Ven      en_in    vss_a pwl(0 0 {ten} 0 {ten+0.1n} {vdd})
-Vtm      tm_in    vss_a pwl(0 0 1.3u 0 1.3001u {vdd} 1.33u {vdd} 1.3301u 0)
-Vvref    vref     vss_a 0
+Vboard_a board_a  0       pwl(0 0 {vdd_on} 0 {vdd_on+100n} {vdd})
+Vboard_h board_h  0       pwl(0 0 {vddh_on} 0 {vddh_on+100n} {vddh})
+Vclock   clock_in restart pulse(0 {vdd} 230n 30p 30p 0.22n 0.5n 340)
+Vrestart restart  vss_a   pulse(0 {vdd} {trestart} 30p 30p 0.22n 0.5n)
+Ven      en_in    vss_a   pwl(0 0 {ten} 0 {ten+0.1n} {vdd})
+Vtm      tm_in    vss_a   pwl(0 0 {trestart} 0 {trestart+0.1n} {vdd} {tleave} {vdd} {tleave+0.1n} 0)
+Rvref    vref     vss_a   100
 
-.tran 20p 1.6u
+.tran 20p 680n
 .save v(vss_a) v(vddh_a) v(xmacro.arm) v(ov)
 + v(xmacro.gn0) v(xmacro.gn1) v(xmacro.gn2) v(xmacro.gn3)
 + v(xmacro.xslice0.ct) v(xmacro.xslice1.ct) v(xmacro.xslice2.ct) v(xmacro.xslice3.ct)
@@ -33,8 +33,8 @@ Vvref    vref     vss_a 0
 * ---------------------------------------------------------------------------
 * Figures
 * ---------------------------------------------------------------------------
-.meas tran gn_peak_v max par('max(max(v(xmacro.gn0),v(xmacro.gn1)),max(v(xmacro.gn2),v(xmacro.gn3)))-v(vss_a)') from=0 to=1.6u
-.meas tran clamp_peak_v max par('v(ov)-v(vss_a)') from=0 to=1.6u
+.meas tran gn_peak_v max par('max(max(v(xmacro.gn0),v(xmacro.gn1)),max(v(xmacro.gn2),v(xmacro.gn3)))-v(vss_a)') from=0 to=680n
+.meas tran clamp_peak_v max par('v(ov)-v(vss_a)') from=0 to=680n
 .meas tran gate_peak_v param='max(gn_peak_v, clamp_peak_v)'
 .meas tran armed when par('v(xmacro.arm)-v(vss_a)')={vdd/2} rise=1
 .meas tran charged0 when par('v(xmacro.xslice0.ct)-v(vss_a)')={0.99*vddh} rise=1
@@ -42,6 +42,7 @@ Vvref    vref     vss_a 0
 .meas tran charged2 when par('v(xmacro.xslice2.ct)-v(vss_a)')={0.99*vddh} rise=1
 .meas tran charged3 when par('v(xmacro.xslice3.ct)-v(vss_a)')={0.99*vddh} rise=1
 .meas tran ready_us param='(max(max(armed, max(charged0, charged1)), max(charged2, charged3)) - ten)*1e6'
-.meas tran disarm_ns when par('v(xmacro.arm)-v(vss_a)')={vdd/2} fall=1
-.meas tran clock_loss_ns param='(disarm_ns - 1.2u)*1e9'
+.meas tran disarmed when par('v(xmacro.arm)-v(vss_a)')={vdd/2} fall=1
+.meas tran clock_loss_ns param='(disarmed - tstop_clock)*1e9'
 .meas tran rearmed when par('v(xmacro.arm)-v(vss_a)')={vdd/2} rise=2
+.meas tran rearm_ns param='(rearmed - tleave)*1e9'

@@ -18,7 +18,7 @@ XBANK8     CT     VSS    cap_cmim  w=50u  l=50u
 
 * The resistor sits on the drain side so the switch keeps its full Vgs at the
 * weak corners and the resistor limits the current at the strong ones.
-XLIMIT     CT     DRAIN  VSS    rppd          w=60u   l=16u                                                           ; 70 ohm, 16 to 24 mA at the four corners
+XLIMIT     CT     DRAIN  VSS    rppd          w=60u   l=14u                                                           ; 62 ohm, 15 to 25 mA at the four corners
 XSWITCH    DRAIN  GN     VDD    VSS  sg13_hv_nmos  w=330u  l=0.6u  ng=30  as=66p    ad=62.7p  ps=364u    pd=341.4u   ; 16 mA at ss_hot, gate 0.5 to 0.6 pF
 
 * recharge path

@@ -8,7 +8,7 @@
 * C2MOS master-slave flop on the shared CLK and CLK_BAR, rising-edge
 * triggered. RUN low forces the master high and RUN_BAR pulls the slave low,
 * so the phase is held low at once even with CLK stopped in either state.
-.subckt phase_flop VDD VSS CLK CLK_BAR RUN RUN_BAR D Q QB PHASE
+.subckt phase_flop VDD VSS CLK CLK_BAR RUN RUN_BAR HOLD D Q QB PHASE
 
 * master, transparent while CLK is low
 Xmaster_pd   master_p  D        VDD       VDD  sg13_lv_pmos w=1u    l=0.13u ng=1 as=0.34p  ad=0.34p  ps=2.68u pd=2.68u  $ setup at ss_cold, 60% duty
@@ -36,22 +36,58 @@ Xout_p       Q         QB       VDD       VDD  sg13_lv_pmos w=0.5u  l=0.13u ng=1
 Xout_n       Q         QB       VSS       VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ one flop input
 Xout_w       Q         VSS      cparasitic     c=1f
 
-Xdrive_p     PHASE     QB       VDD       VDD  sg13_lv_pmos w=3u    l=0.13u ng=1 as=1.02p  ad=1.02p  ps=6.68u pd=6.68u  $ 60 fF phase load
+* PHASE = NOR(QB, HOLD), so the comparators rest while the macro is cleared
+Xdrive_p     drive_p   QB       VDD       VDD  sg13_lv_pmos w=6u    l=0.13u ng=2 as=1.56p  ad=1.02p  ps=13.56u pd=6.68u  $ stacked, 60 fF phase load
+Xdrive_ph    PHASE     HOLD     drive_p   VDD  sg13_lv_pmos w=6u    l=0.13u ng=2 as=1.02p  ad=1.56p  ps=6.68u pd=13.56u  $ stacked, 60 fF phase load
 Xdrive_n     PHASE     QB       VSS       VSS  sg13_lv_nmos w=1.5u  l=0.13u ng=1 as=0.51p  ad=0.51p  ps=3.68u pd=3.68u  $ 60 fF phase load
+Xdrive_nh    PHASE     HOLD     VSS       VSS  sg13_lv_nmos w=1u    l=0.13u ng=1 as=0.34p  ad=0.34p  ps=2.68u pd=2.68u  $ holds the phase low
+Xdrive_w     drive_p   VSS      cparasitic     c=1f
 .ends phase_flop
+
+* ---------------------------------------------------------------------------
+* Count flop
+* ---------------------------------------------------------------------------
+* Dynamic C2MOS toggle stage, clocked by the true and complement outputs of
+* the stage before it. COUNT_EN low pulls MASTER high, and the slave clears
+* BIT once CK is high. In reset every later stage sees CK high, so its master
+* is off and never fights the reset device. The clock of the first stage
+* keeps running in reset, so its master pull-down is cut through FOOT.
+.subckt count_flop VDD VSS CK CK_BAR COUNT_EN FOOT BIT BIT_BAR
+
+* master, transparent while CK is low
+Xmaster_pd   master_p  BIT_BAR  VDD       VDD  sg13_lv_pmos w=0.5u  l=0.13u ng=1 as=0.17p  ad=0.17p  ps=1.68u pd=1.68u  $ settles well within 1 ns
+Xmaster_pc   MASTER    CK       master_p  VDD  sg13_lv_pmos w=0.5u  l=0.13u ng=1 as=0.17p  ad=0.17p  ps=1.68u pd=1.68u  $ settles well within 1 ns
+Xmaster_nc   MASTER    CK_BAR   master_n  VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ settles well within 1 ns
+Xmaster_nd   master_n  BIT_BAR  FOOT      VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ settles well within 1 ns
+Xmaster_pr   MASTER    COUNT_EN VDD       VDD  sg13_lv_pmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ reset only
+Xmaster_w    MASTER    VSS      cparasitic     c=1f
+
+* slave, transparent while CK is high
+Xslave_pm    slave_p   MASTER   VDD       VDD  sg13_lv_pmos w=0.5u  l=0.13u ng=1 as=0.17p  ad=0.17p  ps=1.68u pd=1.68u  $ settles well within 1 ns
+Xslave_pc    BIT       CK_BAR   slave_p   VDD  sg13_lv_pmos w=0.5u  l=0.13u ng=1 as=0.17p  ad=0.17p  ps=1.68u pd=1.68u  $ settles well within 1 ns
+Xslave_nc    BIT       CK       slave_n   VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ settles well within 1 ns
+Xslave_nm    slave_n   MASTER   VSS       VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ settles well within 1 ns
+Xslave_w     BIT       VSS      cparasitic     c=1f
+
+* output
+Xinvert_p    BIT_BAR   BIT      VDD       VDD  sg13_lv_pmos w=0.5u  l=0.13u ng=1 as=0.17p  ad=0.17p  ps=1.68u pd=1.68u  $ own master and the next stage
+Xinvert_n    BIT_BAR   BIT      VSS       VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ own master and the next stage
+Xinvert_w    BIT_BAR   VSS      cparasitic     c=1f
+.ends count_flop
 
 .subckt phase_gen VDD VSS CLK EN TRIM_MODE PH0 PH1 PH2 PH3 ARM CLR
 
 * ---------------------------------------------------------------------------
 * Mode decode
 * ---------------------------------------------------------------------------
-Xrun          RUN       EN        TRIM_MODE VDD VSS  sg13g2_or2_1
-Xcount_run    COUNT_RUN RUN       CLOCK_OK  VDD VSS  sg13g2_and2_1  $ eight gate loads
-Xrun_bar      RUN_BAR   COUNT_RUN VDD       VSS      sg13g2_inv_1
-Xarm_mode     ARM_MODE  TRIM_MODE EN        VDD VSS  sg13g2_nor2b_1
-Xarm_ok       ARM_OK    ARM_MODE  CLOCK_OK  VDD VSS  sg13g2_and2_1
-Xcount_run_w  COUNT_RUN VSS       cparasitic         c=3f
-Xarm_ok_w     ARM_OK    VSS       cparasitic         c=3f
+Xrun_bar      RUN_BAR   EN        TRIM_MODE  CLOCK_OK  VDD VSS  sg13g2_o21ai_1  $ seven gate loads
+Xcount_run    COUNT_RUN RUN_BAR   VDD        VSS                sg13g2_inv_1    $ eight gate loads
+Xarm_ok       ARM_OK    RUN_BAR   TRIM_MODE  VDD       VSS      sg13g2_nor2_1
+Xcount_en     COUNT_EN  RUN_BAR   TRIM_MODE  DONE      VDD VSS  sg13g2_nor3_1   $ eight gate loads
+Xrun_bar_w    RUN_BAR   VSS       cparasitic           c=3f
+Xcount_run_w  COUNT_RUN VSS       cparasitic           c=3f
+Xarm_ok_w     ARM_OK    VSS       cparasitic           c=2f
+Xcount_en_w   COUNT_EN  VSS       cparasitic           c=4f
 
 * ---------------------------------------------------------------------------
 * Clock buffer
@@ -66,11 +102,11 @@ Xclk_w        CLK       VSS       cparasitic     c=3f
 * ---------------------------------------------------------------------------
 * Each node is charged by a weak pull-up and cleared on one level of CLK. A
 * clock stuck either high or low lets one node rise past the NOR threshold.
-Xcharge_hi    WATCH_HI  VSS       VDD VDD  sg13_lv_pmos w=0.15u l=2u    ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ weak pull-up, sets the trip time
+Xcharge_hi    WATCH_HI  VSS       VDD VDD  sg13_lv_pmos w=0.15u l=1u    ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ trips in 4.6 ns at ss_hot
 Xclear_hi     WATCH_HI  CLK       VSS VSS  sg13_lv_nmos w=0.5u  l=0.13u ng=1 as=0.17p  ad=0.17p  ps=1.68u pd=1.68u  $ clears the node in one 200 ps phase
 Xhold_hi      WATCH_HI  VSS       cap_cmim     w=3u    l=3u                                                         $ 13.5 fF, sets the trip time
 
-Xcharge_lo    WATCH_LO  VSS       VDD VDD  sg13_lv_pmos w=0.15u l=2u    ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ weak pull-up, sets the trip time
+Xcharge_lo    WATCH_LO  VSS       VDD VDD  sg13_lv_pmos w=0.15u l=1u    ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ trips in 4.6 ns at ss_hot
 Xclear_lo     WATCH_LO  CLK_BAR   VSS VSS  sg13_lv_nmos w=0.5u  l=0.13u ng=1 as=0.17p  ad=0.17p  ps=1.68u pd=1.68u  $ clears the node in one 200 ps phase
 Xhold_lo      WATCH_LO  VSS       cap_cmim     w=3u    l=3u                                                         $ 13.5 fF, sets the trip time
 
@@ -81,37 +117,47 @@ Xclock_ok     CLOCK_OK  WATCH_HI  WATCH_LO  VDD VSS  sg13g2_nor2_1
 * ---------------------------------------------------------------------------
 * Stages 0 and 1 form a two-bit Johnson counter, which has no illegal state.
 * Stages 2 and 3 only delay stage 1, so every phase leaves an identical flop.
-Xstage0  VDD VSS CLK CLK_BAR COUNT_RUN RUN_BAR QB1 Q0 QB0 PH0  phase_flop
-Xstage1  VDD VSS CLK CLK_BAR COUNT_RUN RUN_BAR Q0  Q1 QB1 PH1  phase_flop
-Xstage2  VDD VSS CLK CLK_BAR COUNT_RUN RUN_BAR Q1  Q2 QB2 PH2  phase_flop
-Xstage3  VDD VSS CLK CLK_BAR COUNT_RUN RUN_BAR Q2  Q3 QB3 PH3  phase_flop
+Xstage0  VDD VSS CLK CLK_BAR COUNT_RUN RUN_BAR CLR QB1 Q0 QB0 PH0  phase_flop
+Xstage1  VDD VSS CLK CLK_BAR COUNT_RUN RUN_BAR CLR Q0  Q1 QB1 PH1  phase_flop
+Xstage2  VDD VSS CLK CLK_BAR COUNT_RUN RUN_BAR CLR Q1  Q2 QB2 PH2  phase_flop
+Xstage3  VDD VSS CLK CLK_BAR COUNT_RUN RUN_BAR CLR Q2  Q3 QB3 PH3  phase_flop
 
-* Unused outputs carry the gates of one master input. QB1 also feeds stage 0,
-* and without these loads PH1 lagged the other phases by 7 ps.
-Xload_q3_p   VDD  Q3   VDD  VDD  sg13_lv_pmos w=1u  l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ as master_pd
-Xload_q3_n   VSS  Q3   VSS  VSS  sg13_lv_nmos w=1u  l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ as master_nd
-Xload_qb0_p  VDD  QB0  VDD  VDD  sg13_lv_pmos w=1u  l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ as master_pd
-Xload_qb0_n  VSS  QB0  VSS  VSS  sg13_lv_nmos w=1u  l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ as master_nd
-Xload_qb2_p  VDD  QB2  VDD  VDD  sg13_lv_pmos w=1u  l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ as master_pd
-Xload_qb2_n  VSS  QB2  VSS  VSS  sg13_lv_nmos w=1u  l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ as master_nd
-Xload_qb3_p  VDD  QB3  VDD  VDD  sg13_lv_pmos w=1u  l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ as master_pd
-Xload_qb3_n  VSS  QB3  VSS  VSS  sg13_lv_nmos w=1u  l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ as master_nd
+* QB1 carries the stage 0 master input (3.1 fF of gate) and QB0 the clock of
+* the first count flop (1.2 fF). The other QB outputs are loaded to match,
+* because an unequal QB load shifts its phase by several picoseconds.
+Xload_qb0     QB0  VSS  cparasitic  c=2f    $ tops up the count clock
+Xload_qb2     QB2  VSS  cparasitic  c=3f    $ one master input
+Xload_qb3     QB3  VSS  cparasitic  c=3f    $ one master input
 
 * ---------------------------------------------------------------------------
 * Settling counter
 * ---------------------------------------------------------------------------
-* DONE is sampled from S6 on the rising edge of S3, so it sets at the 72nd
-* PH0 cycle (144 ns). It then stops the count clock and holds itself.
-Xcount_clock  COUNT_CLK  DONE  PH0  VDD VSS  sg13g2_nor2b_1
+* Seven-bit ripple counter stepped by every PH0 cycle. DONE is set at count
+* 72 (BIT6 and BIT3, 144 ns) and then holds the counter in reset, so no
+* dynamic node is left floating while armed. During the count the last stage
+* holds a node for up to 64 ns, which moved by less than 0.1 V at ff_hot.
+Xcount_foot   COUNT_FOOT COUNT_EN VSS VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ as master_nd
 
-Xcount0  S0   S0_N    COUNT_CLK  S0_N  ARM_OK  VDD VSS  sg13g2_dfrbp_1
-Xcount1  S1   S1_N    S0_N       S1_N  ARM_OK  VDD VSS  sg13g2_dfrbp_1
-Xcount2  S2   S2_N    S1_N       S2_N  ARM_OK  VDD VSS  sg13g2_dfrbp_1
-Xcount3  S3   S3_N    S2_N       S3_N  ARM_OK  VDD VSS  sg13g2_dfrbp_1
-Xcount4  S4   S4_N    S3_N       S4_N  ARM_OK  VDD VSS  sg13g2_dfrbp_1
-Xcount5  S5   S5_N    S4_N       S5_N  ARM_OK  VDD VSS  sg13g2_dfrbp_1
-Xcount6  S6   S6_N    S5_N       S6_N  ARM_OK  VDD VSS  sg13g2_dfrbp_1
-Xdone    DONE DONE_N  S3         S6    ARM_OK  VDD VSS  sg13g2_dfrbp_1
+Xcount0  VDD VSS QB0      Q0    COUNT_EN COUNT_FOOT BIT0 BIT0_BAR  count_flop
+Xcount1  VDD VSS BIT0_BAR BIT0  COUNT_EN VSS        BIT1 BIT1_BAR  count_flop
+Xcount2  VDD VSS BIT1_BAR BIT1  COUNT_EN VSS        BIT2 BIT2_BAR  count_flop
+Xcount3  VDD VSS BIT2_BAR BIT2  COUNT_EN VSS        BIT3 BIT3_BAR  count_flop
+Xcount4  VDD VSS BIT3_BAR BIT3  COUNT_EN VSS        BIT4 BIT4_BAR  count_flop
+Xcount5  VDD VSS BIT4_BAR BIT4  COUNT_EN VSS        BIT5 BIT5_BAR  count_flop
+Xcount6  VDD VSS BIT5_BAR BIT5  COUNT_EN VSS        BIT6 BIT6_BAR  count_flop
+
+* DONE latch. The set stack and the clear device both overpower the long
+* keeper, and they are never on together because ARM_OK low resets the count.
+* Benches that start armed hold DONE at VDD and DONE_BAR at 0.
+Xset_high     done_set  BIT6      VSS       VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ overpowers the keeper
+Xset_low      DONE_BAR  BIT3      done_set  VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ overpowers the keeper
+Xclear_done   DONE_BAR  ARM_OK    VDD       VDD  sg13_lv_pmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ overpowers the keeper
+Xkeep_p       DONE_BAR  DONE      VDD       VDD  sg13_lv_pmos w=0.15u l=0.5u  ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ long, so set and clear win
+Xkeep_n       DONE_BAR  DONE      VSS       VSS  sg13_lv_nmos w=0.15u l=0.5u  ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ long, so set and clear win
+Xdone_p       DONE      DONE_BAR  VDD       VDD  sg13_lv_pmos w=0.5u  l=0.13u ng=1 as=0.17p  ad=0.17p  ps=1.68u pd=1.68u  $ three gate loads
+Xdone_n       DONE      DONE_BAR  VSS       VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ three gate loads
+Xdone_bar_w   DONE_BAR  VSS       cparasitic     c=1f
+Xdone_w       DONE      VSS       cparasitic     c=2f
 
 * ---------------------------------------------------------------------------
 * Outputs

@@ -110,11 +110,19 @@ Xd39 d38 d39 VSS divider_unit
 Xd40 d39 VSS VSS divider_unit
 
 * compensation
-* Both capacitors sit on the reference tap, in the ratio 41 to 27.7 of the
-* legs, so the taps follow a fast droop at the resistive ratio. Their current
-* never flows through the short steps, which would skew FAST_UV against REF.
+* Both capacitors sit on the reference tap, so their current never flows
+* through the short steps. Over tens of nanoseconds the lead capacitor below
+* acts as part of the top capacitor, so the bottom one is sized for 2.4 pF
+* plus 14 pF on top, with about 0.8 pF of comparator inputs.
 Xcomp_top REF_TAP VDD cap_cmim w=40u   l=40u
-Xcomp_bot REF_TAP VSS cap_cmim w=32.6u l=32.6u
+Xcomp_bot REF_TAP VSS cap_cmim w=82.9u l=82.9u
+
+* lead on FAST_UV
+* 14 pF from VDD across the 206 ohm step makes FAST_UV lead the rail by
+* about 1 ns during a 20 mV/ns droop, which makes up for the comparator
+* preamplifier's lag. It decays in 3 ns and has no effect on the settled
+* trip point.
+Xlead      FAST_UV VDD cap_cmim w=96.6u l=96.6u
 
 * reference filter, about 80 ns
 * 13 kohm of rppd and 4 pF. rhigh would be smaller, but its temperature

@@ -69,3 +69,117 @@ the divider taps. Its kickback moved REF by 26 mV on average and FAST_UV by
 It took 374 ps to decide at ss_cold, where the latch stalls near mid-rail
 with Vtn + |Vtp| at about 1.1 V, and drew 178 uW at tt. The comparator was
 rebuilt with a preamplifier in front of the latch.
+
+1.8 Operating point of the clocked macro
+----------------------------------------
+
+The whole-macro benches start from an operating point with CLK static. The
+first droop runs showed a slice firing at t = 0 and a switch gate sitting at
+1 V. The operating point had left two StrongARMs, whose phase was high at
+t = 0, and one level shifter at their balance points, and a static CLK also
+reads as a lost clock, so the macro could not start armed. The benches that
+need the armed state (droop, recovery, latency, idle) now hold the
+clock-loss nodes, the settling flag, a consistent Johnson state, every
+decision latch, the two StrongARMs on the high phases and every level
+shifter with .ic during the operating point (benches/armed.inc). The startup
+bench starts from zero supplies and needs none of this.
+
+1.9 Detection latency
+---------------------
+
+With every block working, the first droop run at tt gave a ratio of 0.744.
+The first slice switched 2.3 ns after the rail crossed the trip point. The
+preamplifier's output lagged its input by about 1 ns, and the comparator,
+the level shifter and the gate driver took another 1.0 ns from the sampling
+edge. A capacitor from VDD to FAST_UV, across the 206 ohm undershoot step,
+makes FAST_UV lead the rail during a fast droop. 8 pF brought the ratio to
+0.676 at the same step offset, and 14 pF is used. Over tens of nanoseconds
+the lead capacitor adds to the top compensation capacitor of the reference
+tap. With the bottom capacitor left at 2.9 pF, the tap led the rail, the
+divider bench read a filter time constant of 44 ns at ff_hot, and REF fell
+further during a droop. The bottom capacitor is now 10.3 pF, which gave 65
+to 110 ns over the corners.
+
+1.10 Slice current at ss_hot
+----------------------------
+
+With the real gate driver, the first slice gave 14.5 mA at turn-on at
+ss_hot, because the driver's slower GN edge lets the bank lose about 80 mV
+before the peak. The series rppd was shortened from 16 to 14 um, which gives
+15.3 to 24.3 mA over the four corners in the slice bench.
+
+1.11 Simulation cost
+--------------------
+
+One PSP evaluation costs about 10 us, and the first whole macro held about
+890 transistors, so a Newton iteration took about 15 ms and the macro ran at
+6 s of CPU per ns. The settling counter of eight standard-cell flops alone
+held 270 transistors. It was replaced by compact toggle stages (phase_gen
+went from 400 to 191 transistors). The phases are now held low while the
+macro is cleared, so the comparators rest during the 144 ns settling time,
+and the default reltol with Gear integration halved the iteration count
+with no visible change in the droop waveforms.
+
+1.12 Settling counter and clock-loss margin
+-------------------------------------------
+
+The first phase_gen used the kit's sg13g2_dfrbp_1 for the Johnson counter
+and drew 548 uW at tt, because every flop carries its own clock inverters
+at 2 GHz. Its own C2MOS flops with one shared CLK_BAR inverter replaced
+them. At ss_cold that counter first ran with a 2.5 ns period because it
+missed an edge (clock to Q 350 ps plus 100 ps in the master), and wider
+slave and master devices fixed it. The clock-loss detector then took up to
+8.4 ns at ss_hot against the 10 ns limit. Pull-ups of half the length bring
+it to 2.4 to 4.6 ns over the corners, with the detector node's ripple at
+95 mV against a NOR threshold near 0.5 V.
+
+1.13 Comparator offset and speed
+--------------------------------
+
+The comparator with a preamplifier gain of about 3 showed an untrimmed
+offset of 4.1 mV sigma over ten seeds at tt, against the 1.6 mV budget, and
+3 sigma exceeds the trim range. A candidate with a larger preamplifier and
+more gain reached 1.9 mV sigma, but its slower preamplifier outputs carried
+part of the previous decision into the next sample (about 4.5 mV of
+history-dependent threshold), and it did not fire within 12 ns of a 30 mV
+step. It was not installed. At ss_cold the StrongARM's latch nodes sit near
+0.6 V for 100 to 200 ps before regenerating, because Vtn + |Vtp| is close to
+VDD, and wider latch and tail devices did not help. A different latch is
+needed there.
+
+1.14 Level shifter
+------------------
+
+The first shifter used thick-oxide pull-downs, which have only 1.14 V of
+gate drive at ss and gave 403 ps rise and 1232 ps fall at ss_hot. Thin-oxide
+pull-downs under thick-oxide cascodes, a wider pull-up on the HIGHB side
+and a thick-oxide output inverter give 368 ps rise and 1073 ps fall at
+ss_hot. The fall is limited by the weak cross-coupled PMOS, which must stay
+weak for the rise to win, so a new topology is needed to meet 280 ps on
+both edges. With VDD absent and a 1 ns VDDH ramp, OUT still peaks at 0.64 V
+at ss_hot, and at 0.14 V on a 100 ns ramp.
+
+1.15 Trip point after trim
+--------------------------
+
+The trim bench trims each comparator in trim mode at 27 C and nominal
+supplies, then measures the trip point in normal operation on the same
+sample by stepping the rail from rest. At tt, which has exactly the trim
+conditions, the eight trip points of two samples read 26.2 to 27.1 mV
+below the settled rail instead of 20 mV, whatever their codes. The
+comparator's threshold depends on its recent decisions, by about 4 mV at the
+inputs between a quiet history and one near the threshold, because the
+preamplifier's outputs settle slowly and the StrongARM carries charge from
+one decision into the next. The trim search runs near the threshold, while a
+droop starts from a quiet rail. This stays open until the comparator's
+memory is removed.
+
+1.16 Clamp on the rebound
+-------------------------
+
+In the droop bench REF follows the drooping rail through its filter for
+about 15 ns, so the overshoot threshold, 30 mV above REF, falls with it. On
+the rebound after the slices open, the clamp fired with the rail only
+13 mV above its level before the step, drew about 50 mA and caused a second,
+smaller droop. This is a limit of a reference that follows the settled rail
+with a 50 to 120 ns filter, and it is left open.

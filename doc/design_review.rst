@@ -78,3 +78,69 @@ gives its fix and the bench, row or test that covers it.
      - Every sg13_hv NMOS has L of at least 0.6 um and every sg13_hv PMOS at
        least 0.5 um.
      - project test test_hv_length (tests/cases/hv_short.sp must fail)
+
+2 Second review
+===============
+
+A second review of the plan, again by reading, raised the five cases below.
+Each was checked against the design as built, and the table gives the
+outcome.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 28 22
+
+   * - #
+     - Failing case
+     - Outcome
+     - Fix
+     - Covered by
+   * - 8
+     - Slow silicon at VDD = 1.26 V with VDDH = 3.0 V lowers the switch's
+       overdrive, so a slice that gives 16 mA at the corners gives under
+       14 mA, and fast silicon at 1.14 V with 3.3 V gives about 28 mA. No
+       corner moves the two rails apart.
+     - held, still open
+     - The slice current was characterised at the crossed supplies: 13.2 mA
+       at ss, 125 C, 1.26 V, 3.0 V and 28.8 mA at ff, -40 C, 1.14 V, 3.3 V
+       against the 15 to 25 mA window. The window cannot hold there with one
+       switch and resistor, so the droop ratio at the crossed supplies must
+       be shown by recorded runs (``make sweep``).
+     - slice bench; crossed-supply droop runs, listed in signoff/pending
+   * - 9
+     - Trim mode disarms the macro, which cleared the decision latches that
+       UV0 to UV3 read, and bypassed the filter, which tied VREF_TRIM to the
+       divider tap.
+     - held, fixed
+     - CLR is NOT ARM AND NOT TRIM_MODE, so the latches run in trim mode. An
+       AND with ARM between each latch and its level shifter keeps the
+       slices off. The bypass is open in trim mode, and EN low opens the
+       filter path so VREF_TRIM drives REF alone.
+     - trim bench (trip_point), which searches on UV0 to UV3 in trim mode
+   * - 10
+     - Arming did not wait for REF, so a clock restarting during a droop
+       could arm with REF at the drooped rail, and leaving trim mode with
+       VREF_TRIM at 0 V could fire the clamp.
+     - held, fixed
+     - ARM rises 144 ns after EN, TRIM_MODE low and CLK present have held,
+       with the filter bypassed until then.
+     - startup bench (startup_quiet), which leaves trim mode with VREF_TRIM
+       at 0 V; a restart during a load step is not simulated yet
+   * - 11
+     - The tester cannot know the VREF_TRIM voltage that matches a settled
+       rail of 1.220 V on each die, and divider mismatch enters the trim.
+     - held, fixed
+     - In trim mode with EN high the filter stays connected and REF can be
+       read on VREF_TRIM. The trim procedure reads it at 1.220 V and then
+       drives it at 1.200 V with EN low.
+     - trim bench, which reads REF through the pin on each mismatch sample
+       before the search
+   * - 12
+     - The direction of the trim code was not defined, so the comparator and
+       the search could disagree and end at a limit code.
+     - held, fixed for the transistors
+     - A higher code raises the threshold, so the trip point moves deeper.
+       The transistor trim bench searches on the transistor comparator, so a
+       wrong direction fails the trip_point row.
+     - trim bench (trip_point); the real-number model and trim_search logic
+       are not built yet and carry this rule

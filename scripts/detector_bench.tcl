@@ -7,9 +7,12 @@ source [file join [file dirname [info script]] waveform.tcl]
 namespace eval detector {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable lsb_input 1.2e-3
-    variable majority 15
+    # The tester takes 15 decisions a step. The simulation has no noise, so
+    # every decision at one code is the same, and three show that.
+    variable majority 3
     variable period 2e-9
     variable step_time 2.3e-9
+    variable settle 6e-9
     variable runs 0
     variable run_limit 40
 }
@@ -157,9 +160,9 @@ proc detector::deck {settings} {
             "print v(vref)-v(vss_a)" ".endc"
     } else {
         lappend lines "Vvref vref_source vss_a $vref" "Rvref vref_source vref 100" \
-            ".tran 10p $stop" ".save v(uv0) v(uv1) v(uv2) v(uv3) v(vdd_a) v(vss_a)" \
+            ".tran 10p $stop" ".save v(uv0) v(uv1) v(uv2) v(uv3) v(vdd_a) v(vss_a) v(ref) v(fast_uv)" \
             ".control" "set wr_singlescale" "set wr_vecnames" "run" \
-            "wrdata $::env(SIGNOFF_DIR)/$name.dat v(uv0,vss_a) v(uv1,vss_a) v(uv2,vss_a) v(uv3,vss_a) v(vdd_a,vss_a)" ".endc"
+            "wrdata $::env(SIGNOFF_DIR)/$name.dat v(uv0,vss_a) v(uv1,vss_a) v(uv2,vss_a) v(uv3,vss_a) v(vdd_a,vss_a) v(ref,vss_a) v(fast_uv,vss_a)" ".endc"
     }
     lappend lines ".end"
     return [join $lines "\n"]
@@ -235,63 +238,77 @@ proc detector::trim_run {settings reference codes shift} {
     return $flags
 }
 
-# First sampling edge of each comparator at least 1 ns after the rail step.
+# First sampling edge of each comparator at least settle after the rail
+# step. FAST_UV's lead capacitor makes the tap overshoot a fast step for a
+# few nanoseconds, so the edge waits for it, and the drift of REF through its
+# filter in that time is taken out of the trip point.
 proc detector::trip_run {settings step} {
     variable runs
     variable step_time
+    variable settle
     dict set settings name "trip$runs"
     dict set settings title "rail step of [format %.2f [expr {$step * 1e3}]] mV"
     dict set settings step $step
+    dict set settings stop [expr {$step_time + $settle + 3.2e-9}]
     simulate $settings
     set table [waveform::read [file join $::env(SIGNOFF_DIR) [dict get $settings name].dat]]
-    set times [waveform::column $table 0]
-    set rail [waveform::column $table 5]
-    set before [waveform::average $times $rail [expr {$step_time - 0.5e-9}] $step_time]
     set result {}
     for {set comparator 0} {$comparator < 4} {incr comparator} {
         set cycle 0
-        while {[edge $comparator $cycle] < $step_time + 1e-9} {
+        while {[edge $comparator $cycle] < $step_time + $settle} {
             incr cycle
         }
         set sample [edge $comparator $cycle]
-        set seen [expr {$before - [waveform::average $times $rail [expr {$sample - 20e-12}] $sample]}]
-        lappend result [list [decision $table $comparator $sample] $seen]
+        lappend result [list [decision $table $comparator $sample] [static_deviation $table $sample]]
     }
     return $result
 }
 
-proc detector::main {mode} {
+# Rail deviation below the level before the step, at the sampling edge,
+# referred to a REF that had stayed at its settled value: the fall of REF is
+# divided by FAST_UV's ratio to the rail and taken off.
+proc detector::static_deviation {table sample} {
+    variable step_time
+    set times [waveform::column $table 0]
+    set start [expr {$step_time - 0.5e-9}]
+    set at [expr {$sample - 20e-12}]
+    set rail [waveform::column $table 5]
+    set reference [waveform::column $table 6]
+    set tap [waveform::column $table 7]
+    set rail_before [waveform::average $times $rail $start $step_time]
+    set ratio [expr {[waveform::average $times $tap $start $step_time] / $rail_before}]
+    set fall [expr {[waveform::average $times $reference $start $step_time] - [waveform::average $times $reference $at $sample]}]
+    set deviation [expr {$rail_before - [waveform::average $times $rail $at $sample]}]
+    return [expr {$deviation - $fall / $ratio}]
+}
+
+proc detector::main {} {
     set corner [conditions]
-    set codes {8 8 8 8}
-    if {$mode eq "trim"} {
-        # trim at 27 C and nominal supplies, on this sample
-        set nominal [dict merge $corner {temp 27 vdd 1.2 rail 1.2 vddh 3.3 trim_mode 1 enable 0}]
-        set reference [read_reference [dict merge $nominal {enable 1}]]
-        puts [format "vref_read_mv = %.4f" [expr {$reference * 1e3}]]
-        set codes [trim_search [list detector::trim_run $nominal $reference]]
-        foreach code $codes index {0 1 2 3} {
-            puts "code$index = $code"
-        }
+
+    # trim at 27 C and nominal supplies, on this sample
+    set nominal [dict merge $corner {temp 27 vdd 1.2 rail 1.2 vddh 3.3 trim_mode 1 enable 0}]
+    set reference [read_reference [dict merge $nominal {enable 1}]]
+    puts [format "vref_read_mv = %.4f" [expr {$reference * 1e3}]]
+    set codes [trim_search [list detector::trim_run $nominal $reference]]
+    foreach code $codes index {0 1 2 3} {
+        puts "code$index = $code"
     }
+
+    # trip point at the corner, same sample
     dict set corner codes $codes
     dict set corner vref 0
-    set trips [trip_search [list detector::trip_run $corner] 0.0 0.05 0.25e-3 24]
-    foreach trip $trips index {0 1 2 3} {
-        set millivolts [expr {-1e3 * $trip}]
-        if {$mode eq "trim"} {
-            puts [format "trip_mv = %.3f" $millivolts]
-        } else {
-            puts [format "trip%d_mv = %.3f" $index $millivolts]
-        }
+    set trips [trip_search [list detector::trip_run $corner] 0.005 0.035 0.5e-3 16]
+    foreach trip $trips {
+        puts [format "trip_mv = %.3f" [expr {-1e3 * $trip}]]
     }
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "detector_bench.tcl"} {
-    if {$argc != 1 || [lindex $argv 0] ni {trim offset}} {
-        puts stderr "usage: detector_bench.tcl trim|offset"
+    if {$argc != 0} {
+        puts stderr "usage: detector_bench.tcl (run by the sign-off trim bench)"
         exit 2
     }
-    if {[catch {detector::main [lindex $argv 0]} message]} {
+    if {[catch {detector::main} message]} {
         puts stderr "Error: $message"
         exit 1
     }

@@ -24,7 +24,7 @@ set script [join [list \
     "set terminal pngcairo size 800,560 font 'sans,10'" \
     "set output '$image'" \
     "set multiplot layout 2,1" \
-    "set xrange \[-5:45\]" \
+    "set xrange \[-4:30\]" \
     "set grid" \
     "set ylabel 'VDD - VSS (V)'" \
     "set key bottom right" \
@@ -33,7 +33,7 @@ set script [join [list \
     "set xlabel 'time after the load step (ns)'" \
     "set ylabel 'switch gate (V)'" \
     "set key top right" \
-    "plot for \[i=4:7\] '$data' every ::1 using ((\$1-$start)*1e9):i with lines title sprintf('GN%d', i-4)" \
+    "plot for \[i=5:8\] '$data' every ::1 using ((\$1-$start)*1e9):i with lines title sprintf('GN%d', i-5)" \
     "unset multiplot"] "\n"]
 
 set handle [open "|gnuplot" w]

@@ -91,4 +91,22 @@ test decision-read "decisions are read one nanosecond after the edge" -body {
     list [detector::decision $table 0 [detector::edge 0 1]] [detector::decision $table 1 [detector::edge 1 1]]
 } -result {0 1}
 
+# Rail 1.2 V stepping 20 mV down at 2.35 ns, FAST_UV at 0.61 of the rail,
+# and REF falling 1.22 mV by the sample at 8.5 ns: 1.22 mV over 0.61 is 2 mV
+# of rail, so the static deviation is 18 mV.
+test static-deviation "the fall of REF is taken out of the deviation" -body {
+    set columns [lrepeat 8 {}]
+    for {set i 0} {$i <= 1000} {incr i} {
+        set time [expr {$i * 1e-11}]
+        set rail [expr {$time < 2.35e-9 ? 1.2 : 1.18}]
+        set reference [expr {$time < 2.35e-9 ? 0.72 : 0.72 - 1.22e-3 * min(1.0, ($time - 2.35e-9) / 6e-9)}]
+        set row [list $time 0 0 0 0 $rail $reference [expr {0.61 * $rail}]]
+        for {set c 0} {$c < 8} {incr c} {
+            lset columns $c end+1 [lindex $row $c]
+        }
+    }
+    set value [detector::static_deviation [dict create names {} columns $columns] 8.5e-9]
+    expr {abs($value - 0.018) < 0.05e-3}
+} -result 1
+
 cleanupTests

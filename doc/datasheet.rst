@@ -1,0 +1,146 @@
+==================
+cuadecap datasheet
+==================
+
+1 Description
+=============
+
+cuadecap is an active decoupling macro for the 1.14 to 1.26 V core rail
+(VDD, VSS) of an application processor on IHP SG13G2. It holds a 120 pF bank
+of cap_cmim, split into four 30 pF slices, at the 3.0 to 3.3 V high rail
+VDDH. When the core rail droops about 20 mV below its settled level, a
+thick-oxide NMOS switch and a series rppd resistor connect a slice's top
+plate to VDD. The bottom plates stay on VSS, so the charge that leaves the
+slice into VDD returns through VSS and both rails see the same charge. Each
+slice delivers about 20 mA for 2 to 3 ns. A slice stays on for every 2 ns
+cycle in which its comparator sees undershoot, and a thick-oxide PMOS
+recharges it once the rail has recovered.
+
+The droop is sensed by comparing a resistive divider of VDD (FAST_UV) with
+an RC-filtered copy (REF), so the trip point follows the settled rail. Four
+StrongARM comparators, each with a preamplifier and a 4-bit capacitive
+offset trim, sample the difference on the four phases of a 500 MHz clock
+made from the 2 GHz CLK. Four untrimmed comparators compare a second tap
+(FAST_OV) with REF and turn on an sg13_lv NMOS shunt clamp when the rail
+stands 30 mV above its settled level.
+
+2 Ports
+=======
+
+The top subcircuit is ``cuadecap`` in cells/cuadecap.sp. Its ports, in
+order, are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Domain
+     - Function
+   * - VDD, VSS
+     - supply
+     - core
+     - 1.14 to 1.26 V rail that is decoupled
+   * - VDDH
+     - supply
+     - high
+     - 3.0 to 3.3 V rail that charges the bank
+   * - CLK
+     - input
+     - core
+     - 2 GHz clock, 40 to 60% duty
+   * - EN
+     - input
+     - core
+     - 1 arms the macro. In trim mode, 1 connects the filter so that REF can
+       be read on VREF_TRIM
+   * - TRIM_MODE
+     - input
+     - core
+     - 1 disarms the macro, keeps the decision latches running and connects
+       REF to VREF_TRIM
+   * - VREF_TRIM
+     - analog
+     - core
+     - reference read or driven by the tester in trim mode, may float
+       otherwise
+   * - TRIM0_0 to TRIM3_3
+     - input
+     - core
+     - TRIMi_b is bit b of comparator i's code, bit 3 the MSB
+   * - UV0 to UV3
+     - output
+     - core
+     - latched undershoot decision of each comparator, held for one 2 ns
+       cycle
+   * - OV
+     - output
+     - core
+     - clamp on
+
+3 Operation
+===========
+
+3.1 Arming
+----------
+
+The switches and the clamp act only while ARM is high. ARM rises a counted
+settling time of 144 ns after EN is high, TRIM_MODE is low and CLK is
+present have all held, so REF has settled through the filter bypass before
+a switch may close. ARM falls within 1 ns when EN falls or TRIM_MODE rises,
+and within 10 ns of the last CLK edge. While the macro is disarmed and not
+in trim mode, the decision latches are cleared, the switch gates and the
+clamp gate are low, and the filter resistor is bypassed, so REF follows the
+divider with no lag. The phase outputs are held low while the decision
+latches are cleared, so the comparators rest during the settling time.
+
+3.2 Trim mode
+-------------
+
+With TRIM_MODE high the macro is disarmed, but the phases run and the
+decision latches keep working, so UV0 to UV3 carry every decision. A gate
+between each latch and its level shifter keeps the slices off. REF is
+connected to VREF_TRIM through a transmission gate. EN selects the source
+of REF. With EN high the filter stays connected and VREF_TRIM can be read
+with a high-impedance meter. With EN low the filter path opens, and the
+voltage driven on VREF_TRIM sets REF without loading the divider.
+
+4 Trim procedure
+================
+
+The trim is done at 27 C, VDDH = 3.3 V. A higher code raises the threshold
+of a comparator, so its trip point moves deeper below the settled rail. One
+code step is about 2 mV referred to the rail, and code 8 is near zero
+offset.
+
+1. Set TRIM_MODE and EN high, hold VDD at 1.220 V, wait 1 us and read
+   VREF_TRIM with a meter of at least 10 Mohm. This is REF for a settled
+   rail of 1.220 V on this die, divider mismatch included.
+2. Set EN low, hold VDD at 1.200 V and drive VREF_TRIM with the value read.
+   The rail now stands 20 mV below the settled rail that VREF_TRIM
+   represents.
+3. For each bit from the MSB down, set the bit, wait 4 ns, and take the
+   majority of 15 decisions on UVi. Keep the bit if the majority flags
+   undershoot.
+4. Drive VREF_TRIM half an LSB lower (0.6 mV) and take the majority again
+   at the final code. If the comparator still flags undershoot, the next
+   code up is nearer and is taken.
+5. Leave trim mode and program the four codes.
+
+5 Integration
+=============
+
+The macro was characterised with the bench conditions below. Each rail runs
+through 2 nH and 0.1 ohm of package. The core rail carries 3.6 nF of other
+on-die decap besides the macro, the macro's own 280 pF, and the load. The
+high rail carries 1 nF of on-die decap, which the integrator must provide,
+because the recharge of the bank draws up to 250 pC from it after a droop.
+CLK, EN and TRIM_MODE come from on-die buffers on the core rail, and each
+trim bit is tied to a rail through 1 kohm. VREF_TRIM may float in normal
+operation. Its switch is open whenever TRIM_MODE is low.
+
+The FAST_UV tap carries an 8 pF lead capacitor from VDD, so during a fast
+droop the detectors act about 0.6 ns earlier than the rail alone would make
+them. For a step of the rail the tap overshoots for a few nanoseconds, which
+makes the trip point for a step shallower than the settled trip point. The
+trip point in section 6 is the settled one.
