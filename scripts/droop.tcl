@@ -48,19 +48,5 @@ proc droop::figures {table} {
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "droop.tcl"} {
-    if {[llength $argv] != 1} {
-        puts stderr "usage: droop.tcl FILE (relative to SIGNOFF_DIR where set)"
-        exit 2
-    }
-    set path [lindex $argv 0]
-    if {[info exists env(SIGNOFF_DIR)] && [file pathtype $path] eq "relative"} {
-        set path [file join $env(SIGNOFF_DIR) $path]
-    }
-    if {[catch {droop::figures [waveform::read $path]} figures]} {
-        puts stderr "Error: $figures"
-        exit 1
-    }
-    dict for {name value} $figures {
-        puts [format "%s = %.6g" $name $value]
-    }
+    waveform::post droop.tcl droop::figures $argv
 }

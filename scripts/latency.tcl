@@ -26,6 +26,16 @@ proc latency::rises {times values level} {
     return $found
 }
 
+# First of the ordered times later than start, or {} where there is none.
+proc latency::first_after {times start} {
+    foreach time $times {
+        if {$time > $start} {
+            return $time
+        }
+    }
+    return {}
+}
+
 # Columns: time, step monitor, VDD, VDDH, PH0 to PH3, GN0 to GN3.
 proc latency::figures {table} {
     variable settle
@@ -38,22 +48,9 @@ proc latency::figures {table} {
     set counted 0
     for {set i 0} {$i < 4} {incr i} {
         set edges [rises $times [waveform::column $table [expr {4 + $i}]] [expr {0.5 * $rail}]]
-        set edge {}
-        foreach time $edges {
-            if {$time > $start} {
-                set edge $time
-                break
-            }
-        }
+        set edge [first_after $edges $start]
         if {$edge eq {} || $edge - $start < $settle} continue
-        set gates [rises $times [waveform::column $table [expr {8 + $i}]] [expr {0.5 * $high}]]
-        set gate {}
-        foreach time $gates {
-            if {$time > $edge} {
-                set gate $time
-                break
-            }
-        }
+        set gate [first_after [rises $times [waveform::column $table [expr {8 + $i}]] [expr {0.5 * $high}]] $edge]
         if {$gate eq {}} {
             error "latency: switch $i never turns on after its sampling edge"
         }
@@ -69,19 +66,5 @@ proc latency::figures {table} {
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "latency.tcl"} {
-    if {[llength $argv] != 1} {
-        puts stderr "usage: latency.tcl FILE (relative to SIGNOFF_DIR where set)"
-        exit 2
-    }
-    set path [lindex $argv 0]
-    if {[info exists env(SIGNOFF_DIR)] && [file pathtype $path] eq "relative"} {
-        set path [file join $env(SIGNOFF_DIR) $path]
-    }
-    if {[catch {latency::figures [waveform::read $path]} figures]} {
-        puts stderr "Error: $figures"
-        exit 1
-    }
-    dict for {name value} $figures {
-        puts [format "%s = %.6g" $name $value]
-    }
+    waveform::post latency.tcl latency::figures $argv
 }

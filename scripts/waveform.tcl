@@ -111,3 +111,27 @@ proc waveform::extreme {kind times values from to} {
     }
     return [list $best $when]
 }
+
+# ---------------------------------------------------------------------------
+# Post-processing entry point
+# ---------------------------------------------------------------------------
+# Runs figures (a command taking a table) on the file named on the command
+# line, relative to SIGNOFF_DIR where that is set, and prints each figure as
+# name = value. Any error is printed and ends the script with status 1.
+proc waveform::post {script figures arguments} {
+    if {[llength $arguments] != 1} {
+        puts stderr "usage: $script FILE (relative to SIGNOFF_DIR where set)"
+        exit 2
+    }
+    set path [lindex $arguments 0]
+    if {[info exists ::env(SIGNOFF_DIR)] && [file pathtype $path] eq "relative"} {
+        set path [file join $::env(SIGNOFF_DIR) $path]
+    }
+    if {[catch {{*}$figures [waveform::read $path]} result]} {
+        puts stderr "Error: $result"
+        exit 1
+    }
+    dict for {name value} $result {
+        puts [format "%s = %.6g" $name $value]
+    }
+}
