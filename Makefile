@@ -1,9 +1,9 @@
 # ---------------------------------------------------------------------------
 # Makefile    cuadecap benches, tests and sign-off
 # ---------------------------------------------------------------------------
-CONFIG  := signoff/cuadecap.toml
-RUN_DIR := build/signoff/cuadecap
-OFFSET  ?= 0
+CONFIG    := signoff/cuadecap.toml
+DROOP_DIR := build/signoff/cuadecap.sim.droop/spec/droop
+OFFSET    ?= 0
 
 .PHONY: all droop check test signoff sweep layout flow clean
 
@@ -11,8 +11,9 @@ all: check
 
 # droop bench at the typical corner, with its plot
 droop:
+	mkdir -p build
 	signoff sim $(CONFIG) droop --corner tt --at step_offset_ps=$(OFFSET) | tee build/droop_tt.log
-	tclsh scripts/plot_droop.tcl $$(ls -d $(RUN_DIR)/spec/droop/tt*/ | head -n 1)droop.dat doc/droop_tt.png
+	tclsh scripts/plot_droop.tcl $$(ls -d $(DROOP_DIR)/tt*/ | head -n 1)droop.dat doc/droop_tt.png
 
 test:
 	tclsh tests/run.tcl

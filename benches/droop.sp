@@ -40,9 +40,10 @@ Vstep    step     0     pwl(0 0 {tstep} 0 {tstep+1n} 1)
 .tran 10p {tstop}
 .save v(vdd_a) v(vss_a) v(vdd_p) v(vss_p) v(step) v(vddh_a)
 + v(xmacro.gn0) v(xmacro.gn1) v(xmacro.gn2) v(xmacro.gn3) v(ov)
++ v(xmacro.xslice0.ct) v(xmacro.xslice1.ct) v(xmacro.xslice2.ct) v(xmacro.xslice3.ct)
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata droop.dat v(vdd_a,vss_a) v(vdd_p,vss_p) v(step) v(xmacro.gn0) v(xmacro.gn1) v(xmacro.gn2) v(xmacro.gn3) v(ov) v(vddh_a,vss_a)
+wrdata droop.dat v(vdd_a,vss_a) v(vdd_p,vss_p) v(step) v(xmacro.gn0) v(xmacro.gn1) v(xmacro.gn2) v(xmacro.gn3) v(ov) v(vddh_a,vss_a) v(xmacro.xslice0.ct,vss_a) v(xmacro.xslice1.ct,vss_a) v(xmacro.xslice2.ct,vss_a) v(xmacro.xslice3.ct,vss_a)
 .endc

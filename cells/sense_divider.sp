@@ -20,6 +20,14 @@ Xp A ONB B VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68
 .ends divider_switch
 
 * ---------------------------------------------------------------------------
+* Wide transmission gate
+* ---------------------------------------------------------------------------
+.subckt bypass_switch A B ON ONB VDD VSS
+Xn A ON  B VSS sg13_lv_nmos w=20u l=0.13u ng=4 as=4.25p ad=3.4p ps=24.3u pd=16.4u
+Xp A ONB B VDD sg13_lv_pmos w=40u l=0.13u ng=4 as=8.5p  ad=6.8p ps=44.3u pd=36.4u
+.ends bypass_switch
+
+* ---------------------------------------------------------------------------
 * sense_divider
 * ---------------------------------------------------------------------------
 .subckt sense_divider VDD VSS CLR EN TRIM_MODE VREF_TRIM FAST_UV FAST_OV REF
@@ -133,8 +141,11 @@ Xfilter    REF_TAP filter_mid VSS rppd w=0.5u l=25u
 Xfilter_on filter_mid REF filter_on filter_onb VDD VSS divider_switch
 Xfilter_c  REF VSS cap_cmim w=51.6u l=51.6u
 
-* bypass while disarmed, about 1 kohm
-Xbypass REF_TAP REF CLR clr_b VDD VSS divider_switch
+* bypass while disarmed
+* At ss_cold, Vtn + |Vtp| is close to VDD, so a transmission gate at
+* mid-rail barely conducts. Ten times the width lets REF follow the tap after
+* trim mode has left it at 0 V, within 4 mV at the re-arm instead of 40 mV.
+Xbypass REF_TAP REF CLR clr_b VDD VSS bypass_switch
 
 * trim switch
 * EN low in trim mode opens the filter path, so VREF_TRIM drives REF with no

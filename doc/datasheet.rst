@@ -144,3 +144,193 @@ droop the detectors act about 0.6 ns earlier than the rail alone would make
 them. For a step of the rail the tap overshoots for a few nanoseconds, which
 makes the trip point for a step shallower than the settled trip point. The
 trip point in section 6 is the settled one.
+
+6 Characteristics
+=================
+
+The table lists every row of the specification with its limit and the worst
+figure over the corners, step offsets and mismatch samples of one sign-off
+run on commit 3dec095, all from the schematic. Rows marked missed or not
+measured are on the pending list.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Unit
+     - Where
+     - Status
+   * - Worst droop, active over passive, typical corner
+     - at most 0.7
+     - 0.69938
+     - ratio
+     - tt step_offset_ps=187.5
+     - met on the schematic
+   * - Worst droop, active over passive
+     - at most 0.7
+     - 0.7951
+     - ratio
+     - ss_hot step_offset_ps=250
+     - missed on the schematic
+   * - Peak overshoot after the step, active over passive
+     - at most 1
+     - 0.37594
+     - ratio
+     - ss_hot step_offset_ps=250
+     - met on the schematic
+   * - Switches open and bank recharged after the step
+     - at most 1000
+     - 168.86
+     - ns
+     - ss_hot
+     - met on the schematic
+   * - Undershoot trip point after trim, each comparator
+     - at least -26, at most -14
+     - -28.69
+     - mV
+     - ff_hot sample 5
+     - missed on the schematic
+   * - Untrimmed trip point, comparator 0
+     - at least -40, at most 0
+     - none
+     - mV
+     - none
+     - not measured (stretch)
+   * - Untrimmed trip point, comparator 1
+     - at least -40, at most 0
+     - none
+     - mV
+     - none
+     - not measured (stretch)
+   * - Untrimmed trip point, comparator 2
+     - at least -40, at most 0
+     - none
+     - mV
+     - none
+     - not measured (stretch)
+   * - Untrimmed trip point, comparator 3
+     - at least -40, at most 0
+     - none
+     - mV
+     - none
+     - not measured (stretch)
+   * - Sampling edge to switch gate at half the high rail
+     - at most 0.9
+     - 1.6023
+     - ns
+     - ss_hot
+     - missed on the schematic
+   * - VDD power when idle
+     - at most 1.8
+     - 0.88042
+     - mW
+     - tt
+     - met on the schematic
+   * - High-rail leakage when idle
+     - at most 2
+     - 0.74023
+     - uA
+     - ff_hot
+     - met on the schematic
+   * - Peak switch or clamp gate while disarmed and just after re-arming
+     - at most 0.3
+     - 1.1554
+     - V
+     - ss_cold vdd_first=1
+     - missed on the schematic
+   * - EN rising to bank charged and detectors armed
+     - at most 1
+     - 0.14497
+     - us
+     - ss_hot vdd_first=0
+     - met on the schematic
+   * - Worst droop, model against transistors
+     - at most 5
+     - none
+     - mV
+     - none
+     - not measured
+   * - Trim search result against the best code
+     - at most 1
+     - none
+     - LSB
+     - none
+     - not measured
+   * - Failed checks of the self-checking trim bench
+     - at most 0
+     - none
+     - ratio
+     - none
+     - not measured
+   * - Unknown trim outputs after reset, Icarus
+     - at most 0
+     - none
+     - ratio
+     - none
+     - not measured
+   * - Worst slack of the routed trim logic, slow corner, 5% derate
+     - at least 0
+     - none
+     - ns
+     - none
+     - not measured
+   * - Worst slack of the routed trim logic, fast corner, 5% derate
+     - at least 0
+     - none
+     - ns
+     - none
+     - not measured
+   * - Routing and DRC violations of the trim logic
+     - at most 0
+     - none
+     - ratio
+     - none
+     - not measured
+   * - Slice current at turn-on, Vgs = VDDH - VDD
+     - at least 15, at most 25
+     - 15.286
+     - mA
+     - ss_hot
+     - met on the schematic
+   * - Slice recharge time constant
+     - at most 60
+     - 39.848
+     - ns
+     - ss_hot
+     - met on the schematic
+   * - Divider current from VDD
+     - at most 100
+     - 68.202
+     - uA
+     - ff_hot
+     - met on the schematic
+   * - FAST_UV over REF at a settled rail, as a share of the rail
+     - at least 1.6, at most 1.75
+     - 1.6953
+     - %
+     - ff_hot
+     - met on the schematic
+   * - REF over FAST_OV at a settled rail, as a share of the rail
+     - at least 2.4, at most 2.6
+     - 2.4829
+     - %
+     - ff_hot
+     - met on the schematic
+   * - Reference filter time constant
+     - at least 50, at most 120
+     - 110.18
+     - ns
+     - ss_cold
+     - met on the schematic
+
+7 Waveforms
+===========
+
+The droop bench at tt with the load step 187.5 ps into the sampling slot, the
+worst offset at that corner, is shown below (``make droop OFFSET=187.5``, from
+the schematic). The four slices fire 0.5 ns apart, their top plates fall
+from 3.3 V towards VDD, and the recharge starts once the switches open.
+
+.. image:: droop_tt.png

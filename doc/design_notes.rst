@@ -183,3 +183,24 @@ the rebound after the slices open, the clamp fired with the rail only
 13 mV above its level before the step, drew about 50 mA and caused a second,
 smaller droop. This is a limit of a reference that follows the settled rail
 with a 50 to 120 ns filter, and it is left open.
+
+1.17 Re-arming after trim mode at ss_cold
+-----------------------------------------
+
+The startup bench leaves trim mode with VREF_TRIM at 0 V, so REF must be
+reloaded from the divider during the 144 ns before the macro re-arms. At
+ss_cold the clamp fired 15 ns after re-arming (1.16 V on its gate, both
+supply orders). REF reloads through the filter bypass, a transmission gate
+at mid-rail, and at ss_cold Vtn + |Vtp| is close to the 1.14 V supply, so
+the 2 um and 4 um gate barely conducted. Drawing charge from the tap also
+pulled the tap down, and REF still lagged it by about 40 mV at the inputs
+when the macro re-armed, so FAST_OV stood above REF. The bypass gate is now
+20 um and 40 um wide, and REF lags the tap by about 4 mV at re-arm.
+
+1.18 CPU time
+-------------
+
+The whole sign-off run took 54 minutes on 8 cores and 398 CPU minutes. The
+longest single runs are the startup bench's, about 25 CPU minutes each at
+the slow corners for 680 ns of the whole macro, and a droop run takes about
+4 CPU minutes for 34 ns.

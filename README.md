@@ -12,23 +12,69 @@ footprint, at every corner from -40 to 125 C.
 ## Block diagram
 
 ```
-             VDD ──┬──────────────┬──────────────────────────┬──────────┐
-                   │              │                          │          │
-             ┌─────┴──────┐  FAST_UV, REF  ┌───────────────┐ FIRE0..3 ┌─┴──────────┐ GN, GP ┌─────────────┐
-             │sense_divider├──────────────►│ detector_core ├─────────►│ gate_driver├───────►│ bank_slice  │ x4
-             └─────┬──────┘               │ 4 comparators │  (VDDH)  │     x4     │        │ 30 pF, switch│
-                   │ FAST_OV, REF         │ + trim + DCVS │          └────────────┘        └──────┬──────┘
-                   ▼                      └───────▲───────┘                                       │
-           ┌───────────────┐                      │ PH0..3, ARM, CLR                           VDDH, VSS
-           │overshoot_clamp│◄─────────────────────┤
-           │4 comparators  │               ┌──────┴──────┐
-           │+ shunt NMOS   │               │  phase_gen  │◄── CLK (2 GHz), EN, TRIM_MODE
-           └───────────────┘               └─────────────┘
+                    VDD, VSS (core rail)                         VDDH
+                        |                                          |
+  +---------------+  FAST_UV, REF   +----------------+  FIRE0..3  +-------------+  GN, GP  +------------+
+  | sense_divider |---------------->| detector_core  |----------->| gate_driver |-------->| bank_slice |
+  | taps, filter, |                 | 4 comparators  |   (VDDH)   |     x4      |         | 30 pF, x4  |
+  | trim switch   |--+              | trim, DCVS     |            +-------------+         +------------+
+  +---------------+  | FAST_OV, REF +----------------+
+                     |                  ^  UV0..3 out
+                     v                  |  PH0..3, ARM, CLR
+  +-----------------+           +-------------+
+  | overshoot_clamp |<----------|  phase_gen  |<--- CLK (2 GHz), EN, TRIM_MODE
+  | 4 comparators,  |           +-------------+
+  | shunt NMOS      |---> OV
+  +-----------------+
 ```
+
+The blocks are hand-written SPICE subcircuits in cells/, one a file, and
+cells/cuadecap.sp only connects them. The datasheet is doc/datasheet.rst.
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from one `signoff run signoff/cuadecap.toml` on a
+clean clone of commit 3dec095 (54 minutes on 8 cores), all from the
+schematic with estimated wire loads. Nothing is drawn yet. The verdict of
+that run was SIGNOFF FAIL, because the rows that it missed were not yet on
+the pending list. They are now, with their figures, so the run gives
+SIGNOFF OPEN, and the macro is not signed off. The bypass switch of the
+divider was widened after that run (section 1.17 of the design notes), and
+the startup figure at ss_cold below was measured again afterwards.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Worst droop, active over passive, typical corner | at most 0.7 | 0.69938 |  | tt step_offset_ps=187.5 | 0.64641 | 0.69938 | met on the schematic |
+| Worst droop, active over passive | at most 0.7 | 0.7951 |  | ss_hot step_offset_ps=250 | 0.64285 | 0.7951 | missed on the schematic |
+| Peak overshoot after the step, active over passive | at most 1 | 0.37594 |  | ss_hot step_offset_ps=250 | 0 | 0.37594 | met on the schematic |
+| Switches open and bank recharged after the step | at most 1000 | 168.86 | ns | ss_hot | 105.79 | 168.86 | met on the schematic |
+| Undershoot trip point after trim, each comparator | at least -26, at most -14 | -28.69 | mV | ff_hot sample 5 | -28.69 | -27.14 | missed on the schematic |
+| Untrimmed trip point, comparator 0 | at least -40, at most 0 |  | mV |  |  |  | not measured (stretch) |
+| Untrimmed trip point, comparator 1 | at least -40, at most 0 |  | mV |  |  |  | not measured (stretch) |
+| Untrimmed trip point, comparator 2 | at least -40, at most 0 |  | mV |  |  |  | not measured (stretch) |
+| Untrimmed trip point, comparator 3 | at least -40, at most 0 |  | mV |  |  |  | not measured (stretch) |
+| Sampling edge to switch gate at half the high rail | at most 0.9 | 1.6023 | ns | ss_hot | 1.3934 | 1.6023 | missed on the schematic |
+| VDD power when idle | at most 1.8 | 0.88042 | mW | tt | 0.88042 | 0.88042 | met on the schematic |
+| High-rail leakage when idle | at most 2 | 0.74023 | uA | ff_hot | 0.74023 | 0.74023 | met on the schematic |
+| Peak switch or clamp gate while disarmed and just after re-arming | at most 0.3 | 1.1554 | V | ss_cold vdd_first=1 | 0.028741 | 1.1554 | missed on the schematic |
+| EN rising to bank charged and detectors armed | at most 1 | 0.14497 | us | ss_hot vdd_first=0 | 0.14429 | 0.14497 | met on the schematic |
+| Worst droop, model against transistors | at most 5 |  | mV |  |  |  | not measured |
+| Trim search result against the best code | at most 1 |  | LSB |  |  |  | not measured |
+| Failed checks of the self-checking trim bench | at most 0 |  |  |  |  |  | not measured |
+| Unknown trim outputs after reset, Icarus | at most 0 |  |  |  |  |  | not measured |
+| Worst slack of the routed trim logic, slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Worst slack of the routed trim logic, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Routing and DRC violations of the trim logic | at most 0 |  |  |  |  |  | not measured |
+| Slice current at turn-on, Vgs = VDDH - VDD | at least 15, at most 25 | 15.286 | mA | ss_hot | 15.286 | 24.256 | met on the schematic |
+| Slice recharge time constant | at most 60 | 39.848 | ns | ss_hot | 21.901 | 39.848 | met on the schematic |
+| Divider current from VDD | at most 100 | 68.202 | uA | ff_hot | 51.557 | 68.202 | met on the schematic |
+| FAST_UV over REF at a settled rail, as a share of the rail | at least 1.6, at most 1.75 | 1.6953 | % | ff_hot | 1.6777 | 1.6953 | met on the schematic |
+| REF over FAST_OV at a settled rail, as a share of the rail | at least 2.4, at most 2.6 | 2.4829 | % | ff_hot | 2.4829 | 2.501 | met on the schematic |
+| Reference filter time constant | at least 50, at most 120 | 110.18 | ns | ss_cold | 65.456 | 110.18 | met on the schematic |
+
+The droop bench at tt, with the step at 187.5 ps, the worst offset:
+
+![droop at tt](doc/droop_tt.png)
 
 ## Tools
 
