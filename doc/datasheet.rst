@@ -139,8 +139,8 @@ CLK, EN and TRIM_MODE come from on-die buffers on the core rail, and each
 trim bit is tied to a rail through 1 kohm. VREF_TRIM may float in normal
 operation. Its switch is open whenever TRIM_MODE is low.
 
-The FAST_UV tap carries an 8 pF lead capacitor from VDD, so during a fast
-droop the detectors act about 0.6 ns earlier than the rail alone would make
+The FAST_UV tap carries a 14 pF lead capacitor from VDD, so during a fast
+droop the detectors act about 1 ns earlier than the rail alone would make
 them. For a step of the rail the tap overshoots for a few nanoseconds, which
 makes the trip point for a step shallower than the settled trip point. The
 trip point in section 6 is the settled one.
