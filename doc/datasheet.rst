@@ -151,7 +151,9 @@ trip point in section 6 is the settled one.
 The table lists every row of the specification with its limit and the worst
 figure over the corners, step offsets and mismatch samples of one sign-off
 run on commit 3dec095, all from the schematic. Rows marked missed or not
-measured are on the pending list.
+measured are on the pending list. The startup row was measured again at
+ss_cold after the filter bypass gate was widened: 0.282 V with VDD first and
+0.043 V with VDDH first, so it is met.
 
 .. list-table::
    :header-rows: 1

@@ -72,6 +72,12 @@ the startup figure at ss_cold below was measured again afterwards.
 | REF over FAST_OV at a settled rail, as a share of the rail | at least 2.4, at most 2.6 | 2.4829 | % | ff_hot | 2.4829 | 2.501 | met on the schematic |
 | Reference filter time constant | at least 50, at most 120 | 110.18 | ns | ss_cold | 65.456 | 110.18 | met on the schematic |
 
+After the bypass gate was widened, `signoff sim signoff/cuadecap.toml
+startup --corner ss_cold` gave a peak gate of 0.282 V (VDD first) and
+0.043 V (VDDH first), with the clamp gate at 0.025 V, so startup_quiet is
+met and is not on the pending list. The droop bench at tt with the step at
+187.5 ps gave 0.6994 again after that change.
+
 The droop bench at tt, with the step at 187.5 ps, the worst offset:
 
 ![droop at tt](doc/droop_tt.png)
