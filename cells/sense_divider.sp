@@ -135,8 +135,6 @@ Xlead      FAST_UV VDD cap_cmim w=96.6u l=96.6u
 * reference filter, about 80 ns
 * 13 kohm of rppd and 4 pF. rhigh would be smaller, but its temperature
 * coefficient spread the time constant from 53 to 143 ns over the corners.
-* The filter capacitor matches the tap capacitance, so the comparators'
-* kickback lands on both inputs alike.
 Xfilter    REF_TAP filter_mid VSS rppd w=0.5u l=25u
 Xfilter_on filter_mid REF filter_on filter_onb VDD VSS divider_switch
 Xfilter_c  REF VSS cap_cmim w=51.6u l=51.6u
