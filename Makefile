@@ -5,12 +5,22 @@ CONFIG    := signoff/cuadecap.toml
 DROOP_DIR := build/signoff/cuadecap.sim.droop/spec/droop
 OFFSET    ?= 0
 
-.PHONY: all droop check test signoff sweep layout flow clean
+# a failed bench must fail the target, also through tee
+SHELL       := /bin/bash
+.SHELLFLAGS := -o pipefail -c
+
+.PHONY: all tools droop check test signoff sweep layout flow clean
 
 all: check
 
+# tools that the machine image may lack
+tools:
+	@command -v gnuplot >/dev/null || { apt-get update -qq && \
+	    DEBIAN_FRONTEND=noninteractive apt-get install -y -qq gnuplot-nox >/dev/null; }
+	@command -v gnuplot >/dev/null || { echo "tools: gnuplot could not be installed" >&2; exit 1; }
+
 # droop bench at the typical corner, with its plot
-droop:
+droop: tools
 	mkdir -p build
 	signoff sim $(CONFIG) droop --corner tt --at step_offset_ps=$(OFFSET) | tee build/droop_tt.log
 	tclsh scripts/plot_droop.tcl $$(ls -d $(DROOP_DIR)/tt*/ | head -n 1)droop.dat doc/droop_tt.png

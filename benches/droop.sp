@@ -38,12 +38,16 @@ Vstep    step     0     pwl(0 0 {tstep} 0 {tstep+1n} 1)
 * Run
 * ---------------------------------------------------------------------------
 .tran 10p {tstop}
-.save v(vdd_a) v(vss_a) v(vdd_p) v(vss_p) v(step) v(vddh_a)
-+ v(xmacro.gn0) v(xmacro.gn1) v(xmacro.gn2) v(xmacro.gn3) v(ov)
+.save v(vdd_a) v(vss_a) v(vdd_p) v(vss_p) v(step) v(vddh_a) v(ov)
++ v(xmacro.gn0) v(xmacro.gn1) v(xmacro.gn2) v(xmacro.gn3)
 + v(xmacro.xslice0.ct) v(xmacro.xslice1.ct) v(xmacro.xslice2.ct) v(xmacro.xslice3.ct)
++ v(xmacro.ph0) v(xmacro.ph1) v(xmacro.ph2) v(xmacro.ph3)
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata droop.dat v(vdd_a,vss_a) v(vdd_p,vss_p) v(step) v(xmacro.gn0) v(xmacro.gn1) v(xmacro.gn2) v(xmacro.gn3) v(ov) v(vddh_a,vss_a) v(xmacro.xslice0.ct,vss_a) v(xmacro.xslice1.ct,vss_a) v(xmacro.xslice2.ct,vss_a) v(xmacro.xslice3.ct,vss_a)
+wrdata droop.dat v(vdd_a,vss_a) v(vdd_p,vss_p) v(step)
++ v(xmacro.gn0,vss_a) v(xmacro.gn1,vss_a) v(xmacro.gn2,vss_a) v(xmacro.gn3,vss_a) v(ov,vss_a) v(vddh_a,vss_a)
++ v(xmacro.xslice0.ct,vss_a) v(xmacro.xslice1.ct,vss_a) v(xmacro.xslice2.ct,vss_a) v(xmacro.xslice3.ct,vss_a)
++ v(xmacro.ph0,vss_a) v(xmacro.ph1,vss_a) v(xmacro.ph2,vss_a) v(xmacro.ph3,vss_a)
 .endc

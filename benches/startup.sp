@@ -10,22 +10,25 @@
 * Sequence
 * ---------------------------------------------------------------------------
 * Each supply ramps in 100 ns with the clock stopped and EN low. The clock
-* starts at 230 ns and EN rises at 240 ns. The clock stops from 400 to
-* 500 ns, and TRIM_MODE is high from 500 to 520 ns with VREF_TRIM at 0 V.
+* starts at 230 ns, and trim mode is passed from 235 to 255 ns with EN low, so
+* VREF_TRIM (0 V) drives REF. EN rises at 260 ns, and the macro must arm with
+* REF reloaded from 0 V, which is the case after every trim. The clock stops
+* at 420 ns, once the macro is armed, and stays stopped to the end.
 .param first_on=20n second_on=120n
 .param vdd_on={vdd_first > 0.5 ? first_on : second_on}
 .param vddh_on={vdd_first > 0.5 ? second_on : first_on}
-.param ten=240n tstop_clock=400n trestart=500n tleave=520n
+.param tenter=235n tleave=255n ten=260n tstop_clock=420n
 
 Vboard_a board_a  0       pwl(0 0 {vdd_on} 0 {vdd_on+100n} {vdd})
 Vboard_h board_h  0       pwl(0 0 {vddh_on} 0 {vddh_on+100n} {vddh})
-Vclock   clock_in restart pulse(0 {vdd} 230n 30p 30p 0.22n 0.5n 340)
-Vrestart restart  vss_a   pulse(0 {vdd} {trestart} 30p 30p 0.22n 0.5n)
+Vclock   clock_in vss_a   pulse(0 {vdd} 230n 30p 30p 0.22n 0.5n 380)
+Vtm      tm_in    vss_a   pwl(0 0 {tenter} 0 {tenter+0.1n} {vdd} {tleave} {vdd} {tleave+0.1n} 0)
 Ven      en_in    vss_a   pwl(0 0 {ten} 0 {ten+0.1n} {vdd})
-Vtm      tm_in    vss_a   pwl(0 0 {trestart} 0 {trestart+0.1n} {vdd} {tleave} {vdd} {tleave+0.1n} 0)
 Rvref    vref     vss_a   100
 
-.tran 20p 680n
+* The running clock sets its own steps. The 0.2 ns limit lets the ramps and
+* the stopped clock go by in long steps.
+.tran 0.2n 520n
 .save v(vss_a) v(vddh_a) v(xmacro.arm) v(ov)
 + v(xmacro.gn0) v(xmacro.gn1) v(xmacro.gn2) v(xmacro.gn3)
 + v(xmacro.xslice0.ct) v(xmacro.xslice1.ct) v(xmacro.xslice2.ct) v(xmacro.xslice3.ct)
@@ -33,8 +36,8 @@ Rvref    vref     vss_a   100
 * ---------------------------------------------------------------------------
 * Figures
 * ---------------------------------------------------------------------------
-.meas tran gn_peak_v max par('max(max(v(xmacro.gn0),v(xmacro.gn1)),max(v(xmacro.gn2),v(xmacro.gn3)))-v(vss_a)') from=0 to=680n
-.meas tran clamp_peak_v max par('v(ov)-v(vss_a)') from=0 to=680n
+.meas tran gn_peak_v max par('max(max(v(xmacro.gn0),v(xmacro.gn1)),max(v(xmacro.gn2),v(xmacro.gn3)))-v(vss_a)')
+.meas tran clamp_peak_v max par('v(ov)-v(vss_a)')
 .meas tran gate_peak_v param='max(gn_peak_v, clamp_peak_v)'
 .meas tran armed when par('v(xmacro.arm)-v(vss_a)')={vdd/2} rise=1
 .meas tran charged0 when par('v(xmacro.xslice0.ct)-v(vss_a)')={0.99*vddh} rise=1
@@ -44,5 +47,3 @@ Rvref    vref     vss_a   100
 .meas tran ready_us param='(max(max(armed, max(charged0, charged1)), max(charged2, charged3)) - ten)*1e6'
 .meas tran disarmed when par('v(xmacro.arm)-v(vss_a)')={vdd/2} fall=1
 .meas tran clock_loss_ns param='(disarmed - tstop_clock)*1e9'
-.meas tran rearmed when par('v(xmacro.arm)-v(vss_a)')={vdd/2} rise=2
-.meas tran rearm_ns param='(rearmed - tleave)*1e9'

@@ -17,7 +17,53 @@ proc droop::measure {times rail start stop} {
                 overshoot [expr {max(0.0, $highest - $before)}] when $when]
 }
 
-# Columns: time, active rail, passive rail, load step monitor (0 to 1).
+# Firing time of each slice after the step: its switch gate crossing half of
+# VDDH. Gates are columns 4 to 7 and VDDH column 9, all against VSS. A slice
+# that never fires gets no time and is missing from the count.
+proc droop::firing {table start} {
+    set times [waveform::column $table 0]
+    set high [waveform::average $times [waveform::column $table 9] [expr {$start - 2e-9}] $start]
+    set figures [dict create]
+    set fired 0
+    for {set i 0} {$i < 4} {incr i} {
+        set gate [waveform::column $table [expr {4 + $i}]]
+        set count [llength $times]
+        for {set k 1} {$k < $count} {incr k} {
+            if {[lindex $times $k] < $start} continue
+            set before [lindex $gate [expr {$k - 1}]]
+            set after [lindex $gate $k]
+            if {$before < 0.5 * $high && $after >= 0.5 * $high} {
+                set t0 [lindex $times [expr {$k - 1}]]
+                set t1 [lindex $times $k]
+                set when [expr {$t0 + ($t1 - $t0) * (0.5 * $high - $before) / double($after - $before)}]
+                dict set figures fire${i}_ns [expr {1e9 * ($when - $start)}]
+                incr fired
+                break
+            }
+        }
+    }
+    dict set figures slices_fired $fired
+    return $figures
+}
+
+# Largest excursion of the phases and OV outside the core rail and of the
+# switch gates outside VDDH, over the whole run. An armed start that
+# disagrees with the circuit shows here in the first time steps.
+proc droop::excursion {table} {
+    set rail [waveform::column $table 1]
+    set high [waveform::column $table 9]
+    set worst [waveform::excursion [waveform::column $table 8] $rail]
+    foreach index {14 15 16 17} {
+        set worst [expr {max($worst, [waveform::excursion [waveform::column $table $index] $rail])}]
+    }
+    foreach index {4 5 6 7} {
+        set worst [expr {max($worst, [waveform::excursion [waveform::column $table $index] $high])}]
+    }
+    return $worst
+}
+
+# Columns: time, active rail, passive rail, load step monitor (0 to 1), then
+# GN0 to GN3, OV, VDDH, CT0 to CT3 and PH0 to PH3, all against VSS.
 proc droop::figures {table} {
     set times [waveform::column $table 0]
     set active [waveform::column $table 1]
@@ -44,7 +90,8 @@ proc droop::figures {table} {
     } else {
         error "droop: the passive rail has no overshoot to compare with"
     }
-    return $figures
+    dict set figures excursion_v [droop::excursion $table]
+    return [dict merge $figures [droop::firing $table $start]]
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "droop.tcl"} {

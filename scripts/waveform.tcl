@@ -112,6 +112,23 @@ proc waveform::extreme {kind times values from to} {
     return [list $best $when]
 }
 
+# Largest excursion of a signal outside its rails, both taken against VSS:
+# the low rail is zero and the high rail is a column of its own. A signal
+# inside its rails gives a negative excursion.
+proc waveform::excursion {signal high} {
+    if {[llength $signal] != [llength $high] || [llength $signal] == 0} {
+        error "waveform: a signal and its rail differ in length"
+    }
+    set worst {}
+    foreach value $signal rail $high {
+        set beyond [expr {max($value - $rail, -$value)}]
+        if {$worst eq {} || $beyond > $worst} {
+            set worst $beyond
+        }
+    }
+    return $worst
+}
+
 # ---------------------------------------------------------------------------
 # Post-processing entry point
 # ---------------------------------------------------------------------------

@@ -20,17 +20,29 @@ proc rail {time droop overshoot} {
     return [expr {1.2 + $overshoot * sin($pi * ($time - 34e-9) / 14e-9)}]
 }
 
-proc write_case {path first second {edge rise}} {
+# Switch gate i rises from 0 to 3.3 V in 0.2 ns from fires(i) ns after the
+# step, or stays at 0 where fires(i) is empty.
+proc gate {time fire} {
+    if {$fire eq {}} {
+        return 0.0
+    }
+    set start [expr {20e-9 + $fire * 1e-9}]
+    return [expr {$time < $start ? 0.0 : min(3.3, 3.3 * ($time - $start) / 0.2e-9)}]
+}
+
+proc write_case {path first second {edge rise} {fires {2 2.5 3 3.5}}} {
     set handle [open $path w]
-    puts $handle "time active passive step"
+    puts $handle "time active passive step gn0 gn1 gn2 gn3 ov vddh ct0 ct1 ct2 ct3 ph0 ph1 ph2 ph3"
     for {set i 0} {$i <= 800} {incr i} {
         set time [expr {$i * 1e-10}]
         set step [expr {$time < 20e-9 ? 0 : ($time < 21e-9 ? ($time - 20e-9) / 1e-9 : 1)}]
         if {$edge eq "fall"} {
             set step [expr {1 - $step}]
         }
-        puts $handle [format "%.6e %.6e %.6e %.6e" $time \
-            [rail $time {*}$first] [rail $time {*}$second] $step]
+        set gates [lmap fire $fires {format %.6e [gate $time $fire]}]
+        set phases [lmap phase {0 1 2 3} {expr {($phase + int($time / 0.5e-9)) % 4 < 2 ? 1.2 : 0}}]
+        puts $handle [format "%.6e %.6e %.6e %.6e %s 0 3.3 3.3 3.3 3.3 3.3 %s" $time \
+            [rail $time {*}$first] [rail $time {*}$second] $step $gates $phases]
     }
     close $handle
 }
@@ -40,6 +52,7 @@ write_case [file join $folder known.dat] {0.05 0.02} {0.10 0.06}
 write_case [file join $folder swapped.dat] {0.10 0.06} {0.05 0.02}
 write_case [file join $folder falling.dat] {0.05 0.02} {0.10 0.06} fall
 write_case [file join $folder flat.dat] {0.05 0.02} {0.0 0.0}
+write_case [file join $folder reordered.dat] {0.05 0.02} {0.10 0.06} rise {3.5 1 {} 2}
 
 proc figures_of {name} {
     droop::figures [waveform::read [file join $::folder $name]]
@@ -59,6 +72,35 @@ test droop-known "known droops and overshoots give their ratios" -body {
          [near [dict get $f droop_passive_mv] 100 0.1] \
          [near [dict get $f overshoot_active_mv] 20 0.1]
 } -result {1 1 1 1}
+
+test droop-firing "each slice's firing time is read from its own gate" -body {
+    set f [figures_of known.dat]
+    list [near [dict get $f fire0_ns] 2.1 0.02] [near [dict get $f fire3_ns] 3.6 0.02] \
+         [dict get $f slices_fired]
+} -result {1 1 4}
+
+test droop-firing-order "a late slice, an early one and a silent one keep their places" -body {
+    set f [figures_of reordered.dat]
+    list [near [dict get $f fire0_ns] 3.6 0.02] [near [dict get $f fire1_ns] 1.1 0.02] \
+         [dict exists $f fire2_ns] [near [dict get $f fire3_ns] 2.1 0.02] [dict get $f slices_fired]
+} -result {1 1 0 1 3}
+
+test droop-excursion "phases at the rail during a droop stand outside it" -body {
+    # The phases sit at 1.2 V while the active rail droops by 50 mV, so
+    # they stand 50 mV above it at the bottom of the droop.
+    near [dict get [figures_of known.dat] excursion_v] 0.05 1e-3
+} -result 1
+
+test excursion-order "the worst excursion is found on either side and in either order" -body {
+    list [waveform::excursion {0.5 1.5 0.2} {1.2 1.2 1.2}] \
+         [waveform::excursion {0.2 1.5 0.5} {1.2 1.2 1.2}] \
+         [waveform::excursion {-0.4 1.3 0.5} {1.2 1.2 1.2}] \
+         [waveform::excursion {0.5 0.6} {1.2 1.2}]
+} -result {0.30000000000000004 0.30000000000000004 0.4 -0.5}
+
+test excursion-length "a signal and a rail of other lengths are refused" -body {
+    waveform::excursion {0.1 0.2} {1.2}
+} -returnCodes error -match glob -result {*differ in length*}
 
 test droop-swapped "active and passive are not interchangeable" -body {
     set f [figures_of swapped.dat]
