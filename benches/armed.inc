@@ -15,8 +15,8 @@
 + v(xmacro.xphase.done)={vdd} v(xmacro.xphase.done_bar)=0
 
 * phase counter
-.ic v(xmacro.xphase.xstage0.slave)=0 v(xmacro.xphase.xstage1.slave)=0
-+ v(xmacro.xphase.xstage2.slave)={vdd} v(xmacro.xphase.xstage3.slave)={vdd}
+.ic v(xmacro.xphase.s0)=0 v(xmacro.xphase.s1)=0
++ v(xmacro.xphase.s2)={vdd} v(xmacro.xphase.s3)={vdd}
 
 * decision latches cleared
 .ic v(xmacro.xdetector.xcomp0.q)={vdd} v(xmacro.xdetector.xcomp0.qb)=0 v(xmacro.xdetector.xcomp1.q)={vdd} v(xmacro.xdetector.xcomp1.qb)=0

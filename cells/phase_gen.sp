@@ -8,37 +8,39 @@
 * C2MOS master-slave flop on the shared CLK and CLK_BAR, rising-edge
 * triggered. RUN low forces the master high and RUN_BAR pulls the slave low,
 * so the phase is held low at once even with CLK stopped in either state.
-.subckt phase_flop VDD VSS CLK CLK_BAR RUN RUN_BAR HOLD D Q QB PHASE
+* The next stage reads SLAVE itself. A two-inverter output buffer made the
+* clock to data path longer than one CLK cycle at 1.00 V at the slow corner.
+* CLK_PULLUP clocks the master pull-up alone, so that stage 0 can close it
+* late.
+.subckt phase_flop VDD VSS CLK CLK_BAR CLK_PULLUP RUN RUN_BAR HOLD D SLAVE QB PHASE
 
 * master, transparent while CLK is low
-Xmaster_pd   master_p  D        VDD       VDD  sg13_lv_pmos w=1u    l=0.13u ng=1 as=0.34p  ad=0.34p  ps=2.68u pd=2.68u  $ setup at ss_cold, 60% duty
-Xmaster_pc   MASTER    CLK      master_p  VDD  sg13_lv_pmos w=1u    l=0.13u ng=1 as=0.34p  ad=0.34p  ps=2.68u pd=2.68u  $ setup at ss_cold, 60% duty
-Xmaster_nc   MASTER    CLK_BAR  master_n1 VSS  sg13_lv_nmos w=1u    l=0.13u ng=1 as=0.34p  ad=0.34p  ps=2.68u pd=2.68u  $ three-high stack
-Xmaster_nd   master_n1 D        master_n2 VSS  sg13_lv_nmos w=1u    l=0.13u ng=1 as=0.34p  ad=0.34p  ps=2.68u pd=2.68u  $ three-high stack
-Xmaster_nr   master_n2 RUN      VSS       VSS  sg13_lv_nmos w=1u    l=0.13u ng=1 as=0.34p  ad=0.34p  ps=2.68u pd=2.68u  $ three-high stack
+Xmaster_pd   master_p  D        VDD       VDD  sg13_lv_pmos w=1.5u  l=0.13u ng=1 as=0.51p  ad=0.51p  ps=3.68u pd=3.68u  $ settles in the CLK low time at 1.00 V, ss_cold
+Xmaster_pc   MASTER    CLK_PULLUP master_p VDD  sg13_lv_pmos w=1.5u  l=0.13u ng=1 as=0.51p  ad=0.51p  ps=3.68u pd=3.68u  $ settles in the CLK low time at 1.00 V, ss_cold
+Xmaster_nc   MASTER    CLK_BAR  master_n1 VSS  sg13_lv_nmos w=1.2u  l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u  $ three-high stack
+Xmaster_nd   master_n1 D        master_n2 VSS  sg13_lv_nmos w=1.2u  l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u  $ three-high stack, wider loads SLAVE
+Xmaster_nr   master_n2 RUN      VSS       VSS  sg13_lv_nmos w=1.2u  l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u  $ three-high stack
 Xmaster_pr   MASTER    RUN      VDD       VDD  sg13_lv_pmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ reset only
 Xmaster_w    MASTER    VSS      cparasitic     c=1f
 
 * slave, transparent while CLK is high
-Xslave_pm    slave_p   MASTER   VDD       VDD  sg13_lv_pmos w=1.6u  l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u  $ slave rise 120 ps at ss_cold
-Xslave_pc    SLAVE     CLK_BAR  slave_p   VDD  sg13_lv_pmos w=1.6u  l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u  $ slave rise 120 ps at ss_cold
-Xslave_nc    SLAVE     CLK      slave_n   VSS  sg13_lv_nmos w=0.8u  l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u  $ slave fall 40 ps at ss_cold
-Xslave_nm    slave_n   MASTER   VSS       VSS  sg13_lv_nmos w=0.8u  l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u  $ slave fall 40 ps at ss_cold
+Xslave_pm    slave_p   MASTER   VDD       VDD  sg13_lv_pmos w=2.4u  l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u  $ next master and QB, 45% duty at ss_cold
+Xslave_pc    SLAVE     CLK_BAR  slave_p   VDD  sg13_lv_pmos w=2.4u  l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u  $ next master and QB, 45% duty at ss_cold
+Xslave_nc    SLAVE     CLK      slave_n   VSS  sg13_lv_nmos w=1.6u  l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u  $ next master and QB, 45% duty at ss_cold
+Xslave_nm    slave_n   MASTER   VSS       VSS  sg13_lv_nmos w=1.6u  l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u  $ next master and QB, 45% duty at ss_cold
 Xslave_nr    SLAVE     RUN_BAR  VSS       VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ reset only
 Xslave_w     SLAVE     VSS      cparasitic     c=1f
 
-* outputs
-Xinvert_p    QB        SLAVE    VDD       VDD  sg13_lv_pmos w=1.2u  l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u  $ drives the phase driver
-Xinvert_n    QB        SLAVE    VSS       VSS  sg13_lv_nmos w=0.8u  l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u  $ drives the phase driver
+* output
+* QB is skewed towards its falling edge, which times the rising phase. A
+* larger inverter loads SLAVE enough to lose edges at ss_cold.
+Xinvert_p    QB        SLAVE    VDD       VDD  sg13_lv_pmos w=0.5u  l=0.13u ng=1 as=0.17p  ad=0.17p  ps=1.68u pd=1.68u  $ phase falling edge, light on SLAVE
+Xinvert_n    QB        SLAVE    VSS       VSS  sg13_lv_nmos w=1u    l=0.13u ng=1 as=0.34p  ad=0.34p  ps=2.68u pd=2.68u  $ phase rising edge
 Xinvert_w    QB        VSS      cparasitic     c=2f
 
-Xout_p       Q         QB       VDD       VDD  sg13_lv_pmos w=0.5u  l=0.13u ng=1 as=0.17p  ad=0.17p  ps=1.68u pd=1.68u  $ one flop input
-Xout_n       Q         QB       VSS       VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ one flop input
-Xout_w       Q         VSS      cparasitic     c=1f
-
 * PHASE = NOR(QB, HOLD), so the comparators rest while the macro is cleared
-Xdrive_p     drive_p   QB       VDD       VDD  sg13_lv_pmos w=6u    l=0.13u ng=2 as=1.56p  ad=1.02p  ps=13.56u pd=6.68u  $ stacked, 60 fF phase load
-Xdrive_ph    PHASE     HOLD     drive_p   VDD  sg13_lv_pmos w=6u    l=0.13u ng=2 as=1.02p  ad=1.56p  ps=6.68u pd=13.56u  $ stacked, 60 fF phase load
+Xdrive_p     drive_p   QB       VDD       VDD  sg13_lv_pmos w=4u    l=0.13u ng=2 as=1.04p  ad=0.68p  ps=9.04u pd=4.46u  $ stacked, 60 fF, light on QB for the low time
+Xdrive_ph    PHASE     HOLD     drive_p   VDD  sg13_lv_pmos w=4u    l=0.13u ng=2 as=0.68p  ad=1.04p  ps=4.46u pd=9.04u  $ stacked, 60 fF phase load
 Xdrive_n     PHASE     QB       VSS       VSS  sg13_lv_nmos w=1.5u  l=0.13u ng=1 as=0.51p  ad=0.51p  ps=3.68u pd=3.68u  $ 60 fF phase load
 Xdrive_nh    PHASE     HOLD     VSS       VSS  sg13_lv_nmos w=1u    l=0.13u ng=1 as=0.34p  ad=0.34p  ps=2.68u pd=2.68u  $ holds the phase low
 Xdrive_w     drive_p   VSS      cparasitic     c=1f
@@ -92,10 +94,28 @@ Xcount_en_w   COUNT_EN  VSS       cparasitic           c=4f
 * ---------------------------------------------------------------------------
 * Clock buffer
 * ---------------------------------------------------------------------------
-Xclock_p      CLK_BAR   CLK       VDD VDD  sg13_lv_pmos w=2u    l=0.13u ng=1 as=0.68p  ad=0.68p  ps=4.68u pd=4.68u  $ four flops, 60 ps at ss_cold
-Xclock_n      CLK_BAR   CLK       VSS VSS  sg13_lv_nmos w=1u    l=0.13u ng=1 as=0.34p  ad=0.34p  ps=2.68u pd=2.68u  $ four flops, 60 ps at ss_cold
-Xclock_w      CLK_BAR   VSS       cparasitic     c=3f
-Xclk_w        CLK       VSS       cparasitic     c=3f
+* The kit buffer that brings CLK cannot drive the flops with sharp edges at
+* 1.00 V, and its slow edges cost the latches most of each half cycle. CLK
+* therefore drives a two-inverter buffer alone, and the flops run on CLK_INT.
+Xinput_p      CLK_IN_BAR CLK        VDD VDD  sg13_lv_pmos w=3u    l=0.13u ng=1 as=1.02p  ad=1.02p  ps=6.68u  pd=6.68u   $ fanout 4 to the driver
+Xinput_n      CLK_IN_BAR CLK        VSS VSS  sg13_lv_nmos w=1.5u  l=0.13u ng=1 as=0.51p  ad=0.51p  ps=3.68u  pd=3.68u   $ fanout 4 to the driver
+Xdriver_p     CLK_INT    CLK_IN_BAR VDD VDD  sg13_lv_pmos w=8u    l=0.13u ng=1 as=2.72p  ad=2.72p  ps=16.68u pd=16.68u  $ four flops and CLK_BAR, 40 fF
+Xdriver_n     CLK_INT    CLK_IN_BAR VSS VSS  sg13_lv_nmos w=4u    l=0.13u ng=1 as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u   $ four flops and CLK_BAR, 40 fF
+Xclock_p      CLK_BAR    CLK_INT    VDD VDD  sg13_lv_pmos w=4u    l=0.13u ng=1 as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u   $ four flops, 30 fF
+Xclock_n      CLK_BAR    CLK_INT    VSS VSS  sg13_lv_nmos w=2u    l=0.13u ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u   $ four flops, 30 fF
+
+* The stage 0 master reads the Johnson inversion, one inverter later than
+* the other masters read their data. Its pull-up closes on CLK_LATE, one
+* inverter after CLK_BAR, which buys that time. A later close would let the
+* new LOOP value race through at ff.
+Xlate_p       CLK_LATE   CLK_BAR    VDD VDD  sg13_lv_pmos w=1.5u  l=0.13u ng=1 as=0.51p  ad=0.51p  ps=3.68u  pd=3.68u   $ one master pull-up
+Xlate_n       CLK_LATE   CLK_BAR    VSS VSS  sg13_lv_nmos w=1u    l=0.13u ng=1 as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u   $ one master pull-up
+
+Xclk_w        CLK        VSS        cparasitic     c=3f
+Xinput_w      CLK_IN_BAR VSS        cparasitic     c=1f
+Xclk_int_w    CLK_INT    VSS        cparasitic     c=3f
+Xclock_w      CLK_BAR    VSS        cparasitic     c=3f
+Xlate_w       CLK_LATE   VSS        cparasitic     c=1f
 
 * ---------------------------------------------------------------------------
 * Clock-loss detector
@@ -117,17 +137,32 @@ Xclock_ok     CLOCK_OK  WATCH_HI  WATCH_LO  VDD VSS  sg13g2_nor2_1
 * ---------------------------------------------------------------------------
 * Stages 0 and 1 form a two-bit Johnson counter, which has no illegal state.
 * Stages 2 and 3 only delay stage 1, so every phase leaves an identical flop.
-Xstage0  VDD VSS CLK CLK_BAR COUNT_RUN RUN_BAR CLR QB1 Q0 QB0 PH0  phase_flop
-Xstage1  VDD VSS CLK CLK_BAR COUNT_RUN RUN_BAR CLR Q0  Q1 QB1 PH1  phase_flop
-Xstage2  VDD VSS CLK CLK_BAR COUNT_RUN RUN_BAR CLR Q1  Q2 QB2 PH2  phase_flop
-Xstage3  VDD VSS CLK CLK_BAR COUNT_RUN RUN_BAR CLR Q2  Q3 QB3 PH3  phase_flop
+Xstage0  VDD VSS CLK_INT CLK_BAR CLK_LATE COUNT_RUN RUN_BAR CLR LOOP S0 QB0 PH0  phase_flop
+Xstage1  VDD VSS CLK_INT CLK_BAR CLK_INT  COUNT_RUN RUN_BAR CLR S0   S1 QB1 PH1  phase_flop
+Xstage2  VDD VSS CLK_INT CLK_BAR CLK_INT  COUNT_RUN RUN_BAR CLR S1   S2 QB2 PH2  phase_flop
+Xstage3  VDD VSS CLK_INT CLK_BAR CLK_INT  COUNT_RUN RUN_BAR CLR S2   S3 QB3 PH3  phase_flop
 
-* QB1 carries the stage 0 master input (3.1 fF of gate) and QB0 the clock of
-* the first count flop (1.2 fF). The other QB outputs are loaded to match,
-* because an unequal QB load shifts its phase by several picoseconds.
-Xload_qb0     QB0  VSS  cparasitic  c=2f    $ tops up the count clock
-Xload_qb2     QB2  VSS  cparasitic  c=3f    $ one master input
-Xload_qb3     QB3  VSS  cparasitic  c=3f    $ one master input
+* Johnson inversion
+* Its own small inverter, because QB1 carries the phase driver and was too
+* slow to reach the stage 0 master within one CLK cycle.
+Xloop_p       LOOP       S1         VDD VDD  sg13_lv_pmos w=0.6u  l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u  pd=1.88u   $ skewed, LOOP falls early on a slow SLAVE rise
+Xloop_n       LOOP       S1         VSS VSS  sg13_lv_nmos w=0.8u  l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u  pd=2.28u   $ skewed, LOOP falls early on a slow SLAVE rise
+Xloop_w       LOOP       VSS        cparasitic     c=1f
+
+* count clock
+Xcount_clock_p COUNT_CLK QB0        VDD VDD  sg13_lv_pmos w=0.5u  l=0.13u ng=1 as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u   $ one flop input
+Xcount_clock_n COUNT_CLK QB0        VSS VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u  pd=1.28u   $ one flop input
+Xcount_clock_w COUNT_CLK VSS        cparasitic     c=1f
+
+* Every SLAVE carries one master and every QB one phase driver. The loop
+* inverter and the count clock are matched by wire loads, because an unequal
+* load shifts its phase by several picoseconds.
+Xload_s0      S0   VSS  cparasitic  c=1f    $ loop inverter
+Xload_s2      S2   VSS  cparasitic  c=1f    $ loop inverter
+Xload_s3      S3   VSS  cparasitic  c=4f    $ master input and loop inverter
+Xload_qb1     QB1  VSS  cparasitic  c=1f    $ count clock
+Xload_qb2     QB2  VSS  cparasitic  c=1f    $ count clock
+Xload_qb3     QB3  VSS  cparasitic  c=1f    $ count clock
 
 * ---------------------------------------------------------------------------
 * Settling counter
@@ -138,7 +173,7 @@ Xload_qb3     QB3  VSS  cparasitic  c=3f    $ one master input
 * holds a node for up to 64 ns, which moved by less than 0.1 V at ff_hot.
 Xcount_foot   COUNT_FOOT COUNT_EN VSS VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ as master_nd
 
-Xcount0  VDD VSS QB0      Q0    COUNT_EN COUNT_FOOT BIT0 BIT0_BAR  count_flop
+Xcount0  VDD VSS QB0      COUNT_CLK COUNT_EN COUNT_FOOT BIT0 BIT0_BAR  count_flop
 Xcount1  VDD VSS BIT0_BAR BIT0  COUNT_EN VSS        BIT1 BIT1_BAR  count_flop
 Xcount2  VDD VSS BIT1_BAR BIT1  COUNT_EN VSS        BIT2 BIT2_BAR  count_flop
 Xcount3  VDD VSS BIT2_BAR BIT2  COUNT_EN VSS        BIT3 BIT3_BAR  count_flop

@@ -1,0 +1,75 @@
+* four-phase clock at a drooped core rail
+* ---------------------------------------------------------------------------
+* phases.sp    phase timing at a drooped rail and clock loss
+* ---------------------------------------------------------------------------
+.include benches/package.inc
+
+.option method=gear reltol=1e-4
+.param vdd=1.2 vddh=3.3 rail=1.0 duty=0.5 stop_level=1
+.param cycles=50 tfirst=0.2n
+.param clock_edges={8 + 4*cycles + 4}
+.param tstop_clock={tfirst + clock_edges*0.5n}
+.param tend={tstop_clock + 12n}
+.csparam rail={rail}
+
+* ---------------------------------------------------------------------------
+* Supplies
+* ---------------------------------------------------------------------------
+* The rail stands at {rail} whatever the corner's vdd, and is stiff because
+* the package network rang against the initial conditions at t = 0.
+Vrail    vdd_a   0      {rail}
+Vsense   vdd_a   vdd_phase 0
+
+* ---------------------------------------------------------------------------
+* Stimulus
+* ---------------------------------------------------------------------------
+* 2 GHz clock through a kit buffer on the same rail. It stops after
+* clock_edges cycles and rests at stop_level.
+.param clock_rest={stop_level*rail}
+.param clock_pulse={(1 - stop_level)*rail}
+.param pulse_width={(stop_level > 0.5 ? 1 - duty : duty)*0.5n - 30p}
+Vclock   clock_in 0     pulse({clock_rest} {clock_pulse} {tfirst} 30p 30p {pulse_width} 0.5n {clock_edges})
+Xclock   clock_in clk   vdd_a 0 pin_driver
+
+Renable  en      vdd_a  1k
+Rtrim    tm      0      1k
+
+* ---------------------------------------------------------------------------
+* Device under test and its loads
+* ---------------------------------------------------------------------------
+Xphase   vdd_phase 0 clk en tm ph0 ph1 ph2 ph3 arm clr phase_gen
+
+* two comparator clock inputs on each phase
+Cph0     ph0     0      60f
+Cph1     ph1     0      60f
+Cph2     ph2     0      60f
+Cph3     ph3     0      60f
+Carm     arm     0      40f
+Cclr     clr     0      80f
+
+* armed start, as in armed.inc
+.ic v(xphase.watch_hi)=0 v(xphase.watch_lo)=0
++ v(xphase.done)={rail} v(xphase.done_bar)=0
+.ic v(xphase.s0)=0 v(xphase.s1)=0 v(xphase.s2)={rail} v(xphase.s3)={rail}
+
+.tran 10p {tend}
+.save v(vdd_a) v(clk) v(arm) v(ph0) v(ph1) v(ph2) v(ph3) v(xphase.watch_hi) v(xphase.watch_lo) i(vsense)
+
+* ---------------------------------------------------------------------------
+* Figures
+* ---------------------------------------------------------------------------
+* Timing figures come from scripts/phases.tcl. Power is taken over whole
+* phase periods while the clock runs.
+.control
+set wr_singlescale
+set wr_vecnames
+run
+let tstart = 4e-9
+let tpower = tstart + 40e-9
+meas tran current avg i(vsense) from=$&tstart to=$&tpower
+let power_mw = current*rail*1e3
+echo "power_mw = $&power_mw"
+wrdata phases.dat v(vdd_a) v(clk) v(arm) v(ph0) v(ph1) v(ph2) v(ph3) v(xphase.watch_hi) v(xphase.watch_lo)
+.endc
+
+.end
