@@ -16,13 +16,13 @@ Xdivider VDD VSS clr EN TRIM_MODE VREF_TRIM fast_uv fast_ov ref sense_divider
 Xdetector VDD VSS VDDH ph0 ph1 ph2 ph3 fast_uv ref clr arm
 + TRIM0_0 TRIM0_1 TRIM0_2 TRIM0_3 TRIM1_0 TRIM1_1 TRIM1_2 TRIM1_3
 + TRIM2_0 TRIM2_1 TRIM2_2 TRIM2_3 TRIM3_0 TRIM3_1 TRIM3_2 TRIM3_3
-+ UV0 UV1 UV2 UV3 fire0 fire1 fire2 fire3 detector_core
++ UV0 UV1 UV2 UV3 fireb0 fireb1 fireb2 fireb3 detector_core
 
 * gate drivers
-Xdriver0 VDDH VSS fire0 gn0 gp0 gate_driver
-Xdriver1 VDDH VSS fire1 gn1 gp1 gate_driver
-Xdriver2 VDDH VSS fire2 gn2 gp2 gate_driver
-Xdriver3 VDDH VSS fire3 gn3 gp3 gate_driver
+Xdriver0 VDDH VSS fireb0 gn0 gp0 gate_driver
+Xdriver1 VDDH VSS fireb1 gn1 gp1 gate_driver
+Xdriver2 VDDH VSS fireb2 gn2 gp2 gate_driver
+Xdriver3 VDDH VSS fireb3 gn3 gp3 gate_driver
 
 * bank
 Xslice0 VDD VSS VDDH gn0 gp0 bank_slice
