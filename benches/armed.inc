@@ -24,9 +24,9 @@
 .ic v(xmacro.xclamp.xcomp0.q)={vdd} v(xmacro.xclamp.xcomp0.qb)=0 v(xmacro.xclamp.xcomp1.q)={vdd} v(xmacro.xclamp.xcomp1.qb)=0
 + v(xmacro.xclamp.xcomp2.q)={vdd} v(xmacro.xclamp.xcomp2.qb)=0 v(xmacro.xclamp.xcomp3.q)={vdd} v(xmacro.xclamp.xcomp3.qb)=0
 
-* level shifters low
-.ic v(xmacro.xdetector.xshift0.high)=0 v(xmacro.xdetector.xshift0.highb)={vddh} v(xmacro.xdetector.xshift1.high)=0 v(xmacro.xdetector.xshift1.highb)={vddh}
-+ v(xmacro.xdetector.xshift2.high)=0 v(xmacro.xdetector.xshift2.highb)={vddh} v(xmacro.xdetector.xshift3.high)=0 v(xmacro.xdetector.xshift3.highb)={vddh}
+* level shifters off, HIGHB is the driver input FIREB
+.ic v(xmacro.xdetector.xshift0.high)=0 v(xmacro.fireb0)={vddh} v(xmacro.xdetector.xshift1.high)=0 v(xmacro.fireb1)={vddh}
++ v(xmacro.xdetector.xshift2.high)=0 v(xmacro.fireb2)={vddh} v(xmacro.xdetector.xshift3.high)=0 v(xmacro.fireb3)={vddh}
 
 
 * StrongARMs on PH2 and PH3 precharged

@@ -10,8 +10,8 @@
 * ---------------------------------------------------------------------------
 * One channel: comparator, level shifter, gate driver and slice
 * ---------------------------------------------------------------------------
-* The shifter and driver take VDDH from their own pin so that their leakage
-* can be read apart from the slice's.
+* The comparator outputs reach the shifter through zero-volt sources, whose
+* charge on the rising edges gives the shifter's input capacitance.
 .subckt channel VDD VSS VDDH BANK_VDDH PH CLR ARM REF FAST_UV
 Xcode    t0 t1 t2 t3 VDD VSS code_pins code=8
 Xcomp    VDD VSS PH REF FAST_UV CLR t0 t1 t2 t3 decide decideb comparator
@@ -19,12 +19,16 @@ Xbuf     uv decide VDD VSS sg13g2_buf_2
 Cuv      uv VSS 50f
 Xwdec    decide  VSS cparasitic c=3f
 Xwdecb   decideb VSS cparasitic c=3f
-Xshift   VDD VSS VDDH ARM decide decideb fireb level_shifter
+Vin      decide  in  0
+Vinb     decideb inb 0
+Xshift   VDD VSS VDDH ARM in inb fireb level_shifter
 Xdriver  VDDH VSS fireb gn gp gate_driver
 Xslice   VDD VSS BANK_VDDH gn gp bank_slice
 .ends channel
 
 * a shifter, driver and slice with fixed inputs
+* Each takes VDDH from its own source, so the idle one's current is the
+* leakage of one shifter and driver.
 .subckt quiet_channel VDD VSS VDDH ARM IN INB
 Xshift   VDD VSS VDDH ARM IN INB fireb level_shifter
 Xdriver  VDDH VSS fireb gn gp gate_driver
@@ -37,7 +41,6 @@ Xslice   VDD VSS VDDH gn gp bank_slice
 Vdd      vdd      0  {vdd}
 Vlow     vdd_low  0  {low_rail}
 Vhigh    vddh     0  {vddh}
-Vhigh_l  vddh_l   0  {vddh}
 Vbank    bank     0  {vddh}
 
 * ---------------------------------------------------------------------------
@@ -78,7 +81,13 @@ Rref_l   ref_in_l ref_l     1k
 Rfast_l  uv_in_l  fast_uv_l 1k
 Cref_l   ref_l    0  1p
 Cfast_l  fast_uv_l 0 0.2p
-Xlow     vdd_low 0 vddh_l bank ph_l clr_l arm_l ref_l fast_uv_l channel
+Xlow     vdd_low 0 vddh bank ph_l clr_l arm_l ref_l fast_uv_l channel
+
+* ---------------------------------------------------------------------------
+* Armed and idle
+* ---------------------------------------------------------------------------
+Vidle_h  vddh_i   0  {vddh}
+Xidle    vdd 0 vddh_i arm inb_lo in_hi quiet_channel
 
 * ---------------------------------------------------------------------------
 * Quiet starts
@@ -98,7 +107,7 @@ Xdisarm  vdd 0 vddh_d 0 in_hi inb_lo quiet_channel
 * Run
 * ---------------------------------------------------------------------------
 .tran 0.1n 110n
-.save v(vdd) v(vdd_low) i(vhigh)
+.save v(vdd) v(vdd_low) i(vidle_h) i(v.xnominal.vin) i(v.xnominal.vinb)
 + v(xnominal.decide) v(xnominal.fireb) v(xnominal.gn) v(xnominal.gp)
 + v(xlow.decide) v(xlow.fireb) v(xlow.gn) v(xlow.gp)
 + v(xnominal.xshift.lowb) v(xnominal.xshift.low) v(xlow.xshift.lowb) v(xlow.xshift.low)
@@ -119,8 +128,12 @@ Xdisarm  vdd 0 vddh_d 0 in_hi inb_lo quiet_channel
 .meas tran gp_lead_l    trig v(xlow.gp)         val='0.9*vddh' rise=1 targ v(xlow.gn)        val='low_rail+0.5' rise=1
 .meas tran gp_lag_l     trig v(xlow.gn)         val='low_rail+0.5' fall=1 targ v(xlow.gp)    val='0.9*vddh' fall=1
 
-* idle leakage of one shifter and driver, settled
-.meas tran idle_high    avg i(vhigh) from=40n to=110n
+* input charge on the rising edges
+.meas tran q_in         integ i(v.xnominal.vin)  from=5.5n to=7.5n
+.meas tran q_inb        integ i(v.xnominal.vinb) from=7.5n to=9.5n
+
+* idle leakage of one shifter and driver
+.meas tran idle_high    avg i(vidle_h) from=10n to=110n
 
 * thin-oxide devices under the cascodes
 .meas tran thin_a       max v(xnominal.xshift.lowb) from=0 to=110n
@@ -146,6 +159,7 @@ Xdisarm  vdd 0 vddh_d 0 in_hi inb_lo quiet_channel
 .meas tran release_low_ps   param='release_l*1e12'
 .meas tran gp_lead_low_ps   param='gp_lead_l*1e12'
 .meas tran gp_lag_low_ps    param='gp_lag_l*1e12'
+.meas tran input_ff         param='max(q_in,q_inb)/vdd*1e15'
 .meas tran vddh_leakage_ua  param='-4*idle_high*1e6'
 .meas tran thin_max_v       param='max(max(thin_a,thin_b),max(thin_c,thin_d))'
 .meas tran quiet_gn_peak_v  param='max(max(peak_fast,peak_slow),peak_disarm)'

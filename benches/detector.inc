@@ -39,7 +39,7 @@ Xcode3 t30 t31 t32 t33 vdd_a vss_a code_pins code={code3}
 Xdivider vdd_a vss_a clr en tm vref fast_uv fast_ov ref sense_divider
 Xdetector vdd_a vss_a vddh_a ph0 ph1 ph2 ph3 fast_uv ref clr arm
 + t00 t01 t02 t03 t10 t11 t12 t13 t20 t21 t22 t23 t30 t31 t32 t33
-+ uv0 uv1 uv2 uv3 fire0 fire1 fire2 fire3 detector_core
++ uv0 uv1 uv2 uv3 fireb0 fireb1 fireb2 fireb3 detector_core
 
 * The overshoot comparators are stood in for by their preamplifier inputs,
 * 32 um2 of gate on REF and on FAST_OV each, which halves the cost of a run.
@@ -47,10 +47,12 @@ Cov_ref  ref     vss_a 240f
 Cov_fast fast_ov vss_a 240f
 
 * next stages
-Cfire0 fire0 vss_a 30f
-Cfire1 fire1 vss_a 30f
-Cfire2 fire2 vss_a 30f
-Cfire3 fire3 vss_a 30f
+* A gate driver with its slice takes about 200 fF of charge over a full
+* swing of FIREB.
+Cfireb0 fireb0 vss_a 200f
+Cfireb1 fireb1 vss_a 200f
+Cfireb2 fireb2 vss_a 200f
+Cfireb3 fireb3 vss_a 200f
 Cuv0   uv0   vss_a 50f
 Cuv1   uv1   vss_a 50f
 Cuv2   uv2   vss_a 50f

@@ -26,7 +26,7 @@ XSENSE_P      GN_LOW  GN      VDDH    VDDH  sg13_hv_pmos  w=1u     l=0.5u  ng=1 
 XSENSE_N      GN_LOW  GN      VSS     VSS   sg13_hv_nmos  w=1u     l=0.6u  ng=1   as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u
 
 * nand
-XRECHARGE_P1  GP      FIREB   VDDH    VDDH  sg13_hv_pmos  w=12u    l=0.5u  ng=2   as=4.08p   ad=2.28p   ps=25.36u  pd=12.76u  ; GP rise into the 12u recharge PMOS gate
+XRECHARGE_P1  GP      FIREB   VDDH    VDDH  sg13_hv_pmos  w=16u    l=0.5u  ng=4   as=4.24p   ad=3.04p   ps=26.12u  pd=17.52u  ; GP rise into the 12u recharge PMOS gate, leads GN at ff_hot
 XRECHARGE_P2  GP      GN_LOW  VDDH    VDDH  sg13_hv_pmos  w=1u     l=0.5u  ng=1   as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u   ; holds GP high while GN is high
 XRECHARGE_N1  GP      GN_LOW  STACK   VSS   sg13_hv_nmos  w=1u     l=0.6u  ng=1   as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u   ; GP fall is not timed
 XRECHARGE_N2  STACK   FIREB   VSS     VSS   sg13_hv_nmos  w=1u     l=0.6u  ng=1   as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u

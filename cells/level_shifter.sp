@@ -23,7 +23,7 @@ XARMDP   ARMD   ARMB   VDD    VDD  sg13_lv_pmos  w=1u     l=0.13u  ng=1   as=0.3
 * Disarmed, ARMED is raised to VDD rather than left floating. The cascode is
 * then off and HIGHB does not carry its channel charge through a VDDH ramp.
 XCASB    HIGHB  VDD    LOWB   VSS  sg13_hv_nmos  w=160u   l=0.6u   ng=32  as=31.9p   ad=30.4p   ps=182.8u  pd=172.2u  $ about 3 mA at ss with VDD 1.14 V, wider adds more drain than drive
-XPDB     LOWB   IN     ARMED  VSS  sg13_lv_nmos  w=12u    l=0.13u  ng=4   as=3.18p   ad=2.28p   ps=20.12u  pd=13.52u  $ 19 fF on the comparator output
+XPDB     LOWB   IN     ARMED  VSS  sg13_lv_nmos  w=11u    l=0.13u  ng=4   as=2.92p   ad=2.09p   ps=18.62u  pd=12.52u  $ under 20 fF on the comparator output at ff_hot
 XARMED   ARMED  ARMD   VSS    VSS  sg13_lv_nmos  w=60u    l=0.13u  ng=12  as=12.9p   ad=11.4p   ps=75.16u  pd=64.56u  $ wide, its drop comes off the cascode drive
 XARMEDP  ARMED  ARMD   VDD    VDD  sg13_lv_pmos  w=1u     l=0.13u  ng=1   as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u   $ cuts the cascode off while disarmed
 
@@ -32,7 +32,7 @@ XARMEDP  ARMED  ARMD   VDD    VDD  sg13_lv_pmos  w=1u     l=0.13u  ng=1   as=0.3
 * ---------------------------------------------------------------------------
 
 XCAS     HIGH   VDD    LOW    VSS  sg13_hv_nmos  w=100u   l=0.6u   ng=20  as=20.5p   ad=19p     ps=118.2u  pd=107.6u  $ pulls HIGH under the XBOOST1 threshold in 200 ps against XPU
-XPD      LOW    INB    VSS    VSS  sg13_lv_nmos  w=12u    l=0.13u  ng=4   as=3.18p   ad=2.28p   ps=20.12u  pd=13.52u  $ 19 fF on the comparator output
+XPD      LOW    INB    VSS    VSS  sg13_lv_nmos  w=11u    l=0.13u  ng=4   as=2.92p   ad=2.09p   ps=18.62u  pd=12.52u  $ under 20 fF on the comparator output at ff_hot
 XDISARM  LOW    ARMB   VSS    VSS  sg13_lv_nmos  w=1u     l=0.13u  ng=1   as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u   $ holds HIGHB high while disarmed
 
 * ---------------------------------------------------------------------------
