@@ -22,7 +22,7 @@ XARMDP   ARMD   ARMB   VDD    VDD  sg13_lv_pmos  w=1u     l=0.13u  ng=1   as=0.3
 * drive, so it is far wider than the devices it protects.
 * Disarmed, ARMED is raised to VDD rather than left floating. The cascode is
 * then off and HIGHB does not carry its channel charge through a VDDH ramp.
-XCASB    HIGHB  VDD    LOWB   VSS  sg13_hv_nmos  w=160u   l=0.6u   ng=32  as=31.9p   ad=30.4p   ps=182.8u  pd=172.2u  $ about 3 mA at ss with VDD 1.14 V, wider adds more drain than drive
+XCASB    HIGHB  VDD    LOWB   VSS  sg13_hv_nmos  w=160u   l=0.6u   ng=32  as=31.9p   ad=30.4p   ps=182.8u  pd=172.2u  $ about 2 mA at ss_hot, wider adds more drain than drive
 XPDB     LOWB   IN     ARMED  VSS  sg13_lv_nmos  w=11u    l=0.13u  ng=4   as=2.92p   ad=2.09p   ps=18.62u  pd=12.52u  $ under 20 fF on the comparator output at ff_hot
 XARMED   ARMED  ARMD   VSS    VSS  sg13_lv_nmos  w=60u    l=0.13u  ng=12  as=12.9p   ad=11.4p   ps=75.16u  pd=64.56u  $ wide, its drop comes off the cascode drive
 XARMEDP  ARMED  ARMD   VDD    VDD  sg13_lv_pmos  w=1u     l=0.13u  ng=1   as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u   $ cuts the cascode off while disarmed
@@ -39,7 +39,7 @@ XDISARM  LOW    ARMB   VSS    VSS  sg13_lv_nmos  w=1u     l=0.13u  ng=1   as=0.3
 * Pull-ups
 * ---------------------------------------------------------------------------
 
-XPU      HIGH   HIGHB  VDDH   VDDH sg13_hv_pmos  w=3u     l=0.5u   ng=1   as=1.02p   ad=1.02p   ps=6.68u   pd=6.68u   $ HIGH high within 1 ns of a decision
+XPU      HIGH   HIGHB  VDDH   VDDH sg13_hv_pmos  w=3u     l=0.5u   ng=1   as=1.02p   ad=1.02p   ps=6.68u   pd=6.68u   $ raises HIGH before BOOSTB falls
 XPUB     HIGHB  HIGH   VDDH   VDDH sg13_hv_pmos  w=1u     l=0.5u   ng=1   as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u   $ holder, a decision fights only this
 
 * A strong pull-up of HIGHB would fight every decision, so XBOOST1 and
@@ -61,6 +61,7 @@ XBOOST2  HIGHB  BOOSTB BOOST  VDDH sg13_hv_pmos  w=48u    l=0.5u   ng=8   as=10.
 * leakage. STARTB lags VDDH by about 100 ns, so XSTART holds HIGHB at VDDH
 * through a ramp of VDDH and for a few hundred nanoseconds after it, and
 * XKEEP then holds HIGH low. Settled, STARTB sits at VDDH and draws nothing.
+* A decision in those few hundred nanoseconds fights XSTART and is slow.
 XRSTART  VDDH   STARTB VSS  rhigh  w=0.5u  l=200u   $ about 0.5 Mohm
 XCSTART  STARTB VSS    cap_cmim  w=12u  l=12u       $ about 0.2 pF
 XSTART   HIGHB  STARTB VDDH   VDDH sg13_hv_pmos  w=20u    l=0.5u   ng=4   as=5.3p    ad=3.8p    ps=32.12u  pd=21.52u  $ follows a 1 ns ramp of VDDH
