@@ -1,5 +1,5 @@
 * ---------------------------------------------------------------------------
-* comparator.sp    preamplifier, StrongARM and SR latch with offset trim
+* comparator.sp    preamplifier, double-tail latch and output latch
 * ---------------------------------------------------------------------------
 
 .subckt comparator VDD VSS CLK INP INM CLR T0 T1 T2 T3 OUT OUTB
@@ -9,36 +9,49 @@
 * ---------------------------------------------------------------------------
 
 * bias and tail
-XRBIAS   VDD    BIAS   VSS  rhigh  w=0.5u  l=50u  $ about 5 uA into XBIAS at tt
-XBIAS    BIAS   BIAS   VSS    VSS  sg13_lv_nmos  w=2u     l=2u     ng=1  as=0.68p    ad=0.68p    ps=4.68u   pd=4.68u  $ long channel for a quiet mirror
-XPTAIL   PTAIL  BIAS   VSS    VSS  sg13_lv_nmos  w=4u     l=2u     ng=2  as=1.36p    ad=0.76p    ps=9.36u   pd=4.76u  $ twice the reference, about 10 uA
+XRBIAS   VDD    BIAS   VSS  rhigh  w=0.5u  l=80u  $ about 3.5 uA at tt
+XBIAS    BIAS    BIAS    VSS     VSS  sg13_lv_nmos  w=1u     l=2u     ng=1  as=0.34p    ad=0.34p    ps=2.68u    pd=2.68u  $ long channel for a quiet mirror
+XPTAIL   PTAIL   BIAS    VSS     VSS  sg13_lv_nmos  w=8u     l=2u     ng=4  as=2.12p    ad=1.52p    ps=14.12u   pd=9.52u  $ eight times the reference
 
-* input pair and loads
-XPREP    PREM   INP    PTAIL  VSS  sg13_lv_nmos  w=16u    l=2u     ng=4  as=4.24p    ad=3.04p    ps=26.12u  pd=17.52u  $ 32 um2 a side sets the input offset
-XPREM    PREP   INM    PTAIL  VSS  sg13_lv_nmos  w=16u    l=2u     ng=4  as=4.24p    ad=3.04p    ps=26.12u  pd=17.52u  $ 32 um2 a side sets the input offset
-XRLOADP  VDD    PREP   VSS  rhigh  w=0.5u  l=9u  $ gain of about 3, outputs near 1 V
-XRLOADM  VDD    PREM   VSS  rhigh  w=0.5u  l=9u  $ gain of about 3, outputs near 1 V
+* input pair, cascodes and loads
+* The cascode gates sit on VDD, which leaves the pair 0.3 V of drain to
+* source with the rail at 1.00 V. The cascodes keep the wide pair's drain
+* capacitance off the outputs, so the output time constant stays near 0.1 ns.
+XPREP    CASM    INP     PTAIL   VSS  sg13_lv_nmos  w=32u    l=1u     ng=8  as=7.28p    ad=6.08p    ps=43.64u   pd=35.04u  $ weak inversion for the most gm per current
+XPREM    CASP    INM     PTAIL   VSS  sg13_lv_nmos  w=32u    l=1u     ng=8  as=7.28p    ad=6.08p    ps=43.64u   pd=35.04u  $ weak inversion for the most gm per current
+XCASM    PREM    VDD     CASM    VSS  sg13_lv_nmos  w=2u     l=0.13u  ng=1  as=0.68p    ad=0.68p    ps=4.68u    pd=4.68u  $ hides the pair's drain capacitance
+XCASP    PREP    VDD     CASP    VSS  sg13_lv_nmos  w=2u     l=0.13u  ng=1  as=0.68p    ad=0.68p    ps=4.68u    pd=4.68u  $ hides the pair's drain capacitance
+XRLOADP  VDD    PREP   VSS  rhigh  w=2u  l=24u  $ wide for matching, gain of about 3
+XRLOADM  VDD    PREM   VSS  rhigh  w=2u  l=24u  $ wide for matching, gain of about 3
 
 * ---------------------------------------------------------------------------
-* StrongARM
+* Double-tail latch
 * ---------------------------------------------------------------------------
 
-* input pair and tail
-XTAIL    TAIL   CLK    VSS    VSS  sg13_lv_nmos  w=4u     l=0.13u  ng=2  as=1.36p    ad=0.76p    ps=9.36u   pd=4.76u  $ full current within the clock edge
-XSAP     DIM    PREP   TAIL   VSS  sg13_lv_nmos  w=4u     l=0.3u   ng=2  as=1.36p    ad=0.76p    ps=9.36u   pd=4.76u  $ 1.2 um2 keeps the latch offset under the preamp gain
-XSAM     DIP    PREM   TAIL   VSS  sg13_lv_nmos  w=4u     l=0.3u   ng=2  as=1.36p    ad=0.76p    ps=9.36u   pd=4.76u  $ 1.2 um2 keeps the latch offset under the preamp gain
+* integrating stage
+* Both DI nodes end every decision at VSS and start every one at VDD, so
+* the kick on the preamplifier outputs is the same whatever was decided.
+XTAIL    TAIL    CLK     VSS     VSS  sg13_lv_nmos  w=2u     l=0.13u  ng=1  as=0.68p    ad=0.68p    ps=4.68u    pd=4.68u
+XSAP     DIM     PREP    TAIL    VSS  sg13_lv_nmos  w=1u     l=0.6u   ng=1  as=0.34p    ad=0.34p    ps=2.68u    pd=2.68u  $ 0.6 um2, divided by the preamplifier gain
+XSAM     DIP     PREM    TAIL    VSS  sg13_lv_nmos  w=1u     l=0.6u   ng=1  as=0.34p    ad=0.34p    ps=2.68u    pd=2.68u  $ 0.6 um2, divided by the preamplifier gain
+XRSTP    DIP     CLK     VDD     VDD  sg13_lv_pmos  w=0.5u   l=0.13u  ng=1  as=0.17p    ad=0.17p    ps=1.68u    pd=1.68u
+XRSTM    DIM     CLK     VDD     VDD  sg13_lv_pmos  w=0.5u   l=0.13u  ng=1  as=0.17p    ad=0.17p    ps=1.68u    pd=1.68u
 
-* cross-coupled pair
-XLATNM   LATM   LATP   DIM    VSS  sg13_lv_nmos  w=2u     l=0.13u  ng=1  as=0.68p    ad=0.68p    ps=4.68u   pd=4.68u  $ regeneration once DI falls
-XLATNP   LATP   LATM   DIP    VSS  sg13_lv_nmos  w=2u     l=0.13u  ng=1  as=0.68p    ad=0.68p    ps=4.68u   pd=4.68u  $ regeneration once DI falls
-XLATPM   LATM   LATP   VDD    VDD  sg13_lv_pmos  w=2u     l=0.13u  ng=1  as=0.68p    ad=0.68p    ps=4.68u   pd=4.68u  $ restores the winning node at ss_cold
-XLATPP   LATP   LATM   VDD    VDD  sg13_lv_pmos  w=2u     l=0.13u  ng=1  as=0.68p    ad=0.68p    ps=4.68u   pd=4.68u  $ restores the winning node at ss_cold
+* latch clock
+XCLKBN   CLKB    CLK     VSS     VSS  sg13_lv_nmos  w=0.5u   l=0.13u  ng=1  as=0.17p    ad=0.17p    ps=1.68u    pd=1.68u
+XCLKBP   CLKB    CLK     VDD     VDD  sg13_lv_pmos  w=1u     l=0.13u  ng=1  as=0.34p    ad=0.34p    ps=2.68u    pd=2.68u
 
-* reset
-XRSTLM   LATM   CLK    VDD    VDD  sg13_lv_pmos  w=0.5u   l=0.13u  ng=1  as=0.17p    ad=0.17p    ps=1.68u   pd=1.68u  $ reset within the 1 ns low phase
-XRSTLP   LATP   CLK    VDD    VDD  sg13_lv_pmos  w=0.5u   l=0.13u  ng=1  as=0.17p    ad=0.17p    ps=1.68u   pd=1.68u  $ reset within the 1 ns low phase
-XRSTDM   DIM    CLK    VDD    VDD  sg13_lv_pmos  w=0.5u   l=0.13u  ng=1  as=0.17p    ad=0.17p    ps=1.68u   pd=1.68u  $ reset within the 1 ns low phase
-XRSTDP   DIP    CLK    VDD    VDD  sg13_lv_pmos  w=0.5u   l=0.13u  ng=1  as=0.17p    ad=0.17p    ps=1.68u   pd=1.68u  $ reset within the 1 ns low phase
+* regenerating stage
+* SET and RESET start at VSS and the PMOS pair regenerates while they are
+* low, where it has the full rail as gate drive. A StrongARM regenerates
+* near mid-rail and stalls there when Vtn + |Vtp| is close to VDD.
+XTOP     TOP     CLKB    VDD     VDD  sg13_lv_pmos  w=2u     l=0.13u  ng=1  as=0.68p    ad=0.68p    ps=4.68u    pd=4.68u  $ no latch current while CLK is low
+XLATPS   SET     RESET   TOP     VDD  sg13_lv_pmos  w=2u     l=0.13u  ng=1  as=0.68p    ad=0.68p    ps=4.68u    pd=4.68u
+XLATPR   RESET   SET     TOP     VDD  sg13_lv_pmos  w=2u     l=0.13u  ng=1  as=0.68p    ad=0.68p    ps=4.68u    pd=4.68u
+XLATNS   SET     RESET   VSS     VSS  sg13_lv_nmos  w=1u     l=0.13u  ng=1  as=0.34p    ad=0.34p    ps=2.68u    pd=2.68u
+XLATNR   RESET   SET     VSS     VSS  sg13_lv_nmos  w=1u     l=0.13u  ng=1  as=0.34p    ad=0.34p    ps=2.68u    pd=2.68u
+XHOLDS   SET     DIM     VSS     VSS  sg13_lv_nmos  w=1.5u   l=0.13u  ng=1  as=0.51p    ad=0.51p    ps=3.68u    pd=3.68u  $ holds SET low until DIM falls
+XHOLDR   RESET   DIP     VSS     VSS  sg13_lv_nmos  w=1.5u   l=0.13u  ng=1  as=0.51p    ad=0.51p    ps=3.68u    pd=3.68u  $ holds RESET low until DIP falls
 
 * ---------------------------------------------------------------------------
 * Offset trim
@@ -49,64 +62,76 @@ XRSTDP   DIP    CLK    VDD    VDD  sg13_lv_pmos  w=0.5u   l=0.13u  ng=1  as=0.17
 * the node, a high bit leaves it depleted. The code loads DIP (INM side)
 * and DIM carries a fixed copy of code 8, so a higher code speeds the INM
 * side and raises the threshold.
-XTRIMP0  T0     DIP    T0     VSS  sg13_lv_nmos  w=0.15u  l=0.175u ng=1  as=0.051p   ad=0.051p   ps=0.98u   pd=0.98u  $ 1 LSB
-XTRIMP1  T1     DIP    T1     VSS  sg13_lv_nmos  w=0.3u   l=0.175u ng=1  as=0.102p   ad=0.102p   ps=1.28u   pd=1.28u  $ 2 LSB
-XTRIMP2  T2     DIP    T2     VSS  sg13_lv_nmos  w=0.6u   l=0.175u ng=1  as=0.204p   ad=0.204p   ps=1.88u   pd=1.88u  $ 4 LSB
-XTRIMP3  T3     DIP    T3     VSS  sg13_lv_nmos  w=1.2u   l=0.175u ng=1  as=0.408p   ad=0.408p   ps=3.08u   pd=3.08u  $ 8 LSB
-XTRIMM0  VSS    DIM    VSS    VSS  sg13_lv_nmos  w=0.15u  l=0.175u ng=1  as=0.051p   ad=0.051p   ps=0.98u   pd=0.98u  $ fixed code 8
-XTRIMM1  VSS    DIM    VSS    VSS  sg13_lv_nmos  w=0.3u   l=0.175u ng=1  as=0.102p   ad=0.102p   ps=1.28u   pd=1.28u  $ fixed code 8
-XTRIMM2  VSS    DIM    VSS    VSS  sg13_lv_nmos  w=0.6u   l=0.175u ng=1  as=0.204p   ad=0.204p   ps=1.88u   pd=1.88u  $ fixed code 8
-XTRIMM3  VDD    DIM    VDD    VSS  sg13_lv_nmos  w=1.2u   l=0.175u ng=1  as=0.408p   ad=0.408p   ps=3.08u   pd=3.08u  $ fixed code 8
+
+XTRIMP0  T0      DIP     T0      VSS  sg13_lv_nmos  w=0.15u  l=0.13u  ng=1  as=0.051p   ad=0.051p   ps=0.98u    pd=0.98u  $ 1 LSB
+XTRIMP1  T1      DIP     T1      VSS  sg13_lv_nmos  w=0.3u   l=0.13u  ng=1  as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u  $ 2 LSB
+XTRIMP2  T2      DIP     T2      VSS  sg13_lv_nmos  w=0.6u   l=0.13u  ng=1  as=0.204p   ad=0.204p   ps=1.88u    pd=1.88u  $ 4 LSB
+XTRIMP3  T3      DIP     T3      VSS  sg13_lv_nmos  w=1.2u   l=0.13u  ng=1  as=0.408p   ad=0.408p   ps=3.08u    pd=3.08u  $ 8 LSB
+XTRIMM0  VSS     DIM     VSS     VSS  sg13_lv_nmos  w=0.15u  l=0.13u  ng=1  as=0.051p   ad=0.051p   ps=0.98u    pd=0.98u
+XTRIMM1  VSS     DIM     VSS     VSS  sg13_lv_nmos  w=0.3u   l=0.13u  ng=1  as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u
+XTRIMM2  VSS     DIM     VSS     VSS  sg13_lv_nmos  w=0.6u   l=0.13u  ng=1  as=0.204p   ad=0.204p   ps=1.88u    pd=1.88u
+XTRIMM3  VDD     DIM     VDD     VSS  sg13_lv_nmos  w=1.2u   l=0.13u  ng=1  as=0.408p   ad=0.408p   ps=3.08u    pd=3.08u
 
 * ---------------------------------------------------------------------------
-* SR latch
+* Output latch
 * ---------------------------------------------------------------------------
 
-* The inverters isolate the latch nodes from the SR state, which otherwise
-* loads one node more than the other and gives a few millivolts of
-* hysteresis at the inputs.
-XSETN    SET    LATM   VSS    VSS  sg13_lv_nmos  w=0.5u   l=0.13u  ng=1  as=0.17p    ad=0.17p    ps=1.68u   pd=1.68u  $ small load on the latch node
-XSETP    SET    LATM   VDD    VDD  sg13_lv_pmos  w=1.5u   l=0.13u  ng=1  as=0.51p    ad=0.51p    ps=3.68u   pd=3.68u  $ high threshold, switches early
-XRESETN  RESET  LATP   VSS    VSS  sg13_lv_nmos  w=0.5u   l=0.13u  ng=1  as=0.17p    ad=0.17p    ps=1.68u   pd=1.68u  $ small load on the latch node
-XRESETP  RESET  LATP   VDD    VDD  sg13_lv_pmos  w=1.5u   l=0.13u  ng=1  as=0.51p    ad=0.51p    ps=3.68u   pd=3.68u  $ high threshold, switches early
+* Each latch node drives one NAND input and one small pull-down, so both
+* nodes carry the same load whatever the held state. A pull-down that
+* has to flip its output still adds Miller charge, which is the remaining
+* hysteresis (about 0.6 mV at the inputs).
+XLATMN   LATM    SET     LATMC   VSS  sg13_lv_nmos  w=1u     l=0.13u  ng=1  as=0.34p    ad=0.34p    ps=2.68u    pd=2.68u
+XLATMNC  LATMC   CLRB    VSS     VSS  sg13_lv_nmos  w=1u     l=0.13u  ng=1  as=0.34p    ad=0.34p    ps=2.68u    pd=2.68u  $ no set while CLR is high
+XLATMP   LATM    SET     VDD     VDD  sg13_lv_pmos  w=0.5u   l=0.13u  ng=1  as=0.17p    ad=0.17p    ps=1.68u    pd=1.68u
+XLATMPC  LATM    CLRB    VDD     VDD  sg13_lv_pmos  w=0.5u   l=0.13u  ng=1  as=0.17p    ad=0.17p    ps=1.68u    pd=1.68u
+XLATPN   LATP    RESET   LATPC   VSS  sg13_lv_nmos  w=1u     l=0.13u  ng=1  as=0.34p    ad=0.34p    ps=2.68u    pd=2.68u
+XLATPNC  LATPC   VDD     VSS     VSS  sg13_lv_nmos  w=1u     l=0.13u  ng=1  as=0.34p    ad=0.34p    ps=2.68u    pd=2.68u  $ matches XLATMNC
+XLATPP   LATP    RESET   VDD     VDD  sg13_lv_pmos  w=0.5u   l=0.13u  ng=1  as=0.17p    ad=0.17p    ps=1.68u    pd=1.68u
+XLATPPC  LATP    VDD     VDD     VDD  sg13_lv_pmos  w=0.5u   l=0.13u  ng=1  as=0.17p    ad=0.17p    ps=1.68u    pd=1.68u  $ matches XLATMPC
 
 * clear
-XCLRN    CLRB   CLR    VSS    VSS  sg13_lv_nmos  w=0.5u   l=0.13u  ng=1  as=0.17p    ad=0.17p    ps=1.68u   pd=1.68u  $ static
-XCLRP    CLRB   CLR    VDD    VDD  sg13_lv_pmos  w=0.5u   l=0.13u  ng=1  as=0.17p    ad=0.17p    ps=1.68u   pd=1.68u  $ static
+XCLRN    CLRB    CLR     VSS     VSS  sg13_lv_nmos  w=0.3u   l=0.13u  ng=1  as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u
+XCLRP    CLRB    CLR     VDD     VDD  sg13_lv_pmos  w=0.6u   l=0.13u  ng=1  as=0.204p   ad=0.204p   ps=1.88u    pd=1.88u
 
-* Q and QB form a ratioed latch. SET pulls Q low and RESET or CLR pulls QB
-* low, and the weak keepers hold the state while the StrongARM resets.
-XSETQ1   Q      SET    SETQ   VSS  sg13_lv_nmos  w=1.5u   l=0.13u  ng=1  as=0.51p    ad=0.51p    ps=3.68u   pd=3.68u  $ overpowers XKEEPP
-XSETQ2   SETQ   CLRB   VSS    VSS  sg13_lv_nmos  w=1.5u   l=0.13u  ng=1  as=0.51p    ad=0.51p    ps=3.68u   pd=3.68u  $ blocks SET while CLR is high
-XRESETQB QB     RESET  VSS    VSS  sg13_lv_nmos  w=0.75u  l=0.13u  ng=1  as=0.255p   ad=0.255p   ps=2.18u   pd=2.18u  $ overpowers XKEEPBP
-XCLRQB   QB     CLR    VSS    VSS  sg13_lv_nmos  w=0.75u  l=0.13u  ng=1  as=0.255p   ad=0.255p   ps=2.18u   pd=2.18u  $ clears while CLR is high
+* drivers
+XSETP    OUT     LATM    VDD     VDD  sg13_lv_pmos  w=3u     l=0.13u  ng=1  as=1.02p    ad=1.02p    ps=6.68u    pd=6.68u  $ 20 fF and a buf_2 on OUT
+XSETN    OUTB    SET     SETN    VSS  sg13_lv_nmos  w=0.8u   l=0.13u  ng=1  as=0.272p   ad=0.272p   ps=2.28u    pd=2.28u  $ small, it loads SET
+XSETNC   SETN    CLRB    VSS     VSS  sg13_lv_nmos  w=1.5u   l=0.13u  ng=1  as=0.51p    ad=0.51p    ps=3.68u    pd=3.68u
+XRESETP  OUTB    LATP    VDD     VDD  sg13_lv_pmos  w=3u     l=0.13u  ng=1  as=1.02p    ad=1.02p    ps=6.68u    pd=6.68u  $ 20 fF on OUTB
+XRESETN  OUT     RESET   RESETN  VSS  sg13_lv_nmos  w=0.8u   l=0.13u  ng=1  as=0.272p   ad=0.272p   ps=2.28u    pd=2.28u  $ small, it loads RESET
+XRESETNC RESETN  VDD     VSS     VSS  sg13_lv_nmos  w=1.5u   l=0.13u  ng=1  as=0.51p    ad=0.51p    ps=3.68u    pd=3.68u  $ matches XSETNC
+XCLRO    OUT     CLR     VSS     VSS  sg13_lv_nmos  w=0.5u   l=0.13u  ng=1  as=0.17p    ad=0.17p    ps=1.68u    pd=1.68u
+XCLROB   OUTB    CLRB    VDD     VDD  sg13_lv_pmos  w=1u     l=0.13u  ng=1  as=0.34p    ad=0.34p    ps=2.68u    pd=2.68u
 
 * keepers
-XKEEPN   Q      QB     VSS    VSS  sg13_lv_nmos  w=0.3u   l=0.13u  ng=1  as=0.102p   ad=0.102p   ps=1.28u   pd=1.28u  $ weak keeper
-XKEEPP   Q      QB     VDD    VDD  sg13_lv_pmos  w=0.3u   l=0.13u  ng=1  as=0.102p   ad=0.102p   ps=1.28u   pd=1.28u  $ weak keeper, lost to XSETQ1
-XKEEPBN  QB     Q      VSS    VSS  sg13_lv_nmos  w=0.3u   l=0.13u  ng=1  as=0.102p   ad=0.102p   ps=1.28u   pd=1.28u  $ weak keeper
-XKEEPBP  QB     Q      VDD    VDD  sg13_lv_pmos  w=0.3u   l=0.13u  ng=1  as=0.102p   ad=0.102p   ps=1.28u   pd=1.28u  $ weak keeper, lost to XRESETQB
-
-* output inverters
-XOUTN    OUT    Q      VSS    VSS  sg13_lv_nmos  w=1u     l=0.13u  ng=1  as=0.34p    ad=0.34p    ps=2.68u   pd=2.68u  $ drives DECIDE and about 10 fF
-XOUTP    OUT    Q      VDD    VDD  sg13_lv_pmos  w=2u     l=0.13u  ng=1  as=0.68p    ad=0.68p    ps=4.68u   pd=4.68u  $ drives DECIDE and about 10 fF
-XOUTBN   OUTB   QB     VSS    VSS  sg13_lv_nmos  w=0.5u   l=0.13u  ng=1  as=0.17p    ad=0.17p    ps=1.68u   pd=1.68u  $ light load
-XOUTBP   OUTB   QB     VDD    VDD  sg13_lv_pmos  w=1u     l=0.13u  ng=1  as=0.34p    ad=0.34p    ps=2.68u   pd=2.68u  $ light load
+XSENSEN  Q       OUT     VSS     VSS  sg13_lv_nmos  w=0.3u   l=0.13u  ng=1  as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u
+XSENSEP  Q       OUT     VDD     VDD  sg13_lv_pmos  w=0.3u   l=0.13u  ng=1  as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u
+XKEEPN   OUT     Q       VSS     VSS  sg13_lv_nmos  w=0.15u  l=0.5u   ng=1  as=0.051p   ad=0.051p   ps=0.98u    pd=0.98u  $ weak, lost to the drivers
+XKEEPP   OUT     Q       VDD     VDD  sg13_lv_pmos  w=0.15u  l=0.5u   ng=1  as=0.051p   ad=0.051p   ps=0.98u    pd=0.98u  $ weak, lost to the drivers
+XSENSEBN QB      OUTB    VSS     VSS  sg13_lv_nmos  w=0.3u   l=0.13u  ng=1  as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u
+XSENSEBP QB      OUTB    VDD     VDD  sg13_lv_pmos  w=0.3u   l=0.13u  ng=1  as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u
+XKEEPBN  OUTB    QB      VSS     VSS  sg13_lv_nmos  w=0.15u  l=0.5u   ng=1  as=0.051p   ad=0.051p   ps=0.98u    pd=0.98u  $ weak, lost to the drivers
+XKEEPBP  OUTB    QB      VDD     VDD  sg13_lv_pmos  w=0.15u  l=0.5u   ng=1  as=0.051p   ad=0.051p   ps=0.98u    pd=0.98u  $ weak, lost to the drivers
 
 * wire loads
 XWPREP    PREP   VSS  cparasitic  c=2f
 XWPREM    PREM   VSS  cparasitic  c=2f
 XWPTAIL   PTAIL  VSS  cparasitic  c=1f
-XWTAIL    TAIL   VSS  cparasitic  c=2f
+XWCASP    CASP   VSS  cparasitic  c=1f
+XWCASM    CASM   VSS  cparasitic  c=1f
+XWTAIL    TAIL   VSS  cparasitic  c=1f
 XWDIP     DIP    VSS  cparasitic  c=1f
 XWDIM     DIM    VSS  cparasitic  c=1f
-XWLATP    LATP   VSS  cparasitic  c=2f
-XWLATM    LATM   VSS  cparasitic  c=2f
+XWCLKB    CLKB   VSS  cparasitic  c=1f
+XWTOP     TOP    VSS  cparasitic  c=1f
 XWSET     SET    VSS  cparasitic  c=1f
 XWRESET   RESET  VSS  cparasitic  c=1f
-XWOUT     OUT    VSS  cparasitic  c=2f
-XWOUTB    OUTB   VSS  cparasitic  c=2f
+XWLATP    LATP   VSS  cparasitic  c=1f
+XWLATM    LATM   VSS  cparasitic  c=1f
 XWQ       Q      VSS  cparasitic  c=1f
 XWQB      QB     VSS  cparasitic  c=1f
+XWCLRB    CLRB   VSS  cparasitic  c=1f
+XWOUT     OUT    VSS  cparasitic  c=2f
+XWOUTB    OUTB   VSS  cparasitic  c=2f
 
 .ends comparator
