@@ -1,68 +1,8 @@
 * comparator decision time, threshold memory, trim and power
-* ---------------------------------------------------------------------------
-* comparator.sp    one comparator on divider-like taps
-* ---------------------------------------------------------------------------
-.include benches/package.inc
-.include cells/comparator.sp
+.include benches/comparator.inc
 
 .option method=gear reltol=1e-4
-
 .param vdd=1.2 vddh=3.3
-.param supply={vdd} code=8 pattern=0 dtest=0
-.param far=15m near=3m overdrive=6m
-
-* Each trial runs four cycles and reads the decision of the fourth. The
-* first three set the history:
-*   pattern 0  far on the "no" side (quiet rail)
-*   pattern 1  near the threshold, yes, no, yes (toggling)
-*   pattern 2  alternating around dtest by the overdrive, fourth one yes
-.param d1={pattern < 0.5 ? dtest - far : (pattern < 1.5 ? dtest + near : dtest - overdrive)}
-.param d2={pattern < 0.5 ? dtest - far : (pattern < 1.5 ? dtest - near : dtest + overdrive)}
-.param d3={pattern < 0.5 ? dtest - far : (pattern < 1.5 ? dtest + near : dtest - overdrive)}
-.param d4={pattern < 1.5 ? dtest : dtest + overdrive}
-
-* ---------------------------------------------------------------------------
-* Supplies
-* ---------------------------------------------------------------------------
-Vdut   vdd_dut 0 {supply}
-Vaux   vdd_aux 0 {supply}
-
-* ---------------------------------------------------------------------------
-* Inputs
-* ---------------------------------------------------------------------------
-* REF as the filtered tap, FAST_UV as the fast tap with its lead capacitor.
-* The lead's far end carries the cycle-by-cycle input steps, as a rail
-* movement would, so the slow tap resistances need not settle.
-Vref   ref_tap 0 {0.597*supply}
-Rref   ref_tap inp 13k
-Cref   inp     0   4p
-Vuv    uv_tap  0 {0.597*supply - d1}
-Ruv    uv_tap  inm 3k
-Clead  inm     lead 14p
-Vlead  lead    0 pwl(0 0 2.3n 0 2.35n {d1 - d2} 4.3n {d1 - d2} 4.35n {d1 - d3}
-+                    6.3n {d1 - d3} 6.35n {d1 - d4}) ac 1
-
-* ---------------------------------------------------------------------------
-* Clock, clear and trim code
-* ---------------------------------------------------------------------------
-Vclock clock_in 0 pulse(0 {supply} 1.5n 30p 30p 0.97n 2n)
-Xclock clock_in clk vdd_aux 0 pin_driver
-Cphase clk 0 30f
-Vclear clear_in 0 pwl(0 {supply} 0.8n {supply} 0.83n 0)
-Xclear clear_in clr vdd_aux 0 pin_driver
-Xcode  t0 t1 t2 t3 vdd_dut 0 code_pins code={code}
-
-* ---------------------------------------------------------------------------
-* Comparator and its next stages
-* ---------------------------------------------------------------------------
-Xdut   vdd_dut 0 clk inp inm clr t0 t1 t2 t3 out outb comparator
-Cout   out  0 20f
-Coutb  outb 0 20f
-Xuv    uv out vdd_aux 0 sg13g2_buf_2
-Cuv    uv   0 50f
-
-.save v(clk) v(out) v(inp) v(inm) v(vdd_dut) i(Vdut) v(xdut.prep) v(xdut.prem)
-.option noinit
 
 * ---------------------------------------------------------------------------
 * Figures
@@ -92,10 +32,10 @@ while $case < 4
   end
   let bound = -span/2
   set low = "$&bound"
+  set seen_no = "$&bound"
   let bound = span/2
   set high = "$&bound"
   set seen_yes = "$&bound"
-  set seen_no = "$&bound"
   set trial = 0
   while $trial < $steps
     let middle = ($low + $high)/2

@@ -63,23 +63,23 @@ XHOLDR   RESET   DIP     VSS     VSS  sg13_lv_nmos  w=1.5u   l=0.13u  ng=1  as=0
 * and DIM carries a fixed copy of code 8, so a higher code speeds the INM
 * side and raises the threshold.
 
-XTRIMP0  T0      DIP     T0      VSS  sg13_lv_nmos  w=0.15u  l=0.13u  ng=1  as=0.051p   ad=0.051p   ps=0.98u    pd=0.98u  $ 1 LSB
-XTRIMP1  T1      DIP     T1      VSS  sg13_lv_nmos  w=0.3u   l=0.13u  ng=1  as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u  $ 2 LSB
-XTRIMP2  T2      DIP     T2      VSS  sg13_lv_nmos  w=0.6u   l=0.13u  ng=1  as=0.204p   ad=0.204p   ps=1.88u    pd=1.88u  $ 4 LSB
-XTRIMP3  T3      DIP     T3      VSS  sg13_lv_nmos  w=1.2u   l=0.13u  ng=1  as=0.408p   ad=0.408p   ps=3.08u    pd=3.08u  $ 8 LSB
-XTRIMM0  VSS     DIM     VSS     VSS  sg13_lv_nmos  w=0.15u  l=0.13u  ng=1  as=0.051p   ad=0.051p   ps=0.98u    pd=0.98u
-XTRIMM1  VSS     DIM     VSS     VSS  sg13_lv_nmos  w=0.3u   l=0.13u  ng=1  as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u
-XTRIMM2  VSS     DIM     VSS     VSS  sg13_lv_nmos  w=0.6u   l=0.13u  ng=1  as=0.204p   ad=0.204p   ps=1.88u    pd=1.88u
-XTRIMM3  VDD     DIM     VDD     VSS  sg13_lv_nmos  w=1.2u   l=0.13u  ng=1  as=0.408p   ad=0.408p   ps=3.08u    pd=3.08u
+XTRIMP0  T0      DIP     T0      VSS  sg13_lv_nmos  w=0.15u  l=0.19u  ng=1  as=0.051p   ad=0.051p   ps=0.98u    pd=0.98u  $ 1 LSB
+XTRIMP1  T1      DIP     T1      VSS  sg13_lv_nmos  w=0.3u   l=0.19u  ng=1  as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u  $ 2 LSB
+XTRIMP2  T2      DIP     T2      VSS  sg13_lv_nmos  w=0.6u   l=0.19u  ng=1  as=0.204p   ad=0.204p   ps=1.88u    pd=1.88u  $ 4 LSB
+XTRIMP3  T3      DIP     T3      VSS  sg13_lv_nmos  w=1.2u   l=0.19u  ng=1  as=0.408p   ad=0.408p   ps=3.08u    pd=3.08u  $ 8 LSB
+XTRIMM0  VSS     DIM     VSS     VSS  sg13_lv_nmos  w=0.15u  l=0.19u  ng=1  as=0.051p   ad=0.051p   ps=0.98u    pd=0.98u
+XTRIMM1  VSS     DIM     VSS     VSS  sg13_lv_nmos  w=0.3u   l=0.19u  ng=1  as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u
+XTRIMM2  VSS     DIM     VSS     VSS  sg13_lv_nmos  w=0.6u   l=0.19u  ng=1  as=0.204p   ad=0.204p   ps=1.88u    pd=1.88u
+XTRIMM3  VDD     DIM     VDD     VSS  sg13_lv_nmos  w=1.2u   l=0.19u  ng=1  as=0.408p   ad=0.408p   ps=3.08u    pd=3.08u
 
 * ---------------------------------------------------------------------------
 * Output latch
 * ---------------------------------------------------------------------------
 
-* Each latch node drives one NAND input and one small pull-down, so both
-* nodes carry the same load whatever the held state. A pull-down that
-* has to flip its output still adds Miller charge, which is the remaining
-* hysteresis (about 0.6 mV at the inputs).
+* SET and RESET each drive one NAND gate and nothing else. The pull-downs
+* of OUT and OUTB hang on the NAND outputs through inverters, because on
+* SET and RESET their Miller charge depended on the held state and moved
+* the trip point with the previous decision.
 XLATMN   LATM    SET     LATMC   VSS  sg13_lv_nmos  w=1u     l=0.13u  ng=1  as=0.34p    ad=0.34p    ps=2.68u    pd=2.68u
 XLATMNC  LATMC   CLRB    VSS     VSS  sg13_lv_nmos  w=1u     l=0.13u  ng=1  as=0.34p    ad=0.34p    ps=2.68u    pd=2.68u  $ no set while CLR is high
 XLATMP   LATM    SET     VDD     VDD  sg13_lv_pmos  w=0.5u   l=0.13u  ng=1  as=0.17p    ad=0.17p    ps=1.68u    pd=1.68u
@@ -93,13 +93,15 @@ XLATPPC  LATP    VDD     VDD     VDD  sg13_lv_pmos  w=0.5u   l=0.13u  ng=1  as=0
 XCLRN    CLRB    CLR     VSS     VSS  sg13_lv_nmos  w=0.3u   l=0.13u  ng=1  as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u
 XCLRP    CLRB    CLR     VDD     VDD  sg13_lv_pmos  w=0.6u   l=0.13u  ng=1  as=0.204p   ad=0.204p   ps=1.88u    pd=1.88u
 
-* drivers
+* output drivers
 XSETP    OUT     LATM    VDD     VDD  sg13_lv_pmos  w=3u     l=0.13u  ng=1  as=1.02p    ad=1.02p    ps=6.68u    pd=6.68u  $ 20 fF and a buf_2 on OUT
-XSETN    OUTB    SET     SETN    VSS  sg13_lv_nmos  w=0.8u   l=0.13u  ng=1  as=0.272p   ad=0.272p   ps=2.28u    pd=2.28u  $ small, it loads SET
-XSETNC   SETN    CLRB    VSS     VSS  sg13_lv_nmos  w=1.5u   l=0.13u  ng=1  as=0.51p    ad=0.51p    ps=3.68u    pd=3.68u
+XSETHN   SETH    LATM    VSS     VSS  sg13_lv_nmos  w=0.3u   l=0.13u  ng=1  as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u
+XSETHP   SETH    LATM    VDD     VDD  sg13_lv_pmos  w=0.6u   l=0.13u  ng=1  as=0.204p   ad=0.204p   ps=1.88u    pd=1.88u
+XRESETHN RESETH  LATP    VSS     VSS  sg13_lv_nmos  w=0.3u   l=0.13u  ng=1  as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u
+XRESETHP RESETH  LATP    VDD     VDD  sg13_lv_pmos  w=0.6u   l=0.13u  ng=1  as=0.204p   ad=0.204p   ps=1.88u    pd=1.88u
+XSETN    OUTB    SETH    VSS     VSS  sg13_lv_nmos  w=1.5u   l=0.13u  ng=1  as=0.51p    ad=0.51p    ps=3.68u    pd=3.68u
 XRESETP  OUTB    LATP    VDD     VDD  sg13_lv_pmos  w=3u     l=0.13u  ng=1  as=1.02p    ad=1.02p    ps=6.68u    pd=6.68u  $ 20 fF on OUTB
-XRESETN  OUT     RESET   RESETN  VSS  sg13_lv_nmos  w=0.8u   l=0.13u  ng=1  as=0.272p   ad=0.272p   ps=2.28u    pd=2.28u  $ small, it loads RESET
-XRESETNC RESETN  VDD     VSS     VSS  sg13_lv_nmos  w=1.5u   l=0.13u  ng=1  as=0.51p    ad=0.51p    ps=3.68u    pd=3.68u  $ matches XSETNC
+XRESETN  OUT     RESETH  VSS     VSS  sg13_lv_nmos  w=1.5u   l=0.13u  ng=1  as=0.51p    ad=0.51p    ps=3.68u    pd=3.68u
 XCLRO    OUT     CLR     VSS     VSS  sg13_lv_nmos  w=0.5u   l=0.13u  ng=1  as=0.17p    ad=0.17p    ps=1.68u    pd=1.68u
 XCLROB   OUTB    CLRB    VDD     VDD  sg13_lv_pmos  w=1u     l=0.13u  ng=1  as=0.34p    ad=0.34p    ps=2.68u    pd=2.68u
 
@@ -131,6 +133,8 @@ XWLATM    LATM   VSS  cparasitic  c=1f
 XWQ       Q      VSS  cparasitic  c=1f
 XWQB      QB     VSS  cparasitic  c=1f
 XWCLRB    CLRB   VSS  cparasitic  c=1f
+XWSETH    SETH   VSS  cparasitic  c=0.5f
+XWRESETH  RESETH VSS  cparasitic  c=0.5f
 XWOUT     OUT    VSS  cparasitic  c=2f
 XWOUTB    OUTB   VSS  cparasitic  c=2f
 
