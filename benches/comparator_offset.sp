@@ -9,15 +9,16 @@
 * ---------------------------------------------------------------------------
 .control
 * Loop state is kept in shell variables, because each analysis opens a new
-* plot and vectors made with let stay behind in the old one.
-let bound = -12e-3
+* plot and vectors made with let stay behind in the old one. The search
+* spans 30 mV either side, because a sample beyond 12 mV was seen.
+let bound = -30e-3
 set low = "$&bound"
 set seen_no = "$&bound"
-let bound = 12e-3
+let bound = 30e-3
 set high = "$&bound"
 set seen_yes = "$&bound"
 set trial = 0
-while $trial < 8
+while $trial < 10
   let middle = ($low + $high)/2
   alterparam dtest = $&middle
   reset

@@ -9,7 +9,7 @@
 * ---------------------------------------------------------------------------
 
 * bias and tail
-XRBIAS   VDD    BIAS   VSS  rhigh  w=0.5u  l=80u  $ about 3.5 uA at tt
+XRBIAS   VDD     BIAS    VSS  rhigh  w=0.5u  l=80u  $ about 3.5 uA at tt
 XBIAS    BIAS    BIAS    VSS     VSS  sg13_lv_nmos  w=1u     l=2u     ng=1  as=0.34p    ad=0.34p    ps=2.68u    pd=2.68u  $ long channel for a quiet mirror
 XPTAIL   PTAIL   BIAS    VSS     VSS  sg13_lv_nmos  w=8u     l=2u     ng=4  as=2.12p    ad=1.52p    ps=14.12u   pd=9.52u  $ eight times the reference
 
@@ -21,8 +21,8 @@ XPREP    CASM    INP     PTAIL   VSS  sg13_lv_nmos  w=32u    l=1u     ng=8  as=7
 XPREM    CASP    INM     PTAIL   VSS  sg13_lv_nmos  w=32u    l=1u     ng=8  as=7.28p    ad=6.08p    ps=43.64u   pd=35.04u  $ weak inversion for the most gm per current
 XCASM    PREM    VDD     CASM    VSS  sg13_lv_nmos  w=2u     l=0.13u  ng=1  as=0.68p    ad=0.68p    ps=4.68u    pd=4.68u  $ hides the pair's drain capacitance
 XCASP    PREP    VDD     CASP    VSS  sg13_lv_nmos  w=2u     l=0.13u  ng=1  as=0.68p    ad=0.68p    ps=4.68u    pd=4.68u  $ hides the pair's drain capacitance
-XRLOADP  VDD    PREP   VSS  rhigh  w=2u  l=24u  $ wide for matching, gain of about 3
-XRLOADM  VDD    PREM   VSS  rhigh  w=2u  l=24u  $ wide for matching, gain of about 3
+XRLOADP  VDD     PREP    VSS  rhigh  w=2u    l=24u  $ 48 um2 for matching
+XRLOADM  VDD     PREM    VSS  rhigh  w=2u    l=24u  $ 48 um2 for matching
 
 * ---------------------------------------------------------------------------
 * Double-tail latch
@@ -42,16 +42,16 @@ XCLKBN   CLKB    CLK     VSS     VSS  sg13_lv_nmos  w=0.5u   l=0.13u  ng=1  as=0
 XCLKBP   CLKB    CLK     VDD     VDD  sg13_lv_pmos  w=1u     l=0.13u  ng=1  as=0.34p    ad=0.34p    ps=2.68u    pd=2.68u
 
 * regenerating stage
-* SET and RESET start at VSS and the PMOS pair regenerates while they are
-* low, where it has the full rail as gate drive. A StrongARM regenerates
-* near mid-rail and stalls there when Vtn + |Vtp| is close to VDD.
+* SET and RESET start at VSS, held there by the DI nodes, and rise through
+* the PMOS pair as the DI nodes fall. The hold devices set most of the
+* latch offset, hence their length.
 XTOP     TOP     CLKB    VDD     VDD  sg13_lv_pmos  w=2u     l=0.13u  ng=1  as=0.68p    ad=0.68p    ps=4.68u    pd=4.68u  $ no latch current while CLK is low
 XLATPS   SET     RESET   TOP     VDD  sg13_lv_pmos  w=2u     l=0.13u  ng=1  as=0.68p    ad=0.68p    ps=4.68u    pd=4.68u
 XLATPR   RESET   SET     TOP     VDD  sg13_lv_pmos  w=2u     l=0.13u  ng=1  as=0.68p    ad=0.68p    ps=4.68u    pd=4.68u
 XLATNS   SET     RESET   VSS     VSS  sg13_lv_nmos  w=1u     l=0.13u  ng=1  as=0.34p    ad=0.34p    ps=2.68u    pd=2.68u
 XLATNR   RESET   SET     VSS     VSS  sg13_lv_nmos  w=1u     l=0.13u  ng=1  as=0.34p    ad=0.34p    ps=2.68u    pd=2.68u
-XHOLDS   SET     DIM     VSS     VSS  sg13_lv_nmos  w=1.5u   l=0.13u  ng=1  as=0.51p    ad=0.51p    ps=3.68u    pd=3.68u  $ holds SET low until DIM falls
-XHOLDR   RESET   DIP     VSS     VSS  sg13_lv_nmos  w=1.5u   l=0.13u  ng=1  as=0.51p    ad=0.51p    ps=3.68u    pd=3.68u  $ holds RESET low until DIP falls
+XHOLDS   SET     DIM     VSS     VSS  sg13_lv_nmos  w=1.5u   l=0.25u  ng=1  as=0.51p    ad=0.51p    ps=3.68u    pd=3.68u  $ holds SET low until DIM falls
+XHOLDR   RESET   DIP     VSS     VSS  sg13_lv_nmos  w=1.5u   l=0.25u  ng=1  as=0.51p    ad=0.51p    ps=3.68u    pd=3.68u  $ holds RESET low until DIP falls
 
 * ---------------------------------------------------------------------------
 * Offset trim
@@ -63,14 +63,14 @@ XHOLDR   RESET   DIP     VSS     VSS  sg13_lv_nmos  w=1.5u   l=0.13u  ng=1  as=0
 * and DIM carries a fixed copy of code 8, so a higher code speeds the INM
 * side and raises the threshold.
 
-XTRIMP0  T0      DIP     T0      VSS  sg13_lv_nmos  w=0.15u  l=0.19u  ng=1  as=0.051p   ad=0.051p   ps=0.98u    pd=0.98u  $ 1 LSB
-XTRIMP1  T1      DIP     T1      VSS  sg13_lv_nmos  w=0.3u   l=0.19u  ng=1  as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u  $ 2 LSB
-XTRIMP2  T2      DIP     T2      VSS  sg13_lv_nmos  w=0.6u   l=0.19u  ng=1  as=0.204p   ad=0.204p   ps=1.88u    pd=1.88u  $ 4 LSB
-XTRIMP3  T3      DIP     T3      VSS  sg13_lv_nmos  w=1.2u   l=0.19u  ng=1  as=0.408p   ad=0.408p   ps=3.08u    pd=3.08u  $ 8 LSB
-XTRIMM0  VSS     DIM     VSS     VSS  sg13_lv_nmos  w=0.15u  l=0.19u  ng=1  as=0.051p   ad=0.051p   ps=0.98u    pd=0.98u
-XTRIMM1  VSS     DIM     VSS     VSS  sg13_lv_nmos  w=0.3u   l=0.19u  ng=1  as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u
-XTRIMM2  VSS     DIM     VSS     VSS  sg13_lv_nmos  w=0.6u   l=0.19u  ng=1  as=0.204p   ad=0.204p   ps=1.88u    pd=1.88u
-XTRIMM3  VDD     DIM     VDD     VSS  sg13_lv_nmos  w=1.2u   l=0.19u  ng=1  as=0.408p   ad=0.408p   ps=3.08u    pd=3.08u
+XTRIMP0  T0      DIP     T0      VSS  sg13_lv_nmos  w=0.15u  l=0.22u  ng=1  as=0.051p   ad=0.051p   ps=0.98u    pd=0.98u  $ 1 LSB
+XTRIMP1  T1      DIP     T1      VSS  sg13_lv_nmos  w=0.3u   l=0.22u  ng=1  as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u  $ 2 LSB
+XTRIMP2  T2      DIP     T2      VSS  sg13_lv_nmos  w=0.6u   l=0.22u  ng=1  as=0.204p   ad=0.204p   ps=1.88u    pd=1.88u  $ 4 LSB
+XTRIMP3  T3      DIP     T3      VSS  sg13_lv_nmos  w=1.2u   l=0.22u  ng=1  as=0.408p   ad=0.408p   ps=3.08u    pd=3.08u  $ 8 LSB
+XTRIMM0  VSS     DIM     VSS     VSS  sg13_lv_nmos  w=0.15u  l=0.22u  ng=1  as=0.051p   ad=0.051p   ps=0.98u    pd=0.98u
+XTRIMM1  VSS     DIM     VSS     VSS  sg13_lv_nmos  w=0.3u   l=0.22u  ng=1  as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u
+XTRIMM2  VSS     DIM     VSS     VSS  sg13_lv_nmos  w=0.6u   l=0.22u  ng=1  as=0.204p   ad=0.204p   ps=1.88u    pd=1.88u
+XTRIMM3  VDD     DIM     VDD     VSS  sg13_lv_nmos  w=1.2u   l=0.22u  ng=1  as=0.408p   ad=0.408p   ps=3.08u    pd=3.08u
 
 * ---------------------------------------------------------------------------
 * Output latch
