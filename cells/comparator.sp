@@ -43,11 +43,12 @@ XCLKBP   CLKB    CLK     VDD     VDD  sg13_lv_pmos  w=1u     l=0.13u  ng=1  as=0
 
 * regenerating stage
 * SET and RESET start at VSS, held there by the DI nodes, and rise through
-* the PMOS pair as the DI nodes fall. The hold devices set most of the
-* latch offset, hence their length.
+* the PMOS pair as the DI nodes fall. The first stage gains only about 1.5
+* before this stage, so the PMOS pair and the hold devices set most of the
+* input offset, hence their lengths.
 XTOP     TOP     CLKB    VDD     VDD  sg13_lv_pmos  w=2u     l=0.13u  ng=1  as=0.68p    ad=0.68p    ps=4.68u    pd=4.68u  $ no latch current while CLK is low
-XLATPS   SET     RESET   TOP     VDD  sg13_lv_pmos  w=2u     l=0.13u  ng=1  as=0.68p    ad=0.68p    ps=4.68u    pd=4.68u
-XLATPR   RESET   SET     TOP     VDD  sg13_lv_pmos  w=2u     l=0.13u  ng=1  as=0.68p    ad=0.68p    ps=4.68u    pd=4.68u
+XLATPS   SET     RESET   TOP     VDD  sg13_lv_pmos  w=3u     l=0.2u   ng=1  as=1.02p    ad=1.02p    ps=6.68u    pd=6.68u
+XLATPR   RESET   SET     TOP     VDD  sg13_lv_pmos  w=3u     l=0.2u   ng=1  as=1.02p    ad=1.02p    ps=6.68u    pd=6.68u
 XLATNS   SET     RESET   VSS     VSS  sg13_lv_nmos  w=1u     l=0.13u  ng=1  as=0.34p    ad=0.34p    ps=2.68u    pd=2.68u
 XLATNR   RESET   SET     VSS     VSS  sg13_lv_nmos  w=1u     l=0.13u  ng=1  as=0.34p    ad=0.34p    ps=2.68u    pd=2.68u
 XHOLDS   SET     DIM     VSS     VSS  sg13_lv_nmos  w=1.5u   l=0.25u  ng=1  as=0.51p    ad=0.51p    ps=3.68u    pd=3.68u  $ holds SET low until DIM falls
