@@ -14,9 +14,10 @@ XBIAS    BIAS    BIAS    VSS     VSS  sg13_lv_nmos  w=1u     l=2u     ng=1  as=0
 XPTAIL   PTAIL   BIAS    VSS     VSS  sg13_lv_nmos  w=8u     l=2u     ng=4  as=2.12p    ad=1.52p    ps=14.12u   pd=9.52u  $ eight times the reference
 
 * input pair, cascodes and loads
-* The cascode gates sit on VDD, which leaves the pair 0.3 V of drain to
-* source with the rail at 1.00 V. The cascodes keep the wide pair's drain
-* capacitance off the outputs, so the output time constant stays near 0.1 ns.
+* The cascode gates sit on VDD, which leaves the pair about 0.3 V of drain
+* to source with the rail at 1.00 V. The cascodes keep the wide pair's drain
+* capacitance off the outputs, so the output time constant is 0.08 ns at
+* ss_hot.
 XPREP    CASM    INP     PTAIL   VSS  sg13_lv_nmos  w=32u    l=1u     ng=8  as=7.28p    ad=6.08p    ps=43.64u   pd=35.04u  $ weak inversion for the most gm per current
 XPREM    CASP    INM     PTAIL   VSS  sg13_lv_nmos  w=32u    l=1u     ng=8  as=7.28p    ad=6.08p    ps=43.64u   pd=35.04u  $ weak inversion for the most gm per current
 XCASM    PREM    VDD     CASM    VSS  sg13_lv_nmos  w=2u     l=0.13u  ng=1  as=0.68p    ad=0.68p    ps=4.68u    pd=4.68u  $ hides the pair's drain capacitance
