@@ -33,6 +33,8 @@ Vstep    step     0     pwl(0 0 {tstep} 0 {tstep+1p} 1)
 .save v(step) v(vss_a) v(vdd_a) v(vddh_a)
 + v(xmacro.ph0) v(xmacro.ph1) v(xmacro.ph2) v(xmacro.ph3)
 + v(xmacro.gn0) v(xmacro.gn1) v(xmacro.gn2) v(xmacro.gn3)
++ v(xmacro.xdetector.decide0) v(xmacro.xdetector.decide1) v(xmacro.xdetector.decide2) v(xmacro.xdetector.decide3)
++ v(xmacro.fireb0) v(xmacro.fireb1) v(xmacro.fireb2) v(xmacro.fireb3)
 .control
 set wr_singlescale
 set wr_vecnames
@@ -40,4 +42,6 @@ run
 wrdata latency.dat v(step) v(vdd_a,vss_a) v(vddh_a,vss_a)
 + v(xmacro.ph0,vss_a) v(xmacro.ph1,vss_a) v(xmacro.ph2,vss_a) v(xmacro.ph3,vss_a)
 + v(xmacro.gn0,vss_a) v(xmacro.gn1,vss_a) v(xmacro.gn2,vss_a) v(xmacro.gn3,vss_a)
++ v(xmacro.xdetector.decide0,vss_a) v(xmacro.xdetector.decide1,vss_a) v(xmacro.xdetector.decide2,vss_a) v(xmacro.xdetector.decide3,vss_a)
++ v(xmacro.fireb0,vss_a) v(xmacro.fireb1,vss_a) v(xmacro.fireb2,vss_a) v(xmacro.fireb3,vss_a)
 .endc

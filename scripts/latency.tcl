@@ -10,14 +10,15 @@ namespace eval latency {
     variable settle 0.9e-9
 }
 
-# Rising crossings of level, in order.
-proc latency::rises {times values level} {
+# Crossings of level in one direction (rise or fall), in order.
+proc latency::crossings {times values level {direction rise}} {
     set found {}
     set count [llength $times]
     for {set k 1} {$k < $count} {incr k} {
         set before [lindex $values [expr {$k - 1}]]
         set after [lindex $values $k]
-        if {$before < $level && $after >= $level} {
+        if {($direction eq "rise" && $before < $level && $after >= $level)
+            || ($direction eq "fall" && $before > $level && $after <= $level)} {
             set t0 [lindex $times [expr {$k - 1}]]
             set t1 [lindex $times $k]
             lappend found [expr {$t0 + ($t1 - $t0) * ($level - $before) / double($after - $before)}]
@@ -36,7 +37,15 @@ proc latency::first_after {times start} {
     return {}
 }
 
-# Columns: time, step monitor, VDD, VDDH, PH0 to PH3, GN0 to GN3.
+proc latency::rises {times values level} {
+    return [crossings $times $values $level rise]
+}
+
+# Columns: time, step monitor, VDD, VDDH, PH0 to PH3, GN0 to GN3, the
+# comparator outputs DECIDE0 to DECIDE3 and the shifter nodes FIREB0 to
+# FIREB3. The stages of the slowest counted channel are printed beside the
+# latency: decision (sampling edge to DECIDE at VDD/2), shift (to FIREB at
+# VDDH/2) and drive (to GN at VDDH/2).
 proc latency::figures {table} {
     variable settle
     set times [waveform::column $table 0]
@@ -45,6 +54,7 @@ proc latency::figures {table} {
     set high [waveform::average $times [waveform::column $table 3] [expr {$start - 1e-9}] $start]
 
     set worst {}
+    set stages {}
     set counted 0
     for {set i 0} {$i < 4} {incr i} {
         set edges [rises $times [waveform::column $table [expr {4 + $i}]] [expr {0.5 * $rail}]]
@@ -54,15 +64,23 @@ proc latency::figures {table} {
         if {$gate eq {}} {
             error "latency: switch $i never turns on after its sampling edge"
         }
+        set decide [first_after [rises $times [waveform::column $table [expr {12 + $i}]] [expr {0.5 * $rail}]] $edge]
+        set fire [first_after [crossings $times [waveform::column $table [expr {16 + $i}]] [expr {0.5 * $high}] fall] $edge]
+        if {$decide eq {} || $fire eq {} || $decide > $fire || $fire > $gate} {
+            error "latency: channel $i has no ordered decision, shifter and gate edges"
+        }
         incr counted
         if {$worst eq {} || $gate - $edge > $worst} {
             set worst [expr {$gate - $edge}]
+            set stages [list [expr {$decide - $edge}] [expr {$fire - $decide}] [expr {$gate - $fire}]]
         }
     }
     if {$counted == 0} {
         error "latency: no comparator sampled the settled step"
     }
-    return [dict create latency_ns [expr {$worst * 1e9}] switches_timed $counted]
+    lassign $stages decision shift drive
+    return [dict create latency_ns [expr {$worst * 1e9}] switches_timed $counted \
+        decision_ps [expr {$decision * 1e12}] shift_ps [expr {$shift * 1e12}] drive_ps [expr {$drive * 1e12}]]
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "latency.tcl"} {
