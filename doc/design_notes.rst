@@ -204,3 +204,135 @@ The whole sign-off run took 54 minutes on 8 cores and 398 CPU minutes. The
 longest single runs are the startup bench's, about 25 CPU minutes each at
 the slow corners for 680 ns of the whole macro, and a droop run takes about
 4 CPU minutes for 34 ns.
+
+1.19 Level shifter from the decision node
+-----------------------------------------
+
+The shifter now takes the comparator's outputs directly, with ARM as a wide
+device under the input pull-down, and its decision node HIGHB drives the
+switch's output stage. A first cut with a 6 um input, a 120 um cascode and a
+12 um ARM device in series took 730 ps at ss_hot, because LOWB sat near
+0.4 V and the cascode lost most of its drive. An 11 um input (the 20 fF
+limit on the comparator output), a 60 um ARM device and a 160 um cascode
+brought it to about 400 ps. Driving the cascode gate from a local ARM buffer
+was tried and dropped, because the cascode's gate capacitance pulled that
+gate from 1.14 V to 0.81 V during a decision and the shifter took 1.1 ns.
+
+The cascode's gate sits on VDD, so it has only VDD less its threshold of
+drive, about 2 mA into the 400 fF on HIGHB. The shifter takes 406 ps at
+ss_cold and 445 ps at ss_hot against 250 ps, and the driver 210 and 249 ps
+against 200 ps. With an ideal 1.6 V on the cascode gate the shifter took
+296 ps and the driver 195 ps at ss_hot, so a cascode bias above VDD is the
+next step (``signoff sim signoff/cuadecap.toml chain`` at each corner).
+
+1.20 Release of the switch gate
+-------------------------------
+
+A pull-up strong enough to release HIGHB within 1 ns would fight every
+decision, so two series PMOS (48 um each) conduct only while HIGH is low and
+a delayed copy of HIGHB (BOOSTB) is low. The first BOOSTB followed HIGH,
+which rose about 2 ns after a decision, so an early release found the boost
+off and took 1.4 to 1.8 ns. BOOSTB now follows HIGHB through a delayed
+inverter pair, with a 4 um NMOS to hold it against the gate coupling of the
+boost devices. With the HIGH-gated boost device next to HIGHB its channel
+loaded HIGHB while idle and cost 125 ps, so the order was swapped. GN falls
+below VDD 631 to 720 ps after the comparator output falls, and 710 to
+834 ps with the rail at 1.00 V.
+
+1.21 Shifter at power-up
+------------------------
+
+With VDD absent both pull-downs are off and the shifter latch settled on
+leakage. GN reached 1.8 V on a 100 ns ramp of VDDH and 1.6 V on a 1 ns
+ramp, and a disarmed channel with its input high reached 2.86 V because the
+conducting cascode carried its channel charge onto HIGHB. A node (STARTB)
+that lags VDDH by about 100 ns through 0.5 Mohm of rhigh and 0.2 pF holds a
+20 um PMOS on HIGHB through the ramp, and ARMED is raised to VDD while
+disarmed so the cascode is off. The peaks are now 0.03 to 0.10 V in the
+chain bench.
+
+1.22 Gate driver
+----------------
+
+Moving the GN pull-down onto a buffered copy of FIREB took 60 ps off the
+shifter, but the buffer switched only once FIREB reached 1 to 1.5 V, so the
+pull-down fought the PMOS and the driver took 437 to 539 ps. A pull-down
+stack gated by FIREB and GN shorted the supply as GN rose. Both were
+dropped for a single inverter (50 um PMOS, 16 um NMOS). GP is FIREB NAND
+GN_LOW. With a 12 um GP pull-up GP lagged GN by 5.5 ps at ff_hot, and 16 um
+gives a lead of 28 ps.
+
+1.23 Slice bench operating point
+--------------------------------
+
+The slice bench's charge integrators, a behavioural current into a
+capacitor, had no DC path, so ngspice fell back to a transient operating
+point. A 1 Gohm resistor across each lets the operating point converge
+directly. The bench now drives the gate driver through the level shifter.
+
+1.24 Comparator with a double-tail latch
+----------------------------------------
+
+The trimmed trip points of the first comparator carried about 4 mV of
+history from the slow preamplifier outputs (section 1.15). The preamplifier
+now has a 32 um2 a side pair in weak inversion under NMOS cascodes whose
+gates sit on VDD, and rhigh loads of 48 um2. Without the cascodes the pair's
+drain capacitance gave a 0.35 ns output time constant. With them it is
+0.08 ns at ss_hot and 0.22 ns at ss_cold. The StrongARM was replaced by a
+double-tail latch whose DI nodes end every decision at VSS, so the kick on
+the preamplifier is the same whatever was decided.
+
+The first cut decided wrong at 6 mV, because the SR set device loaded SET
+more than the reset device loaded RESET. A matching series device fixed it.
+Output pull-downs gated straight from SET and RESET left 1.0 to 1.3 mV of
+history at ff_hot, because their Miller charge depended on the held state.
+Behind NAND gates and inverters the history is 0.03 to 0.46 mV at tt,
+ss_hot and ff_hot and 1.24 mV at ss_cold, of which about 0.6 mV is the
+bench's own 15 mV step still settling (``signoff sim
+signoff/cuadecap.toml comparator`` at each corner).
+
+The latch PMOS pair set most of the untrimmed offset, because the first
+stage gains only about 1.5. A 3 um by 0.2 um pair gave 3.37 mV sigma at the
+inputs over 20 samples at tt, against 5.04 mV with 2 um by 0.13 um and the
+1.6 mV budget. A 4.6 um by 0.13 um pair of the same area gave 6.1 mV, so
+strength matters as well as area. The longer pair costs 80 ps at ss_hot.
+The decision takes 564 ps at ss_cold and 645 ps at ss_hot against 250 ps,
+because the first stage's tail drags the preamplifier outputs down at each
+sampling edge and the latch stalls near mid-rail where Vtn + |Vtp| is close
+to VDD. The comparator draws 97.5 uW at tt against 65 uW. Grounded-source
+first stages and clock-coupled cancelling capacitors were tried and failed
+to decide at 1.00 V at ss_cold.
+
+In the macro the new preamplifier no longer lags the rail by about 1 ns, so
+the first slice fires earlier even though the latch is slower. The droop
+bench at ss_hot, step offset 250 ps, gave 0.697 with this comparator, the
+new shifter and the new phase generator, against 0.756 with the first
+comparator and shifter and the new phase generator (``signoff sim
+signoff/cuadecap.toml droop --corner ss_hot --at step_offset_ps=250``).
+
+1.25 Start-up bench cost
+------------------------
+
+The first start-up bench ran 680 ns of the macro with the time step capped
+at 20 ps, about 25 CPU minutes a run at ss_cold, and its eight runs took 124
+of the first build's 283 CPU minutes. The supply order matters only at
+power-up, and the quiet stretches (the ramps and the stopped clock) needed
+no 20 ps cap. The bench now passes through trim mode with EN low before EN
+rises, so the macro's one arming follows a reload of REF from VREF_TRIM at
+0 V, which is the case after every trim. The clock then stops once the macro
+is armed. A run is 520 ns with 190 ns clocked and the step capped at 0.2 ns,
+and took 9.0 CPU minutes at ss_cold before the solver change below, with
+gate_peak_v at 0.282 V as before (``signoff sim signoff/cuadecap.toml
+startup --corner ss_cold --at vdd_first=1``).
+
+1.26 Solver and time step
+-------------------------
+
+ngspice uses Sparse 1.3 unless told otherwise. KLU gave the same figures to
+every printed digit on the idle bench at tt and took 119 s against 143 s, so
+every run now uses it. None of the benches runs a noise analysis, which KLU
+breaks. The idle bench took 320 s with its time step capped at 10 ps and
+197 s at 50 ps, with the VDD power 0.5% lower, so it now runs at 50 ps. The
+droop bench stays at 10 ps, because at 50 ps the droop ratio at tt moved
+from 0.6994 to 0.7005. The recovery bench runs at 0.1 ns and took 7.6 CPU
+minutes at ss_hot with the same recovery time as before.
