@@ -4,19 +4,22 @@
 * ---------------------------------------------------------------------------
 .include benches/package.inc
 
-.option method=gear reltol=1e-4
-.param vdd=1.2 vddh=3.3 rail=1.0 duty=0.5 stop_level=1
+* A loose trtol saves a quarter of the run time and moves no edge by more
+* than 1 ps.
+.option method=gear reltol=1e-4 trtol=20
+.param vdd=1.2 vddh=3.3 rail=1.0 duty=0.5
 .param cycles=50 tfirst=0.2n
-.param clock_edges={8 + 4*cycles + 4}
-.param tstop_clock={tfirst + clock_edges*0.5n}
-.param tend={tstop_clock + 12n}
+.param clock_cycles={6 + 4*cycles + 2}
+.param tstop_clock={tfirst + clock_cycles*0.5n}
+.param tend={tstop_clock + 10.5n}
 .csparam rail={rail}
 
 * ---------------------------------------------------------------------------
 * Supplies
 * ---------------------------------------------------------------------------
-* The rail stands at {rail} whatever the corner's vdd, and is stiff because
-* the package network rang against the initial conditions at t = 0.
+* The rail stands at {rail} whatever the corner's vdd. It is stiff, because
+* with the package network the first time steps after the initial
+* conditions rang and aborted the run at ff_hot.
 Vrail    vdd_a   0      {rail}
 Vsense   vdd_a   vdd_phase 0
 
@@ -24,11 +27,13 @@ Vsense   vdd_a   vdd_phase 0
 * Stimulus
 * ---------------------------------------------------------------------------
 * 2 GHz clock through a kit buffer on the same rail. It stops after
-* clock_edges cycles and rests at stop_level.
+* clock_cycles cycles, high when its duty is 50% or less and low otherwise,
+* so the 45% and 55% runs test both levels of a stopped clock.
+.param stop_level={duty > 0.5 ? 0 : 1}
 .param clock_rest={stop_level*rail}
 .param clock_pulse={(1 - stop_level)*rail}
 .param pulse_width={(stop_level > 0.5 ? 1 - duty : duty)*0.5n - 30p}
-Vclock   clock_in 0     pulse({clock_rest} {clock_pulse} {tfirst} 30p 30p {pulse_width} 0.5n {clock_edges})
+Vclock   clock_in 0     pulse({clock_rest} {clock_pulse} {tfirst} 30p 30p {pulse_width} 0.5n {clock_cycles})
 Xclock   clock_in clk   vdd_a 0 pin_driver
 
 Renable  en      vdd_a  1k
@@ -64,7 +69,7 @@ Cclr     clr     0      80f
 set wr_singlescale
 set wr_vecnames
 run
-let tstart = 4e-9
+let tstart = 3e-9
 let tpower = tstart + 40e-9
 meas tran current avg i(vsense) from=$&tstart to=$&tpower
 let power_mw = current*rail*1e3

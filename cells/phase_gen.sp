@@ -15,10 +15,13 @@
 .subckt phase_flop VDD VSS CLK CLK_BAR CLK_PULLUP RUN RUN_BAR HOLD D SLAVE QB PHASE
 
 * master, transparent while CLK is low
+* D comes from the dynamic SLAVE of the stage before, which the D devices
+* kick back through their gate capacitance as MASTER moves. Wider D devices
+* left that SLAVE at 0.3 V and lost edges at ss_cold.
 Xmaster_pd   master_p  D        VDD       VDD  sg13_lv_pmos w=1.5u  l=0.13u ng=1 as=0.51p  ad=0.51p  ps=3.68u pd=3.68u  $ settles in the CLK low time at 1.00 V, ss_cold
 Xmaster_pc   MASTER    CLK_PULLUP master_p VDD  sg13_lv_pmos w=1.5u  l=0.13u ng=1 as=0.51p  ad=0.51p  ps=3.68u pd=3.68u  $ settles in the CLK low time at 1.00 V, ss_cold
 Xmaster_nc   MASTER    CLK_BAR  master_n1 VSS  sg13_lv_nmos w=1.2u  l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u  $ three-high stack
-Xmaster_nd   master_n1 D        master_n2 VSS  sg13_lv_nmos w=1.2u  l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u  $ three-high stack, wider loads SLAVE
+Xmaster_nd   master_n1 D        master_n2 VSS  sg13_lv_nmos w=1.2u  l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u  $ three-high stack
 Xmaster_nr   master_n2 RUN      VSS       VSS  sg13_lv_nmos w=1.2u  l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u  $ three-high stack
 Xmaster_pr   MASTER    RUN      VDD       VDD  sg13_lv_pmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ reset only
 Xmaster_w    MASTER    VSS      cparasitic     c=1f
@@ -106,8 +109,9 @@ Xclock_n      CLK_BAR    CLK_INT    VSS VSS  sg13_lv_nmos w=2u    l=0.13u ng=1 a
 
 * The stage 0 master reads the Johnson inversion, one inverter later than
 * the other masters read their data. Its pull-up closes on CLK_LATE, one
-* inverter after CLK_BAR, which buys that time. A later close would let the
-* new LOOP value race through at ff.
+* inverter after CLK_BAR, which buys that time. Note that the new LOOP value
+* arrives a slave and an inverter after CLK_BAR, so a later close would eat
+* into the hold margin at ff.
 Xlate_p       CLK_LATE   CLK_BAR    VDD VDD  sg13_lv_pmos w=1.5u  l=0.13u ng=1 as=0.51p  ad=0.51p  ps=3.68u  pd=3.68u   $ one master pull-up
 Xlate_n       CLK_LATE   CLK_BAR    VSS VSS  sg13_lv_nmos w=1u    l=0.13u ng=1 as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u   $ one master pull-up
 

@@ -6,7 +6,7 @@ source [file join [file dirname [info script]] waveform.tcl]
 
 namespace eval phases {
     # edges before this time belong to the start from initial conditions
-    variable settle 4e-9
+    variable settle 2.5e-9
     # phase periods judged after settle
     variable periods 50
 }
