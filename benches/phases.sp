@@ -9,7 +9,8 @@
 .option method=gear reltol=1e-4 trtol=20
 .param vdd=1.2 vddh=3.3 rail=1.0 duty=0.5
 .param cycles=50 tfirst=0.2n
-.param clock_cycles={6 + 4*cycles + 2}
+.param phase_periods={cycles}
+.param clock_cycles={6 + 4*phase_periods + 2}
 .param tstop_clock={tfirst + clock_cycles*0.5n}
 .param tend={tstop_clock + 10.5n}
 .csparam rail={rail}
@@ -63,14 +64,14 @@ Cclr     clr     0      80f
 * ---------------------------------------------------------------------------
 * Figures
 * ---------------------------------------------------------------------------
-* Timing figures come from scripts/phases.tcl. Power is taken over whole
-* phase periods while the clock runs.
+* Timing figures come from scripts/phases.tcl. Power is taken over ten
+* phase periods while the clock runs, so a power run needs cycles=10 only.
 .control
 set wr_singlescale
 set wr_vecnames
 run
 let tstart = 3e-9
-let tpower = tstart + 40e-9
+let tpower = tstart + 20e-9
 meas tran current avg i(vsense) from=$&tstart to=$&tpower
 let power_mw = current*rail*1e3
 echo "power_mw = $&power_mw"

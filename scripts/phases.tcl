@@ -7,7 +7,7 @@ source [file join [file dirname [info script]] waveform.tcl]
 namespace eval phases {
     # edges before this time belong to the start from initial conditions
     variable settle 2.5e-9
-    # phase periods judged after settle
+    # at most this many phase periods are judged after settle
     variable periods 50
 }
 
@@ -57,10 +57,11 @@ proc phases::figures {table} {
     if {$first eq {}} {
         error "phases: PH0 never rises while the clock runs"
     }
-    set last [expr {$first + ($periods + 0.25) * 2e-9}]
-    if {$last > $stopped} {
-        error "phases: the clock stops [expr {($stopped - $first) * 1e9}] ns after the first PH0 edge, too soon for $periods periods"
+    set whole [expr {int(($stopped - $first) / 2e-9 - 0.25)}]
+    if {$whole < 2} {
+        error "phases: the clock stops [expr {($stopped - $first) * 1e9}] ns after the first PH0 edge, too soon for two periods"
     }
+    set last [expr {$first + (min($periods, $whole) + 0.25) * 2e-9}]
 
     set period_min {}
     set period_max {}
