@@ -6,7 +6,7 @@
 * simulates in full. The dynamic phase flops get a consistent Johnson state,
 * and every decision latch and level shifter starts cleared, because the
 * operating point otherwise leaves cross-coupled pairs at their balance point.
-* The StrongARMs on the two phases that are high at t = 0 start precharged,
+* The comparators on the two phases that are high at t = 0 start precharged,
 * as if their clock had just risen. Holding them decided made the first time
 * step fail, and leaving them free let the operating point fire a slice.
 
@@ -29,7 +29,7 @@
 + v(xmacro.xdetector.xshift2.high)=0 v(xmacro.fireb2)={vddh} v(xmacro.xdetector.xshift3.high)=0 v(xmacro.fireb3)={vddh}
 
 
-* StrongARMs on PH2 and PH3 precharged
+* comparators on PH2 and PH3 precharged
 .ic v(xmacro.xdetector.xcomp2.latp)={vdd} v(xmacro.xdetector.xcomp2.latm)={vdd} v(xmacro.xdetector.xcomp2.dip)={vdd} v(xmacro.xdetector.xcomp2.dim)={vdd}
 + v(xmacro.xdetector.xcomp3.latp)={vdd} v(xmacro.xdetector.xcomp3.latm)={vdd} v(xmacro.xdetector.xcomp3.dip)={vdd} v(xmacro.xdetector.xcomp3.dim)={vdd}
 .ic v(xmacro.xclamp.xcomp2.latp)={vdd} v(xmacro.xclamp.xcomp2.latm)={vdd} v(xmacro.xclamp.xcomp2.dip)={vdd} v(xmacro.xclamp.xcomp2.dim)={vdd}
