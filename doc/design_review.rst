@@ -144,3 +144,101 @@ outcome.
        wrong direction fails the trip_point row.
      - trim bench (trip_point); the real-number model and trim_search logic
        are not built yet and carry this rule
+
+3 Review of the first transistor build
+======================================
+
+The first transistor build was read at its netlists, its droop waveforms at
+every corner and inner nodes of the droop and latency benches at ss_hot.
+The seven cases below were found. Findings 13, 14, 18 and 19 come from the
+waveforms, the others from reading. Each row gives the fix as built and the
+bench, row or test that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - Droop bench at ss_hot, step offset 250 ps: once the rail had drooped
+       to 1.07 V the Johnson counter missed CLK edges, PH3 stayed high for
+       4.5 ns and its StrongARM held a stale decision, so slice 2 fired
+       3 ns late and slice 3 never fired (ratio 0.795).
+     - high
+     - Every stage of the detection path is designed for VDD at 1.00 V.
+       In phase_gen the next master reads the previous slave directly, the
+       Johnson inversion has its own inverter, the flops run on a local
+       two-inverter clock buffer, and stage 0's master closes one inverter
+       later.
+     - phases bench at a 1.00 V rail at every corner (rows phase_period_max,
+       phase_period_min, phase_low_min, phase_spacing_min,
+       phase_spacing_max); droop bench (slices_fired and the printed
+       firing times)
+   * - 14
+     - Latency bench at ss_hot: decision 290 to 520 ps, SR latch and
+       inverter 100 ps, ARM gate 250 ps, shifter 510 ps, driver 400 ps,
+       1.59 to 1.72 ns against 0.9 ns.
+     - high
+     - ARM acts as a device in the shifter's pull-down stack, and the
+       shifter's decision node drives a single output stage. The comparator
+       is rebuilt with a fast preamplifier and a double-tail latch. Stage
+       budgets of 250, 250 and 200 ps are rows of their own, still missed
+       (design notes, sections 1.19 and 1.24).
+     - latency row at ss_cold and ss_hot, with the decision, shifter and
+       driver times printed beside it; chain bench (shifter_delay,
+       driver_delay); comparator bench (comparator_decision)
+   * - 15
+     - A driver that needs HIGH, the shifter node that rises, waits about
+       0.85 ns at ss_hot for the weak cross-coupled PMOS, which cannot be
+       widened without losing the output's state while VDDH ramps first.
+     - high
+     - The output stage is driven from HIGHB, the node that a decision pulls
+       down, and HIGHB is released only after HIGH has fallen.
+     - latency row; chain bench (switch_release, recharge_gate_lead,
+       recharge_gate_lag, driver_quiet); startup_quiet in the VDDH-first
+       order
+   * - 16
+     - Trim bench at tt: trimmed trip points read 26.2 to 28.7 mV below the
+       settled rail, at every corner and whatever the code, because the
+       preamplifier and the StrongARM carried about 4 mV from one decision
+       into the next.
+     - high
+     - The preamplifier has cascoded outputs with a time constant of 0.08
+       to 0.22 ns, and the double-tail latch ends every decision with both
+       DI nodes at VSS, so the kick does not depend on the decision. The
+       trimmed trip point still reads about 7 mV deep at tt, so a cause
+       outside the comparator remains.
+     - comparator bench (comparator_memory, comparator_preamp_tau); trim
+       bench (trip_point)
+   * - 17
+     - The whole run of the first build took 283 to 398 CPU minutes, 124
+       of them in the eight start-up runs, against about 250 that CI can
+       carry on a smaller machine.
+     - high
+     - The start-up bench arms once after a trim pass, stops the clock
+       and ends, 520 ns with 190 ns clocked. KLU replaces the default solver,
+       and quiet stretches take long time steps.
+     - CPU minutes of every bench in the design notes (section 1.18)
+   * - 18
+     - Every droop run of the first build: OV stood at -16 to -25 V in the
+       first time step, where the .ic values that start the macro armed
+       disagreed with the circuit.
+     - medium
+     - The droop and idle benches print the largest excursion of the
+       phases, OV and the switch gates outside their rails over the whole
+       run. The schematic's armed start stayed within 60 mV at tt, so no
+       .ic value was changed.
+     - droop bench (armed_start at every corner and offset); idle bench
+       (excursion_v)
+   * - 19
+     - In trim mode with EN low REF follows VREF_TRIM through the trim
+       switch, a time constant of 5 to 10 ns, so a ramp read at the pin
+       lags REF by 0.75 to 1.5 mV.
+     - medium
+     - The offset bench is to read REF minus FAST_UV at the die. It is not
+       built yet.
+     - offset bench, listed in signoff/pending
