@@ -11,10 +11,19 @@ namespace eval detector {
     # every decision at one code is the same, and three show that.
     variable majority 3
     variable period 2e-9
-    variable step_time 2.3e-9
-    variable settle 6e-9
     variable runs 0
     variable run_limit 40
+
+    # trip ramp of the die rail, in volts below its settled level
+    variable ramp_start 2.3e-9
+    variable approach   11e-3
+    variable fast_slope 1.5e6
+    variable deepest    31e-3
+    variable slow_slope 0.75e6
+
+    # package loop of package.inc, rail and return together
+    variable loop_inductance 4e-9
+    variable loop_resistance 0.2
 }
 
 # ---------------------------------------------------------------------------
@@ -40,69 +49,42 @@ proc detector::trim_search {evaluate} {
     return [lmap code $codes flag $flags {expr {$flag && $code < 15 ? $code + 1 : $code}}]
 }
 
-# evaluate takes a rail step in volts and returns, for each comparator, a
-# pair: its decision and the rail deviation it saw at its sampling edge.
-# Each run narrows every comparator whose interval holds the step, and the
-# widest interval is halved next. Returns the deviation at each trip point,
-# or the end of the range where a comparator never or always trips.
-proc detector::trip_search {evaluate low high resolution limit} {
-    set bounds {}
-    foreach pair [{*}$evaluate $low] {
-        lassign $pair flag seen
-        # low, high, deviation seen at each, and whether it is bracketed
-        lappend bounds [list $low $high $seen {} [expr {!$flag}]]
+# Input-referred threshold of one comparator from its decisions along a
+# falling input. edges is a list of pairs, the decision (1: flags
+# undershoot) and the input difference FAST_UV - REF at that edge, in time
+# order. The threshold is taken halfway between the last quiet edge and the
+# first flagging one, and the quiet history before it must hold at least one
+# edge, or the run says nothing about where the comparator trips.
+proc detector::threshold {edges} {
+    if {[llength $edges] < 2} {
+        error "detector: too few sampling edges to place a threshold"
     }
-    set index 0
-    foreach pair [{*}$evaluate $high] {
-        lassign $pair flag seen
-        lassign [lindex $bounds $index] a b seen_low seen_high open
-        if {!$open} {
-            lset bounds $index [list $low $low $seen_low $seen_low 0]
-        } elseif {!$flag} {
-            lset bounds $index [list $high $high $seen $seen 0]
-        } else {
-            lset bounds $index [list $low $high $seen_low $seen 1]
+    set quiet {}
+    foreach pair $edges {
+        if {[llength $pair] != 2 || ![string is double -strict [lindex $pair 0]]
+            || ![string is double -strict [lindex $pair 1]]} {
+            error "detector: a sampling edge reads '$pair', not a decision and a voltage"
         }
-        incr index
-    }
-
-    for {set run 2} {1} {incr run} {
-        set widest -1
-        set width $resolution
-        set index 0
-        foreach bound $bounds {
-            lassign $bound a b
-            if {$b - $a > $width} {
-                set width [expr {$b - $a}]
-                set widest $index
+        lassign $pair flag difference
+        if {$flag} {
+            if {$quiet eq {}} {
+                error "detector: the comparator flags undershoot from its first edge"
             }
-            incr index
+            return [expr {0.5 * ($quiet + $difference)}]
         }
-        if {$widest < 0} break
-        if {$run >= $limit} {
-            error "detector: the trip search needed more than $limit runs"
-        }
-
-        lassign [lindex $bounds $widest] a b
-        set step [expr {0.5 * ($a + $b)}]
-        set index 0
-        foreach pair [{*}$evaluate $step] {
-            lassign $pair flag seen
-            lassign [lindex $bounds $index] a b seen_low seen_high open
-            if {$step > $a && $step < $b} {
-                if {$flag} {
-                    lset bounds $index [list $a $step $seen_low $seen 1]
-                } else {
-                    lset bounds $index [list $step $b $seen $seen_high 1]
-                }
-            }
-            incr index
-        }
+        set quiet $difference
     }
-    return [lmap bound $bounds {
-        lassign $bound a b seen_low seen_high
-        expr {0.5 * ($seen_low + $seen_high)}
-    }]
+    error "detector: the comparator never flags undershoot"
+}
+
+# Trip point referred to the rail, in volts, negative below the settled
+# level. settled is the input difference and ratio is FAST_UV over the rail,
+# both at the settled rail.
+proc detector::rail_trip {threshold settled ratio} {
+    if {$ratio <= 0.0} {
+        error "detector: FAST_UV stands at no positive fraction of the rail"
+    }
+    return [expr {($threshold - $settled) / $ratio}]
 }
 
 # ---------------------------------------------------------------------------
@@ -125,12 +107,55 @@ proc detector::edge {comparator cycle} {
     return [expr {0.5e-9 * (1 + $comparator) + $cycle * $period}]
 }
 
+# Load current that moves the die rail along profile, a list of time and
+# depth pairs (volts below the settled rail, linear between points, zero
+# before the first). The decap takes the slope and the package loop the
+# depth, so the rail neither rings nor runs on below the profile. Returns
+# flat pwl pairs.
+proc detector::rail_load {profile capacitance} {
+    variable loop_inductance
+    variable loop_resistance
+    if {[llength $profile] < 4 || [llength $profile] % 2} {
+        error "detector: a rail profile needs two or more time and depth pairs"
+    }
+    set grid 0.2e-9
+    set points {}
+    set current 0.0
+    set time [lindex $profile 0]
+    set depth [lindex $profile 1]
+    set before 0.0
+    lappend points 0.0 0.0
+    foreach {next target} [lrange $profile 2 end] {
+        if {$next <= $time} {
+            error "detector: the rail profile does not move forward in time"
+        }
+        set slope [expr {($target - $depth) / ($next - $time)}]
+        set count [expr {max(1, int(ceil(($next - $time) / $grid)))}]
+        set width [expr {($next - $time) / $count}]
+        lappend points [expr {$time - 0.5e-12}] [expr {$capacitance * $before + $current}]
+        lappend points [expr {$time + 0.5e-12}] [expr {$capacitance * $slope + $current}]
+        for {set i 1} {$i <= $count} {incr i} {
+            set start [expr {$depth + $slope * ($i - 1) * $width}]
+            set end [expr {$depth + $slope * $i * $width}]
+            set current [expr {$current + $width * (0.5 * ($start + $end) - $loop_resistance * $current) / $loop_inductance}]
+            if {$i < $count} {
+                lappend points [expr {$time + $i * $width}] [expr {$capacitance * $slope + $current}]
+            }
+        }
+        set time $next
+        set depth $target
+        set before $slope
+    }
+    lappend points [expr {$time - 0.5e-12}] [expr {$capacitance * $before + $current}]
+    lappend points [expr {$time + 0.5e-12}] $current
+    return $points
+}
+
 # ---------------------------------------------------------------------------
 # Simulation
 # ---------------------------------------------------------------------------
 proc detector::deck {settings} {
     variable root
-    variable step_time
     dict with settings {}
     set lines [list "* undershoot detectors, $title" \
         ".include \"$::env(SIGNOFF_HEADER)\"" \
@@ -143,17 +168,11 @@ proc detector::deck {settings} {
         ".param code0=[lindex $codes 0] code1=[lindex $codes 1] code2=[lindex $codes 2] code3=[lindex $codes 3]" \
         ".param trim_mode=$trim_mode enable=$enable rail=$rail"]
 
-    # die rail step: a charge pulse, then the current that holds the rail
-    # against the package inductance and resistance
-    set charge [expr {$decap * $step}]
-    set t0 $step_time
-    set t1 [expr {$t0 + 100e-12}]
-    set hold [expr {$step / 0.2}]
-    set ramp [expr {$step / 4e-9}]
-    set end [expr {$stop + 1e-9}]
-    lappend lines [format "Iload vdd_a vss_a pwl(0 0 %g 0 %g %g %g %g %g %g %g %g)" \
-        $t0 [expr {$t0 + 1e-12}] [expr {$charge / 100e-12}] $t1 [expr {$charge / 100e-12}] \
-        [expr {$t1 + 1e-12}] [expr {$hold + $ramp * 100e-12}] $end [expr {$hold + $ramp * ($end - $t0)}]]
+    if {[llength $load] == 0} {
+        lappend lines "Iload vdd_a vss_a 0"
+    } else {
+        lappend lines "Iload vdd_a vss_a pwl([join [lmap value $load {format %.6g $value}]])"
+    }
 
     if {$vref eq "open"} {
         lappend lines "Rvref vref vss_a 100meg" ".op" ".control" "run" \
@@ -200,7 +219,7 @@ proc detector::conditions {} {
     set factor [dict get {typ 1.0 wcs 1.1 bcs 0.9} $::env(SIGNOFF_CAP)]
     return [dict create title "" name run vdd $::env(SIGNOFF_VDD) vddh $::env(SIGNOFF_VDDH) \
         temp $::env(SIGNOFF_TEMP) rail $::env(SIGNOFF_VDD) codes {8 8 8 8} \
-        trim_mode 0 enable 1 vref 0 step 0.0 stop 6.1e-9 decap [expr {3.6e-9 * $factor + 10e-12}]]
+        trim_mode 0 enable 1 vref 0 load {} stop 6.1e-9 decap [expr {3.6e-9 * $factor + 10e-12}]]
 }
 
 # The tester's read of REF through the undriven VREF_TRIM pin, rail at 1.220 V.
@@ -238,48 +257,70 @@ proc detector::trim_run {settings reference codes shift} {
     return $flags
 }
 
-# First sampling edge of each comparator at least settle after the rail
-# step. FAST_UV's lead capacitor makes the tap overshoot a fast step for a
-# few nanoseconds, so the edge waits for it, and the drift of REF through its
-# filter in that time is taken out of the trip point.
-proc detector::trip_run {settings step} {
-    variable runs
-    variable step_time
-    variable settle
-    dict set settings name "trip$runs"
-    dict set settings title "rail step of [format %.2f [expr {$step * 1e3}]] mV"
-    dict set settings step $step
-    dict set settings stop [expr {$step_time + $settle + 3.2e-9}]
+# The rail falls quickly to the approach depth and then slowly past every
+# trip point, with the clocks running. Each comparator's threshold is read at
+# its inputs, so neither the lead on FAST_UV nor the drift of REF through its
+# filter enters it, and it is referred to the rail through the settled taps.
+# The operating point at the start gives the settled taps, because REF has
+# no DC path but its filter and the comparators' kickback averages to zero.
+proc detector::trip_run {settings} {
+    variable ramp_start
+    variable approach
+    variable fast_slope
+    variable deepest
+    variable slow_slope
+    set knee [expr {$ramp_start + $approach / $fast_slope}]
+    set bottom [expr {$knee + ($deepest - $approach) / $slow_slope}]
+    set profile [list $ramp_start 0.0 $knee $approach $bottom $deepest]
+    dict set settings name trip
+    dict set settings title "rail ramp to [format %.1f [expr {$deepest * 1e3}]] mV"
+    dict set settings load [rail_load $profile [dict get $settings decap]]
+    dict set settings stop [expr {$bottom + 1.2e-9}]
     simulate $settings
-    set table [waveform::read [file join $::env(SIGNOFF_DIR) [dict get $settings name].dat]]
-    set result {}
-    for {set comparator 0} {$comparator < 4} {incr comparator} {
-        set cycle 0
-        while {[edge $comparator $cycle] < $step_time + $settle} {
-            incr cycle
-        }
-        set sample [edge $comparator $cycle]
-        lappend result [list [decision $table $comparator $sample] [static_deviation $table $sample]]
-    }
-    return $result
+    set table [waveform::read [file join $::env(SIGNOFF_DIR) trip.dat]]
+    return [trip_points $table $ramp_start $bottom]
 }
 
-# Rail deviation below the level before the step, at the sampling edge,
-# referred to a REF that had stayed at its settled value: the fall of REF is
-# divided by FAST_UV's ratio to the rail and taken off.
-proc detector::static_deviation {table sample} {
-    variable step_time
+# Rail-referred trip point of each comparator, in volts, from a ramp run
+# whose rail is settled before from and whose edges are read up to until.
+proc detector::trip_points {table from until} {
+    lassign [settled $table] difference ratio
+    set trips {}
+    for {set comparator 0} {$comparator < 4} {incr comparator} {
+        set edges {}
+        for {set cycle 0} {[edge $comparator $cycle] <= $until} {incr cycle} {
+            set at [edge $comparator $cycle]
+            if {$at < $from} continue
+            lappend edges [list [decision $table $comparator $at] [input_difference $table $at]]
+        }
+        if {[catch {threshold $edges} value]} {
+            error "$value (comparator $comparator)"
+        }
+        lappend trips [rail_trip $value $difference $ratio]
+    }
+    return $trips
+}
+
+# FAST_UV - REF over the 20 ps before the edge.
+proc detector::input_difference {table at} {
     set times [waveform::column $table 0]
-    set start [expr {$step_time - 0.5e-9}]
-    set at [expr {$sample - 20e-12}]
-    set rail [waveform::column $table 5]
-    set reference [waveform::column $table 6]
-    set tap [waveform::column $table 7]
-    set rail_before [waveform::average $times $rail $start $step_time]
-    set ratio [expr {[waveform::average $times $tap $start $step_time] / $rail_before}]
-    set fall [expr {[waveform::average $times $reference $start $step_time] - [waveform::average $times $reference $at $sample]}]
-    set deviation [expr {$rail_before - [waveform::average $times $rail $at $sample]}]
-    return [expr {$deviation - $fall / $ratio}]
+    set from [expr {$at - 20e-12}]
+    set tap [waveform::average $times [waveform::column $table 7] $from $at]
+    set reference [waveform::average $times [waveform::column $table 6] $from $at]
+    return [expr {$tap - $reference}]
+}
+
+# Input difference and FAST_UV's fraction of the rail at the operating
+# point, before the first clock edge.
+proc detector::settled {table} {
+    set times [waveform::column $table 0]
+    set rail [waveform::average $times [waveform::column $table 5] 0.0 0.3e-9]
+    set reference [waveform::average $times [waveform::column $table 6] 0.0 0.3e-9]
+    set tap [waveform::average $times [waveform::column $table 7] 0.0 0.3e-9]
+    if {$rail <= 0.0} {
+        error "detector: the rail stands at [format %.4g $rail] V before the ramp"
+    }
+    return [list [expr {$tap - $reference}] [expr {$tap / $rail}]]
 }
 
 proc detector::main {} {
@@ -297,9 +338,8 @@ proc detector::main {} {
     # trip point at the corner, same sample
     dict set corner codes $codes
     dict set corner vref 0
-    set trips [trip_search [list detector::trip_run $corner] 0.005 0.035 0.5e-3 16]
-    foreach trip $trips {
-        puts [format "trip_mv = %.3f" [expr {-1e3 * $trip}]]
+    foreach trip [trip_run $corner] {
+        puts [format "trip_mv = %.3f" [expr {1e3 * $trip}]]
     }
 }
 

@@ -28,8 +28,9 @@ proc best_codes {offsets} {
     }
 }
 
-proc trips_for {levels step} {
-    lmap level $levels {list [expr {$step >= $level}] $step}
+# Edges along a falling input difference, flagging below the threshold.
+proc edges_for {threshold differences} {
+    lmap difference $differences {list [expr {$difference < $threshold}] $difference}
 }
 
 # ---------------------------------------------------------------------------
@@ -49,30 +50,78 @@ test trim-limits "codes stop at 0 and 15" -body {
     detector::trim_search [list flags_for {20e-3 -20e-3 20e-3 -20e-3}]
 } -result {0 15 0 15}
 
-test trip-known "trip points are found within the resolution" -body {
-    set levels {0.020 0.0185 0.031 0.012}
-    set found [detector::trip_search [list trips_for $levels] 0.0 0.05 0.25e-3 40]
-    lmap level $levels value $found {expr {abs($level - $value) <= 0.25e-3}}
+test threshold-known "the threshold lies halfway between the last quiet and first flagging edge" -body {
+    detector::threshold [edges_for 1.0e-3 {4e-3 3e-3 2e-3 1.5e-3 0.5e-3 -0.5e-3}]
+} -result 0.001
+
+test threshold-first "a later quiet edge after the first flag does not move the threshold" -body {
+    detector::threshold {{0 3e-3} {0 2e-3} {1 1e-3} {0 0.0} {1 -1e-3}}
+} -result 0.0015
+
+test threshold-no-history "a comparator that flags at its first edge fails" -body {
+    detector::threshold [edges_for 5e-3 {4e-3 3e-3 2e-3}]
+} -returnCodes error -match glob -result {*from its first edge*}
+
+test threshold-never "a comparator that never flags fails" -body {
+    detector::threshold [edges_for -5e-3 {4e-3 3e-3 2e-3}]
+} -returnCodes error -match glob -result {*never flags*}
+
+test threshold-garbled "a garbled edge fails" -body {
+    detector::threshold {{0 3e-3} {0 nan-ish} {1 1e-3}}
+} -returnCodes error -match glob -result {*reads*}
+
+test threshold-short "a single edge fails" -body {
+    detector::threshold {{1 3e-3}}
+} -returnCodes error -match glob -result {*too few*}
+
+# A threshold 12.14 mV below the settled input difference, with FAST_UV at
+# 0.607 of the rail, is a trip 20 mV below the rail.
+test rail-trip "the trip is referred to the rail with its sign" -body {
+    format %.3f [expr {1e3 * [detector::rail_trip -11.74e-3 0.40e-3 0.607]}]
+} -result -20.000
+
+test rail-trip-ratio "a rail that reads no positive ratio fails" -body {
+    detector::rail_trip -11.74e-3 0.40e-3 0.0
+} -returnCodes error -match glob -result {*no positive fraction*}
+
+# The rail load, fed to the package loop in a simple integration, must move
+# the die rail along the profile and hold it there.
+test rail-load "the load current makes the die rail follow the profile" -body {
+    set capacitance 3.6e-9
+    set profile {2e-9 0.0 6e-9 0.010 16e-9 0.020}
+    set points [detector::rail_load $profile $capacitance]
+    set load [lmap {time value} $points {list $time $value}]
+    set depth 0.0
+    set inductor 0.0
+    set step 1e-12
+    set seen {}
+    set index 0
+    for {set time 0.0} {$time < 16.5e-9} {set time [expr {$time + $step}]} {
+        while {$index < [llength $load] - 2 && [lindex $load [expr {$index + 1}] 0] <= $time} {
+            incr index
+        }
+        lassign [lindex $load $index] t0 i0
+        lassign [lindex $load [expr {$index + 1}] 0] t1
+        set i1 [lindex $load [expr {$index + 1}] 1]
+        set current [expr {$t1 > $t0 ? $i0 + ($i1 - $i0) * min(1.0, ($time - $t0) / ($t1 - $t0)) : $i0}]
+        set inductor [expr {$inductor + $step * ($depth - 0.2 * $inductor) / 4e-9}]
+        set depth [expr {$depth + $step * ($current - $inductor) / $capacitance}]
+        foreach mark {4e-9 6e-9 11e-9 16e-9} {
+            if {abs($time - $mark) < 0.5 * $step} {
+                lappend seen [format %.2f [expr {$depth * 1e3}]]
+            }
+        }
+    }
+    lmap value $seen expected {5.0 10.0 15.0 20.0} {expr {abs($value - $expected) < 0.15}}
 } -result {1 1 1 1}
 
-test trip-order "unequal trips are found in either order" -body {
-    set forward [detector::trip_search [list trips_for {0.010 0.030 0.020 0.040}] 0.0 0.05 0.25e-3 40]
-    set backward [detector::trip_search [list trips_for {0.040 0.020 0.030 0.010}] 0.0 0.05 0.25e-3 40]
-    list [lmap value $forward {expr {round($value * 1e3)}}] [lmap value $backward {expr {round($value * 1e3)}}]
-} -result {{10 30 20 40} {40 20 30 10}}
+test rail-load-backwards "a profile that goes back in time fails" -body {
+    detector::rail_load {2e-9 0.0 1e-9 0.01} 3.6e-9
+} -returnCodes error -match glob -result {*forward in time*}
 
-test trip-range "a comparator out of range reports the end of the range" -body {
-    set found [detector::trip_search [list trips_for {0.06 -0.001 0.02 0.02}] 0.0 0.05 0.25e-3 40]
-    lrange $found 0 1
-} -result {0.05 0.0}
-
-test trip-limit "a search that cannot finish fails" -body {
-    detector::trip_search [list trips_for {0.010 0.030 0.020 0.040}] 0.0 0.05 0.25e-3 6
-} -returnCodes error -match glob -result {*more than 6 runs*}
-
-test trip-failing-run "a failed run fails the search" -body {
-    detector::trip_search {error "ngspice failed"} 0.0 0.05 0.25e-3 40
-} -returnCodes error -result {ngspice failed}
+test rail-load-short "a profile of one point fails" -body {
+    detector::rail_load {2e-9 0.0} 3.6e-9
+} -returnCodes error -match glob -result {*two or more*}
 
 # A latched output that is high after the edges of comparator 1 only.
 test decision-read "decisions are read one nanosecond after the edge" -body {
@@ -91,22 +140,60 @@ test decision-read "decisions are read one nanosecond after the edge" -body {
     list [detector::decision $table 0 [detector::edge 0 1]] [detector::decision $table 1 [detector::edge 1 1]]
 } -result {0 1}
 
-# Rail 1.2 V stepping 20 mV down at 2.35 ns, FAST_UV at 0.61 of the rail,
-# and REF falling 1.22 mV by the sample at 8.5 ns: 1.22 mV over 0.61 is 2 mV
-# of rail, so the static deviation is 18 mV.
-test static-deviation "the fall of REF is taken out of the deviation" -body {
+# A ramp run in small: rail 1.2 V falling 0.5 mV/ns from 2 ns, FAST_UV at
+# 0.607 of it and REF drifting up from 0.7280 V at 0.02 mV/ns. Comparator c
+# flags once FAST_UV - REF at its edge lies more than 0.607 times trip c
+# below its settled value, and holds the decision of its latest edge.
+proc ramp_table {trips} {
     set columns [lrepeat 8 {}]
-    for {set i 0} {$i <= 1000} {incr i} {
+    set settled [expr {0.607 * 1.2 - 0.7280}]
+    for {set i 0} {$i <= 5000} {incr i} {
         set time [expr {$i * 1e-11}]
-        set rail [expr {$time < 2.35e-9 ? 1.2 : 1.18}]
-        set reference [expr {$time < 2.35e-9 ? 0.72 : 0.72 - 1.22e-3 * min(1.0, ($time - 2.35e-9) / 6e-9)}]
-        set row [list $time 0 0 0 0 $rail $reference [expr {0.61 * $rail}]]
+        set row [list $time]
+        for {set c 0} {$c < 4} {incr c} {
+            set output 0.0
+            set last [expr {floor(($time - 0.5e-9 * (1 + $c)) / 2e-9)}]
+            if {$last >= 0} {
+                set at [expr {0.5e-9 * (1 + $c) + $last * 2e-9}]
+                set rail [expr {1.2 - 0.5e6 * max(0.0, $at - 2e-9)}]
+                set difference [expr {0.607 * $rail - 0.7280 - 20.0 * $at}]
+                if {$difference < $settled - 0.607 * [lindex $trips $c]} {
+                    set output 1.2
+                }
+            }
+            lappend row $output
+        }
+        set rail [expr {1.2 - 0.5e6 * max(0.0, $time - 2e-9)}]
+        lappend row $rail [expr {0.7280 + 20.0 * $time}] [expr {0.607 * $rail}]
         for {set c 0} {$c < 8} {incr c} {
             lset columns $c end+1 [lindex $row $c]
         }
     }
-    set value [detector::static_deviation [dict create names {} columns $columns] 8.5e-9]
-    expr {abs($value - 0.018) < 0.05e-3}
-} -result 1
+    dict create names {} columns $columns
+}
+
+# Each trip is found within half the 1.07 mV of rail between edges.
+proc trips_near {trips} {
+    set found [detector::trip_points [ramp_table $trips] 2e-9 48e-9]
+    lmap trip $trips value $found {expr {abs(-$trip - $value) < 0.54e-3 ? "ok" : $value}}
+}
+
+test trip-points "ramp runs give each comparator's trip with its sign" -body {
+    trips_near {0.012 0.020 0.016 0.0045}
+} -result {ok ok ok ok}
+
+test trip-points-order "unequal trips are found in the other order" -body {
+    trips_near {0.0045 0.016 0.020 0.012}
+} -result {ok ok ok ok}
+
+test trip-points-range "a comparator that never flags on the ramp fails and is named" -body {
+    detector::trip_points [ramp_table {0.012 0.030 0.016 0.014}] 2e-9 48e-9
+} -returnCodes error -match glob -result {*never flags*comparator 1*}
+
+test trip-points-garbled "a table without the tap columns fails" -body {
+    set table [ramp_table {0.012 0.020 0.016 0.014}]
+    dict set table columns [lrange [dict get $table columns] 0 5]
+    detector::trip_points $table 2e-9 48e-9
+} -returnCodes error -match glob -result {*no column*}
 
 cleanupTests
