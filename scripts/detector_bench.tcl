@@ -15,11 +15,14 @@ namespace eval detector {
     variable run_limit 40
 
     # trip ramp of the die rail, in volts below its settled level
+    # REF follows the ramp through its filter, most at ff_hot, where a ramp
+    # to 40 mV of rail took the inputs only as far as a settled droop of
+    # 25.6 mV would.
     variable ramp_start 2.3e-9
-    variable approach   11e-3
-    variable fast_slope 1.5e6
-    variable deepest    31e-3
-    variable slow_slope 0.75e6
+    variable approach   13e-3
+    variable fast_slope 2e6
+    variable deepest    49e-3
+    variable slow_slope 1.2e6
 
     # package loop of package.inc, rail and return together
     variable loop_inductance 4e-9

@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# test_detector.tcl    trim search and trip search of the detector bench
+# test_detector.tcl    trim search and trip points of the detector bench
 # ---------------------------------------------------------------------------
 package require tcltest
 namespace import ::tcltest::*
