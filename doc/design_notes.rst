@@ -171,8 +171,8 @@ comparator's threshold depends on its recent decisions, by about 4 mV at the
 inputs between a quiet history and one near the threshold, because the
 preamplifier's outputs settle slowly and the StrongARM carries charge from
 one decision into the next. The trim search runs near the threshold, while a
-droop starts from a quiet rail. This stays open until the comparator's
-memory is removed.
+droop starts from a quiet rail. Section 1.27 shows that most of this reading
+came from the bench itself.
 
 1.16 Clamp on the rebound
 -------------------------
@@ -336,3 +336,34 @@ breaks. The idle bench took 320 s with its time step capped at 10 ps and
 droop bench stays at 10 ps, because at 50 ps the droop ratio at tt moved
 from 0.6994 to 0.7005. The recovery bench runs at 0.1 ns and took 7.6 CPU
 minutes at ss_hot with the same recovery time as before.
+
+1.27 Trip search pinned at its range end
+----------------------------------------
+
+With the new comparator, whose own history moves its threshold by at most
+1.24 mV, the trim bench still read -26.6 to -27.2 mV at tt for every
+comparator and code. The rail step of the trip runs switched on its full
+holding current at once, so the 4 nH and 0.2 ohm loop let the die rail
+droop about six times the intended step, and it was still falling at the
+sampling edge. A 5 mV step took the rail from 1.19997 V to 1.1688 V, every
+comparator flagged at the smallest step, and the search returned the
+deviation seen there, about 27 mV. The trip runs now drive a load computed
+from the package loop, so the die rail falls along a set ramp (2 mV/ns to
+13 mV, then 1.2 mV/ns to 49 mV) in one run. Each comparator's threshold is
+read at its own inputs, between its last edge without a flag and its first
+with one, and referred to the rail through the settled input difference and
+FAST_UV's ratio to the rail. A comparator that never flags, or flags at its
+first edge, now fails the bench. A 64 ns run with the clocks running kept
+REF within 30 uV of its operating point, so the read of REF from an
+operating point stands. A first ramp to 31 mV reached only about 21 mV of
+settled droop at ff_hot, because REF follows a slow ramp through its
+filter, hence the second, steeper part.
+
+With two samples at each corner (``signoff sim signoff/cuadecap.toml trim
+--corner C --samples 2``) the trip points read -19.0 to -21.4 mV at tt,
+-18.8 to -23.3 mV at ss_hot and -18.9 to -22.0 mV at ss_cold. At ff_hot one
+comparator read -26.7 mV, 0.7 mV beyond the limit, and another moved from
+-20.6 mV at tt to -25.2 mV with the same code, which points at the
+comparator's offset drifting between the 27 C trim and 125 C. The figures
+resolve about 1 to 2 mV of rail between one comparator's sampling edges.
+

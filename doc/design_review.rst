@@ -209,9 +209,10 @@ bench, row or test that covers it.
      - high
      - The preamplifier has cascoded outputs with a time constant of 0.08
        to 0.22 ns, and the double-tail latch ends every decision with both
-       DI nodes at VSS, so the kick does not depend on the decision. The
-       trimmed trip point still reads about 7 mV deep at tt, so a cause
-       outside the comparator remains.
+       DI nodes at VSS, so the kick does not depend on the decision. Most
+       of the reading came from the trim bench, whose rail step drooped six
+       times too far, and which now drives the rail along a computed ramp
+       (design notes, section 1.27).
      - comparator bench (comparator_memory, comparator_preamp_tau); trim
        bench (trip_point)
    * - 17
