@@ -12,7 +12,7 @@
 * ---------------------------------------------------------------------------
 * The comparator outputs reach the shifter through zero-volt sources, whose
 * charge on the rising edges gives the shifter's input capacitance.
-.subckt channel VDD VSS VDDH BANK_VDDH PH CLR ARM REF FAST_UV
+.subckt channel VDD VSS VDDH CASG BANK_VDDH PH CLR ARM REF FAST_UV
 Xcode    t0 t1 t2 t3 VDD VSS code_pins code=8
 Xcomp    VDD VSS PH REF FAST_UV CLR t0 t1 t2 t3 decide decideb comparator
 Xbuf     uv decide VDD VSS sg13g2_buf_2
@@ -21,7 +21,7 @@ Xwdec    decide  VSS cparasitic c=3f
 Xwdecb   decideb VSS cparasitic c=3f
 Vin      decide  in  0
 Vinb     decideb inb 0
-Xshift   VDD VSS VDDH ARM in inb fireb level_shifter
+Xshift   VDD VSS VDDH CASG ARM in inb fireb level_shifter
 Xdriver  VDDH VSS fireb gn gp gate_driver
 Xslice   VDD VSS BANK_VDDH gn gp bank_slice
 .ends channel
@@ -29,8 +29,8 @@ Xslice   VDD VSS BANK_VDDH gn gp bank_slice
 * a shifter, driver and slice with fixed inputs
 * Each takes VDDH from its own source, so the idle one's current is the
 * leakage of one shifter and driver.
-.subckt quiet_channel VDD VSS VDDH ARM IN INB
-Xshift   VDD VSS VDDH ARM IN INB fireb level_shifter
+.subckt quiet_channel VDD VSS VDDH CASG ARM IN INB
+Xshift   VDD VSS VDDH CASG ARM IN INB fireb level_shifter
 Xdriver  VDDH VSS fireb gn gp gate_driver
 Xslice   VDD VSS VDDH gn gp bank_slice
 .ends quiet_channel
@@ -42,6 +42,7 @@ Vdd      vdd      0  {vdd}
 Vlow     vdd_low  0  {low_rail}
 Vhigh    vddh     0  {vddh}
 Vbank    bank     0  {vddh}
+Vbias_h  vddh_b   0  {vddh}
 
 * ---------------------------------------------------------------------------
 * Decisions
@@ -67,7 +68,8 @@ Rref     ref_in   ref     1k
 Rfast    uv_in    fast_uv 1k
 Cref     ref      0  1p
 Cfast    fast_uv  0  0.2p
-Xnominal vdd 0 vddh bank ph clr arm ref fast_uv channel
+Xbias    vddh_b 0 casg cascode_bias
+Xnominal vdd 0 vddh casg bank ph clr arm ref fast_uv channel
 
 * rail at low_rail
 Bphase_l ph_in_l  0  v = v(phase_in)*v(vdd_low)
@@ -81,13 +83,13 @@ Rref_l   ref_in_l ref_l     1k
 Rfast_l  uv_in_l  fast_uv_l 1k
 Cref_l   ref_l    0  1p
 Cfast_l  fast_uv_l 0 0.2p
-Xlow     vdd_low 0 vddh bank ph_l clr_l arm_l ref_l fast_uv_l channel
+Xlow     vdd_low 0 vddh casg bank ph_l clr_l arm_l ref_l fast_uv_l channel
 
 * ---------------------------------------------------------------------------
 * Armed and idle
 * ---------------------------------------------------------------------------
 Vidle_h  vddh_i   0  {vddh}
-Xidle    vdd 0 vddh_i arm inb_lo in_hi quiet_channel
+Xidle    vdd 0 vddh_i casg arm inb_lo in_hi quiet_channel
 
 * ---------------------------------------------------------------------------
 * Quiet starts
@@ -97,17 +99,20 @@ Xidle    vdd 0 vddh_i arm inb_lo in_hi quiet_channel
 Vfast_h  vddh_f   0  pwl(0 0 1n 0 2n {vddh})
 Vslow_h  vddh_s   0  pwl(0 0 1n 0 101n {vddh})
 Vdis_h   vddh_d   0  pwl(0 0 1n 0 2n {vddh})
-Xfast_up 0   0 vddh_f 0 0 0 quiet_channel
-Xslow_up 0   0 vddh_s 0 0 0 quiet_channel
+Xfast_b  vddh_f 0 casg_f cascode_bias
+Xfast_up 0   0 vddh_f casg_f 0 0 0 quiet_channel
+Xslow_b  vddh_s 0 casg_s cascode_bias
+Xslow_up 0   0 vddh_s casg_s 0 0 0 quiet_channel
 Xin_hi   vdd      in_hi   vdd 0 pin_driver
 Xinb_lo  0        inb_lo  vdd 0 pin_driver
-Xdisarm  vdd 0 vddh_d 0 in_hi inb_lo quiet_channel
+Xdis_b   vddh_d 0 casg_d cascode_bias
+Xdisarm  vdd 0 vddh_d casg_d 0 in_hi inb_lo quiet_channel
 
 * ---------------------------------------------------------------------------
 * Run
 * ---------------------------------------------------------------------------
 .tran 0.1n 110n
-.save v(vdd) v(vdd_low) i(vidle_h) i(v.xnominal.vin) i(v.xnominal.vinb)
+.save v(casg) i(vbias_h) v(vdd) v(vdd_low) i(vidle_h) i(v.xnominal.vin) i(v.xnominal.vinb)
 + v(xnominal.decide) v(xnominal.fireb) v(xnominal.gn) v(xnominal.gp)
 + v(xlow.decide) v(xlow.fireb) v(xlow.gn) v(xlow.gp)
 + v(xnominal.xshift.lowb) v(xnominal.xshift.low) v(xlow.xshift.lowb) v(xlow.xshift.low)
@@ -132,7 +137,7 @@ Xdisarm  vdd 0 vddh_d 0 in_hi inb_lo quiet_channel
 .meas tran q_in         integ i(v.xnominal.vin)  from=5.5n to=7.5n
 .meas tran q_inb        integ i(v.xnominal.vinb) from=7.5n to=9.5n
 
-* idle leakage of one shifter and driver
+* idle leakage of one shifter and driver, and of the bias
 .meas tran idle_high    avg i(vidle_h) from=10n to=110n
 
 * thin-oxide devices under the cascodes
@@ -145,6 +150,12 @@ Xdisarm  vdd 0 vddh_d 0 in_hi inb_lo quiet_channel
 .meas tran peak_fast    max v(xfast_up.gn) from=0 to=110n
 .meas tran peak_slow    max v(xslow_up.gn) from=0 to=110n
 .meas tran peak_disarm  max v(xdisarm.gn)  from=0 to=110n
+
+* cascode bias, shared by both channels
+.meas tran casg_rest    find v(casg) at=5n
+.meas tran casg_min     min v(casg) from=5n to=10n
+.meas tran casg_max     max v(casg) from=5n to=10n
+.meas tran bias_high    avg i(vbias_h) from=30n to=110n
 
 * figures
 .meas tran shift_ps         param='shift*1e12'
@@ -161,6 +172,10 @@ Xdisarm  vdd 0 vddh_d 0 in_hi inb_lo quiet_channel
 .meas tran gp_lag_low_ps    param='gp_lag_l*1e12'
 .meas tran input_ff         param='max(q_in,q_inb)/vdd*1e15'
 .meas tran vddh_leakage_ua  param='-4*idle_high*1e6'
+.meas tran bias_current_ua  param='-bias_high*1e6'
+.meas tran cascode_bias_v   param='casg_rest'
+.meas tran bias_droop_mv    param='(casg_rest - casg_min)*1e3'
+.meas tran bias_rise_mv     param='(casg_max - casg_rest)*1e3'
 .meas tran thin_max_v       param='max(max(thin_a,thin_b),max(thin_c,thin_d))'
 .meas tran quiet_gn_peak_v  param='max(max(peak_fast,peak_slow),peak_disarm)'
 

@@ -20,7 +20,8 @@ Xdecide decide_in  decide  vdd 0 pin_driver
 Xdecidb decideb_in decideb vdd 0 pin_driver
 
 * device under test, driven by the level shifter
-XSHIFT  vdd     vssd    vddh    vdd     decide  decideb fireb   level_shifter
+XBIAS   vddh    vssd    casg    cascode_bias
+XSHIFT  vdd     vssd    vddh    casg    vdd     decide  decideb fireb   level_shifter
 XDRIVER vddh    vssd    fireb   gn      gp      gate_driver
 XSLICE  vdd     vssb    vddh    gn      gp      bank_slice
 

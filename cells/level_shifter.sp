@@ -2,7 +2,7 @@
 * level_shifter.sp    armed DCVS shifter from VDD to VDDH
 * ---------------------------------------------------------------------------
 
-.subckt level_shifter VDD VSS VDDH ARM IN INB HIGHB
+.subckt level_shifter VDD VSS VDDH CASG ARM IN INB HIGHB
 
 * ---------------------------------------------------------------------------
 * Arm buffers
@@ -17,12 +17,12 @@ XARMDP   ARMD   ARMB   VDD    VDD  sg13_lv_pmos  w=1u     l=0.13u  ng=1   as=0.3
 * Decision pull-down
 * ---------------------------------------------------------------------------
 
-* The cascode gate sits on VDD, so the thin-oxide devices below it never see
-* more than VDD. That leaves the cascode only VDD less its threshold of
-* drive, so it is far wider than the devices it protects.
+* The cascode gates sit on CASG, half of VDDH from cascode_bias. The thin-oxide
+* devices below then see at most CASG less the cascode threshold, and the
+* cascode still has about 0.5 V more drive than with its gate on VDD.
 * Disarmed, ARMED is raised to VDD rather than left floating. The cascode is
 * then off and HIGHB does not carry its channel charge through a VDDH ramp.
-XCASB    HIGHB  VDD    LOWB   VSS  sg13_hv_nmos  w=160u   l=0.6u   ng=32  as=31.9p   ad=30.4p   ps=182.8u  pd=172.2u  $ about 2 mA at ss_hot, wider adds more drain than drive
+XCASB    HIGHB  CASG   LOWB   VSS  sg13_hv_nmos  w=160u   l=0.6u   ng=32  as=31.9p   ad=30.4p   ps=182.8u  pd=172.2u  $ wider adds more drain than drive
 XPDB     LOWB   IN     ARMED  VSS  sg13_lv_nmos  w=11u    l=0.13u  ng=4   as=2.92p   ad=2.09p   ps=18.62u  pd=12.52u  $ under 20 fF on the comparator output at ff_hot
 XARMED   ARMED  ARMD   VSS    VSS  sg13_lv_nmos  w=60u    l=0.13u  ng=12  as=12.9p   ad=11.4p   ps=75.16u  pd=64.56u  $ wide, its drop comes off the cascode drive
 XARMEDP  ARMED  ARMD   VDD    VDD  sg13_lv_pmos  w=1u     l=0.13u  ng=1   as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u   $ cuts the cascode off while disarmed
@@ -31,8 +31,8 @@ XARMEDP  ARMED  ARMD   VDD    VDD  sg13_lv_pmos  w=1u     l=0.13u  ng=1   as=0.3
 * Release pull-down
 * ---------------------------------------------------------------------------
 
-XCAS     HIGH   VDD    LOW    VSS  sg13_hv_nmos  w=100u   l=0.6u   ng=20  as=20.5p   ad=19p     ps=118.2u  pd=107.6u  $ pulls HIGH under the XBOOST1 threshold in 200 ps against XPU
-XPD      LOW    INB    VSS    VSS  sg13_lv_nmos  w=11u    l=0.13u  ng=4   as=2.92p   ad=2.09p   ps=18.62u  pd=12.52u  $ under 20 fF on the comparator output at ff_hot
+XCAS     HIGH   CASG   LOW    VSS  sg13_hv_nmos  w=100u   l=0.6u   ng=20  as=20.5p   ad=19p     ps=118.2u  pd=107.6u  $ pulls HIGH under the XBOOST1 threshold in 200 ps against XPU
+XPD      LOW    INB    VSS    VSS  sg13_lv_nmos  w=10u    l=0.13u  ng=4   as=2.65p   ad=1.9p    ps=17.12u  pd=11.52u  $ under 20 fF at ff_hot, where LOW falls from 1.2 V
 XDISARM  LOW    ARMB   VSS    VSS  sg13_lv_nmos  w=1u     l=0.13u  ng=1   as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u   $ holds HIGHB high while disarmed
 
 * ---------------------------------------------------------------------------
@@ -80,3 +80,26 @@ XWBOOSTB  BOOSTB  VSS  cparasitic  c=2f
 XWBOOST   BOOST   VSS  cparasitic  c=2f
 
 .ends level_shifter
+
+* ---------------------------------------------------------------------------
+* cascode_bias    shared cascode gate bias at half of VDDH
+* ---------------------------------------------------------------------------
+
+.subckt cascode_bias VDDH VSS CASG
+
+* divider
+XRTOP    VDDH   CASG   VSS  rhigh  w=0.5u  l=1600u  $ about 4.7 Mohm, 0.5 uA at ff_hot with XRBOT
+XRBOT    CASG   VSS    VSS  rhigh  w=0.5u  l=1600u
+
+* The decoupling is split evenly between VDDH and VSS, in the divider ratio.
+* CASG then follows a fast VDDH ramp at once rather than over the 50 us of
+* the divider, and a decision of each of the four shifters, about 0.25 pC
+* at ss_hot, moves it by about 10 mV.
+XCTOP1   VDDH   CASG   cap_cmim  w=50u  l=50u
+XCTOP2   VDDH   CASG   cap_cmim  w=50u  l=50u
+XCTOP3   VDDH   CASG   cap_cmim  w=50u  l=50u
+XCBOT1   CASG   VSS    cap_cmim  w=50u  l=50u
+XCBOT2   CASG   VSS    cap_cmim  w=50u  l=50u
+XCBOT3   CASG   VSS    cap_cmim  w=50u  l=50u
+
+.ends cascode_bias
