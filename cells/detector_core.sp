@@ -12,6 +12,7 @@
 * ---------------------------------------------------------------------------
 
 XBIAS    VDDH VSS CASG  cascode_bias
+XWCASG   CASG  VSS  cparasitic  c=20f
 
 * ---------------------------------------------------------------------------
 * Channel 0

@@ -19,7 +19,7 @@ XARMDP   ARMD   ARMB   VDD    VDD  sg13_lv_pmos  w=1u     l=0.13u  ng=1   as=0.3
 
 * The cascode gates sit on CASG, half of VDDH from cascode_bias. The thin-oxide
 * devices below then see at most CASG less the cascode threshold, and the
-* cascode still has about 0.5 V more drive than with its gate on VDD.
+* cascode still has about 0.4 V more drive than with its gate on VDD.
 * Disarmed, ARMED is raised to VDD rather than left floating. The cascode is
 * then off and HIGHB does not carry its channel charge through a VDDH ramp.
 XCASB    HIGHB  CASG   LOWB   VSS  sg13_hv_nmos  w=160u   l=0.6u   ng=32  as=31.9p   ad=30.4p   ps=182.8u  pd=172.2u  $ wider adds more drain than drive
