@@ -68,6 +68,8 @@ Rref     ref_in   ref     1k
 Rfast    uv_in    fast_uv 1k
 Cref     ref      0  1p
 Cfast    fast_uv  0  0.2p
+* Both channels share one cascode bias, as the four of detector_core do. It
+* has a VDDH source of its own, so its current is measured apart.
 Xbias    vddh_b 0 casg cascode_bias
 Xnominal vdd 0 vddh casg bank ph clr arm ref fast_uv channel
 
@@ -96,6 +98,7 @@ Xidle    vdd 0 vddh_i casg arm inb_lo in_hi quiet_channel
 * ---------------------------------------------------------------------------
 * VDD absent while VDDH ramps in 1 ns and in 100 ns, and VDD present with
 * ARM low and the inputs calling for a decision while VDDH ramps in 1 ns.
+* Each has a cascode bias of its own that ramps with its VDDH.
 Vfast_h  vddh_f   0  pwl(0 0 1n 0 2n {vddh})
 Vslow_h  vddh_s   0  pwl(0 0 1n 0 101n {vddh})
 Vdis_h   vddh_d   0  pwl(0 0 1n 0 2n {vddh})
@@ -145,6 +148,8 @@ Xdisarm  vdd 0 vddh_d casg_d 0 in_hi inb_lo quiet_channel
 .meas tran thin_b       max v(xnominal.xshift.low)  from=0 to=110n
 .meas tran thin_c       max v(xfast_up.xshift.lowb) from=0 to=110n
 .meas tran thin_d       max v(xfast_up.xshift.low)  from=0 to=110n
+.meas tran thin_e       max v(xlow.xshift.lowb)     from=0 to=110n
+.meas tran thin_f       max v(xlow.xshift.low)      from=0 to=110n
 
 * quiet starts
 .meas tran peak_fast    max v(xfast_up.gn) from=0 to=110n
@@ -176,7 +181,7 @@ Xdisarm  vdd 0 vddh_d casg_d 0 in_hi inb_lo quiet_channel
 .meas tran cascode_bias_v   param='casg_rest'
 .meas tran bias_droop_mv    param='(casg_rest - casg_min)*1e3'
 .meas tran bias_rise_mv     param='(casg_max - casg_rest)*1e3'
-.meas tran thin_max_v       param='max(max(thin_a,thin_b),max(thin_c,thin_d))'
+.meas tran thin_max_v       param='max(max(max(thin_a,thin_b),max(thin_c,thin_d)),max(thin_e,thin_f))'
 .meas tran quiet_gn_peak_v  param='max(max(peak_fast,peak_slow),peak_disarm)'
 
 .end
