@@ -222,8 +222,8 @@ The cascode's gate sits on VDD, so it has only VDD less its threshold of
 drive, about 2 mA into the 400 fF on HIGHB. The shifter takes 406 ps at
 ss_cold and 445 ps at ss_hot against 250 ps, and the driver 210 and 249 ps
 against 200 ps. With an ideal 1.6 V on the cascode gate the shifter took
-296 ps and the driver 195 ps at ss_hot, so a cascode bias above VDD is the
-next step (``signoff sim signoff/cuadecap.toml chain`` at each corner).
+296 ps and the driver 195 ps at ss_hot, so the cascodes were given a bias
+above VDD (section 1.28).
 
 1.20 Release of the switch gate
 -------------------------------
@@ -366,4 +366,30 @@ comparator read -26.7 mV, 0.7 mV beyond the limit, and another moved from
 -20.6 mV at tt to -25.2 mV with the same code, which points at the
 comparator's offset drifting between the 27 C trim and 125 C. The figures
 resolve about 1 to 2 mV of rail between one comparator's sampling edges.
+
+1.28 Cascode bias
+-----------------
+
+The cascode gates of the four shifters sit on one net, CASG, at half of
+VDDH (1.50 V at 3.0 V, 1.65 V at 3.3 V), from two equal rhigh resistors of
+about 4.7 Mohm, so the ratio holds at every corner. About 22.5 pF of
+cap_cmim, split between VDDH and VSS in the divider's ratio, makes CASG
+follow a VDDH ramp at once and holds it within about 10 mV during one
+decision. A stack of diode-connected devices was not used, because its
+voltage would be highest at ss_cold, where it endangers the thin oxide, and
+lowest at ss_hot, where the speed is needed. With 1200 um resistors the
+bias drew 0.70 uA at ff_hot, so they are 1600 um long (0.52 uA). At 1.65 V
+the thin-oxide drains reach 1.19 V at ff_hot against 1.3 V.
+
+The raised LOW and LOWB nodes swing further, so their Miller charge took
+the shifter's input to 20.002 fF at ff_hot. Narrowing the release input
+from 11 um to 10 um brought it to 19.9 fF. A narrower decision cascode
+(120 um) was 10 ps faster at ss_hot, but the chain bench's operating point
+then failed at ss_cold with a singular matrix, so it stays at 160 um. With
+the bias the shifter takes 306 ps at ss_hot and 267 ps at ss_cold against
+250 ps, and the driver 199 and 154 ps against 200 ps (``signoff sim
+signoff/cuadecap.toml chain`` at each corner). An ideal 2.0 V gate gave
+272 ps, so the rest of the shifter delay lies in the 11 um input, capped by
+the 20 fF limit, and the 400 fF on HIGHB. The latency bench gave 1.152 ns
+at ss_hot and 1.012 ns at ss_cold, against 1.49 ns before the bias.
 
