@@ -17,7 +17,7 @@ Rvref    vref     vss_a 100k
 Iload_a  vdd_a    vss_a pwl(0 0 {tstep} 0 {tstep+1n} 0.1)
 Vstep    step     0     pwl(0 0 {tstep} 0 {tstep+1n} 1)
 
-.tran 0.1n 254n
+.tran 0.1n 204n
 .save v(step) v(vss_a) v(vddh_a)
 + v(xmacro.gn0) v(xmacro.gn1) v(xmacro.gn2) v(xmacro.gn3)
 + v(xmacro.xslice0.ct) v(xmacro.xslice1.ct) v(xmacro.xslice2.ct) v(xmacro.xslice3.ct)

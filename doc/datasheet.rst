@@ -18,11 +18,16 @@ recharges it once the rail has recovered.
 
 The droop is sensed by comparing a resistive divider of VDD (FAST_UV) with
 an RC-filtered copy (REF), so the trip point follows the settled rail. Four
-StrongARM comparators, each with a preamplifier and a 4-bit capacitive
-offset trim, sample the difference on the four phases of a 500 MHz clock
-made from the 2 GHz CLK. Four untrimmed comparators compare a second tap
-(FAST_OV) with REF and turn on an sg13_lv NMOS shunt clamp when the rail
-stands 30 mV above its settled level.
+comparators sample the difference on the four phases of a 500 MHz clock
+made from the 2 GHz CLK. Each has a continuous cascoded preamplifier, a
+clocked double-tail latch with a 4-bit capacitive offset trim on its inner
+nodes, and an output latch that holds the decision for one 2 ns cycle. Each
+decision drives a DCVS level shifter whose pull-down stack holds the ARM
+device, and the shifter's decision node drives the switch's gate driver
+directly. The shifters' thick-oxide cascodes are biased at half of VDDH.
+Four untrimmed comparators compare a second tap (FAST_OV) with REF and turn
+on an sg13_lv NMOS shunt clamp when the rail stands 30 mV above its settled
+level.
 
 2 Ports
 =======
@@ -98,8 +103,8 @@ latches are cleared, so the comparators rest during the settling time.
 -------------
 
 With TRIM_MODE high the macro is disarmed, but the phases run and the
-decision latches keep working, so UV0 to UV3 carry every decision. A gate
-between each latch and its level shifter keeps the slices off. REF is
+decision latches keep working, so UV0 to UV3 carry every decision. The ARM
+device in each level shifter's pull-down stack keeps the slices off. REF is
 connected to VREF_TRIM through a transmission gate. EN selects the source
 of REF. With EN high the filter stays connected and VREF_TRIM can be read
 with a high-impedance meter. With EN low the filter path opens, and the
@@ -137,7 +142,9 @@ high rail carries 1 nF of on-die decap, which the integrator must provide,
 because the recharge of the bank draws up to 250 pC from it after a droop.
 CLK, EN and TRIM_MODE come from on-die buffers on the core rail, and each
 trim bit is tied to a rail through 1 kohm. VREF_TRIM may float in normal
-operation. Its switch is open whenever TRIM_MODE is low.
+operation. Its switch is open whenever TRIM_MODE is low. The cascode bias of
+the level shifters draws about 0.5 uA from VDDH at all times, which is part
+of the idle VDDH figure.
 
 The FAST_UV tap carries a 14 pF lead capacitor from VDD, so during a fast
 droop the detectors act about 1 ns earlier than the rail alone would make

@@ -12,24 +12,30 @@ footprint, at every corner from -40 to 125 C.
 ## Block diagram
 
 ```
-                    VDD, VSS (core rail)                         VDDH
-                        |                                          |
-  +---------------+  FAST_UV, REF   +----------------+  FIRE0..3  +-------------+  GN, GP  +------------+
-  | sense_divider |---------------->| detector_core  |----------->| gate_driver |-------->| bank_slice |
-  | taps, filter, |                 | 4 comparators  |   (VDDH)   |     x4      |         | 30 pF, x4  |
-  | trim switch   |--+              | trim, DCVS     |            +-------------+         +------------+
-  +---------------+  | FAST_OV, REF +----------------+
-                     |                  ^  UV0..3 out
-                     v                  |  PH0..3, ARM, CLR
-  +-----------------+           +-------------+
-  | overshoot_clamp |<----------|  phase_gen  |<--- CLK (2 GHz), EN, TRIM_MODE
-  | 4 comparators,  |           +-------------+
-  | shunt NMOS      |---> OV
+                    VDD, VSS (core rail)                          VDDH
+                        |                                           |
+  +---------------+  FAST_UV, REF   +-----------------+  FIREB0..3  +-------------+  GN, GP  +------------+
+  | sense_divider |---------------->| detector_core   |------------>| gate_driver |-------->| bank_slice |
+  | taps, filter, |                 | 4 comparators,  |   (VDDH)    |     x4      |         | 30 pF, x4  |
+  | trim switch   |--+              | trim, DCVS with |             +-------------+         +------------+
+  +---------------+  | FAST_OV, REF | ARM, cascode    |
+                     |              | bias            |
+                     |              +-----------------+
+                     v                  ^  UV0..3 out
+  +-----------------+                   |  PH0..3, ARM, CLR
+  | overshoot_clamp |           +-------------+
+  | 4 comparators,  |<----------|  phase_gen  |<--- CLK (2 GHz), EN, TRIM_MODE
+  | shunt NMOS      |---> OV    +-------------+
   +-----------------+
 ```
 
 The blocks are hand-written SPICE subcircuits in cells/, one a file, and
-cells/cuadecap.sp only connects them. The datasheet is doc/datasheet.rst.
+cells/cuadecap.sp only connects them. Each comparator has a cascoded
+preamplifier, a double-tail latch with its trim and an output latch. Each
+level shifter holds the ARM device in its pull-down stack, and its decision
+node FIREB drives the gate driver's single output stage. The datasheet is
+doc/datasheet.rst, the design notes are doc/design_notes.rst and the review
+table is doc/design_review.rst.
 
 ## Results
 
@@ -86,7 +92,8 @@ The droop bench at tt, with the step at 187.5 ps, the worst offset:
 
 The project needs these tools, which the `chip` machine image carries:
 ngspice 45 with the IHP SG13G2 kit under `PDK_ROOT`, Tcl 8.6 with tcllib,
-gnuplot (installed by `.ci/run`), and `signoff`, the sign-off command
+gnuplot (installed from Debian's packages by `make droop` where it is
+missing), and `signoff`, the sign-off command
 installed on the machine. `signoff run` prints a verdict on its last line,
 and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every
 failing item is on the pending list in `signoff/pending`.
@@ -97,10 +104,12 @@ Two commands do all the set-up and checking:
 
 | Command | What it does |
 |---|---|
-| `make droop` | runs the droop bench at the typical corner (`OFFSET=` picks the step offset in ps), prints the ratio and writes `doc/droop_tt.png` |
+| `make droop` | installs gnuplot where it is missing, runs the droop bench at the typical corner (`OFFSET=` picks the step offset in ps), prints the ratio and the slices' firing times and writes `doc/droop_tt.png` |
 | `make check` | runs the project tests (`tclsh tests/run.tcl`) and the whole sign-off (`signoff run signoff/cuadecap.toml`) |
 
-`.ci/run` installs what the image lacks and calls `make check`.
+`.ci/run` installs what the image lacks and calls `make droop` and
+`make check`. `make sweep` runs the droop bench at the crossed supplies and
+appends what it prints to runs/crossed_supplies.txt.
 
 ## Layout of the repository
 
