@@ -156,11 +156,11 @@ trip point in section 6 is the settled one.
 =================
 
 The table lists every row of the specification with its limit and the worst
-figure over the corners, step offsets and mismatch samples of one sign-off
-run on commit 3dec095, all from the schematic. Rows marked missed or not
-measured are on the pending list. The startup row was measured again at
-ss_cold after the filter bypass gate was widened: 0.282 V with VDD first and
-0.043 V with VDDH first, so it is met.
+figure over the corners, step offsets and mismatch samples of one whole
+sign-off run by .ci/run on a clean clone of commit cdd641f, all from the
+schematic with estimated wire loads. Rows marked missed or not measured are
+on the pending list. The block budgets of the project's own rows are in the
+README's table of the same run.
 
 .. list-table::
    :header-rows: 1
@@ -173,34 +173,34 @@ ss_cold after the filter bypass gate was widened: 0.282 V with VDD first and
      - Status
    * - Worst droop, active over passive, typical corner
      - at most 0.7
-     - 0.69938
+     - 0.63305
      - ratio
-     - tt step_offset_ps=187.5
+     - tt step_offset_ps=125
      - met on the schematic
    * - Worst droop, active over passive
      - at most 0.7
-     - 0.7951
+     - 0.70422
      - ratio
-     - ss_hot step_offset_ps=250
+     - ss_hot step_offset_ps=312.5
      - missed on the schematic
    * - Peak overshoot after the step, active over passive
      - at most 1
-     - 0.37594
+     - 0.14573
      - ratio
-     - ss_hot step_offset_ps=250
+     - ff_hot step_offset_ps=125
      - met on the schematic
    * - Switches open and bank recharged after the step
      - at most 1000
-     - 168.86
+     - 163.79
      - ns
      - ss_hot
      - met on the schematic
    * - Undershoot trip point after trim, each comparator
      - at least -26, at most -14
-     - -28.69
+     - -24.273
      - mV
-     - ff_hot sample 5
-     - missed on the schematic
+     - ff_hot sample 6
+     - met on the schematic
    * - Untrimmed trip point, comparator 0
      - at least -40, at most 0
      - none
@@ -227,31 +227,31 @@ ss_cold after the filter bypass gate was widened: 0.282 V with VDD first and
      - not measured (stretch)
    * - Sampling edge to switch gate at half the high rail
      - at most 0.9
-     - 1.6023
+     - 1.1524
      - ns
      - ss_hot
      - missed on the schematic
    * - VDD power when idle
      - at most 1.8
-     - 0.88042
+     - 1.4208
      - mW
      - tt
      - met on the schematic
    * - High-rail leakage when idle
      - at most 2
-     - 0.74023
+     - 1.0487
      - uA
      - ff_hot
      - met on the schematic
    * - Peak switch or clamp gate while disarmed and just after re-arming
      - at most 0.3
-     - 1.1554
+     - 0.27506
      - V
      - ss_cold vdd_first=1
-     - missed on the schematic
+     - met on the schematic
    * - EN rising to bank charged and detectors armed
      - at most 1
-     - 0.14497
+     - 0.14513
      - us
      - ss_hot vdd_first=0
      - met on the schematic
@@ -270,13 +270,13 @@ ss_cold after the filter bypass gate was widened: 0.282 V with VDD first and
    * - Failed checks of the self-checking trim bench
      - at most 0
      - none
-     - ratio
+     - 
      - none
      - not measured
    * - Unknown trim outputs after reset, Icarus
      - at most 0
      - none
-     - ratio
+     - 
      - none
      - not measured
    * - Worst slack of the routed trim logic, slow corner, 5% derate
@@ -294,52 +294,17 @@ ss_cold after the filter bypass gate was widened: 0.282 V with VDD first and
    * - Routing and DRC violations of the trim logic
      - at most 0
      - none
-     - ratio
+     - 
      - none
      - not measured
-   * - Slice current at turn-on, Vgs = VDDH - VDD
-     - at least 15, at most 25
-     - 15.286
-     - mA
-     - ss_hot
-     - met on the schematic
-   * - Slice recharge time constant
-     - at most 60
-     - 39.848
-     - ns
-     - ss_hot
-     - met on the schematic
-   * - Divider current from VDD
-     - at most 100
-     - 68.202
-     - uA
-     - ff_hot
-     - met on the schematic
-   * - FAST_UV over REF at a settled rail, as a share of the rail
-     - at least 1.6, at most 1.75
-     - 1.6953
-     - %
-     - ff_hot
-     - met on the schematic
-   * - REF over FAST_OV at a settled rail, as a share of the rail
-     - at least 2.4, at most 2.6
-     - 2.4829
-     - %
-     - ff_hot
-     - met on the schematic
-   * - Reference filter time constant
-     - at least 50, at most 120
-     - 110.18
-     - ns
-     - ss_cold
-     - met on the schematic
 
 7 Waveforms
 ===========
 
-The droop bench at tt with the load step 187.5 ps into the sampling slot, the
-worst offset at that corner, is shown below (``make droop OFFSET=187.5``, from
-the schematic). The four slices fire 0.5 ns apart, their top plates fall
-from 3.3 V towards VDD, and the recharge starts once the switches open.
+The droop bench at tt with the load step at the start of a sampling slot is
+shown below (``make droop`` in the .ci/run of commit cdd641f, from the
+schematic, droop ratio 0.625). The worst offset at tt, 125 ps, gave 0.633.
+The four slices fire 0.5 ns apart, their top plates fall from 3.3 V towards
+VDD, and the recharge starts once the switches open.
 
 .. image:: droop_tt.png

@@ -200,10 +200,68 @@ when the macro re-armed, so FAST_OV stood above REF. The bypass gate is now
 1.18 CPU time
 -------------
 
-The whole sign-off run took 54 minutes on 8 cores and 398 CPU minutes. The
-longest single runs are the startup bench's, about 25 CPU minutes each at
-the slow corners for 680 ns of the whole macro, and a droop run takes about
-4 CPU minutes for 34 ns.
+The first build's whole sign-off run took 54 minutes on 8 cores and 398 CPU
+minutes, the start-up runs alone about 25 CPU minutes each. After the
+changes of sections 1.25 and 1.26 and with the new blocks, a whole run of
+.ci/run on a clean clone of commit cdd641f took 46.5 minutes on 8 cores and
+341 CPU minutes (user time of the run). The table below gives each bench's
+share, taken as the sum of the wall times of its runs from the times of the
+files in each run folder, with eight runs at a time on eight cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - CPU minutes
+     - Longest run, minutes
+   * - startup
+     - 8
+     - 100.0
+     - 14.3
+   * - droop
+     - 32
+     - 78.6
+     - 2.9
+   * - trim
+     - 24
+     - 70.1
+     - 3.4
+   * - recovery
+     - 4
+     - 51.7
+     - 15.6
+   * - phases
+     - 9
+     - 13.1
+     - 1.7
+   * - idle
+     - 2
+     - 7.4
+     - 3.9
+   * - comparator_offset
+     - 20
+     - 7.4
+     - 0.4
+   * - latency
+     - 2
+     - 6.2
+     - 3.1
+   * - comparator
+     - 4
+     - 5.1
+     - 1.3
+   * - chain, slice, divider
+     - 12
+     - 2.8
+     - 0.5
+
+The locked rows put the start-up runs last, so they form the last 14
+minutes of the run. The recovery runs now end 200 ns after the step instead
+of 250 ns, which keeps every earlier time point and saves about 10 CPU
+minutes, because the slowest recovery took 164 ns. The run stays above the
+320 CPU-minute budget and the 30-minute aim, and is listed in the pending
+file.
 
 1.19 Level shifter from the decision node
 -----------------------------------------
@@ -392,4 +450,68 @@ signoff/cuadecap.toml chain`` at each corner). An ideal 2.0 V gate gave
 272 ps, so the rest of the shifter delay lies in the 11 um input, capped by
 the 20 fF limit, and the 400 fF on HIGHB. The latency bench gave 1.152 ns
 at ss_hot and 1.012 ns at ss_cold, against 1.49 ns before the bias.
+
+1.29 Rows still missed after three attempts
+-------------------------------------------
+
+Three attempts were recorded on each of the rows below, all from the
+schematic. Each row stays on the pending list with its best figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - First build
+     - Phase generator, shifter with ARM, new comparator
+     - Cascode bias at half of VDDH
+   * - droop_ratio, worst over corners and offsets
+     - 0.795 at ss_hot
+     - 0.734 at ss_hot, 0.701 at ss_cold
+     - 0.704 at ss_hot, step offset 312.5 ps
+   * - latency, ss_hot and ss_cold
+     - 1.60 and 1.39 ns
+     - 1.49 and 1.42 ns
+     - 1.152 and 1.012 ns
+
+The first column comes from the whole run on commit 3dec095, the second
+from the droop runs of a whole run on the merged blocks before the bias
+(stopped before its end) and the latency bench, and the third from the whole
+run on commit cdd641f. In the macro at ss_hot the comparator decides in
+551 ps, the shifter takes 374 ps and the driver 228 ps against budgets of
+250, 250 and 200 ps. The droop ratio moves by about 0.1 for each nanosecond
+of latency, so ss_hot needs about 50 ps more of the chain. The comparator's
+decision time is the largest part. The trip point row, missed in the first
+build, is met in the same run: -24.3 to -16.3 mV over four corners and six
+samples.
+
+1.30 Phase generator on a drooped rail
+--------------------------------------
+
+In the first build the Johnson counter lost CLK edges once the rail drooped
+to about 1.07 V at ss_hot, so one phase stayed high for 4.5 ns. At ss with
+VDD at 1.00 V a fanout-of-4 inverter takes about 120 ps, so one 0.5 ns CLK
+cycle holds only about four such delays. The first stage to lose the edge
+was the next flop's master. The data went from CLK through CLK_BAR, the
+slave, QB and a Q inverter to the next master, and arrived after the master
+had closed (PH1 to PH2 spacing 1.0 ns, PH0 period 3.5 ns). The next master
+now reads the previous slave directly. The Johnson inversion was then taken
+from QB1, which also drives a phase driver and lost every fourth edge, so it
+has its own small inverter, and stage 0's master closes on CLK_LATE, one
+inverter after CLK_BAR, to buy the time that inverter takes. The kit buffer
+that brings CLK gave edges of about 100 ps with the flops on it at ss_cold,
+while the same flops passed with a 30 ps clock, so CLK now drives a local
+two-inverter buffer alone. A keeper on the dynamic slave node fought the
+slave through the slow QB delay and stretched the periods to 3.5 to 4 ns,
+so it was dropped, and wider master data devices coupled the master's swing
+into a low slave and lost edges, so they stay at 1.5 um and 1.2 um.
+
+The phases bench holds the rail at 1.00 V at every corner with CLK duties
+of 45% and 55%. It gave periods of 2.000 to 2.0002 ns, a shortest low time
+of 0.807 ns (ss_cold, 45%), spacings of 0.476 to 0.527 ns and disarm times
+of 3.4 to 6.2 ns in the whole run on commit cdd641f. The local clock buffer
+carries the flop clock load, so phase_gen draws 0.69 mW at tt against
+0.5 mW. Smaller buffers and flops gave 0.61 to 0.64 mW but lost edges at ss.
+The bench runs with its rail stiff, because the package network with the
+armed initial conditions rang to 4 V in the first time steps and aborted
+the run at ff_hot.
 

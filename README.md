@@ -39,31 +39,36 @@ table is doc/design_review.rst.
 
 ## Results
 
-The figures below come from one `signoff run signoff/cuadecap.toml` on a
-clean clone of commit 3dec095 (54 minutes on 8 cores), all from the
-schematic with estimated wire loads. Nothing is drawn yet. The verdict of
-that run was SIGNOFF FAIL, because the rows that it missed were not yet on
-the pending list. They are now, with their figures, so the run gives
-SIGNOFF OPEN, and the macro is not signed off. The bypass switch of the
-divider was widened after that run (section 1.17 of the design notes), and
-the startup figure at ss_cold below was measured again afterwards.
+The table below is spec/table.md of a whole `signoff run
+signoff/cuadecap.toml`, run by .ci/run on a clean clone of commit cdd641f
+(46.5 minutes on 8 cores, 341 CPU minutes). Every figure comes from the
+schematic with estimated wire loads, and nothing is drawn yet. That run's
+verdict was SIGNOFF FAIL only because the trip point row, now met, was still
+on the pending list. With that row removed the same figures give SIGNOFF
+OPEN, and the macro is not signed off. Commit bd888d9 ends the recovery runs
+50 ns earlier, which leaves every time point of their figures as it was.
+
+The main function is met at the typical corner (worst droop ratio 0.633)
+and at ss_cold and ff_hot, and missed by 0.004 at ss_hot. The detection
+chain, the trip point after trim, idle power, leakage and start-up are
+listed below with the block budgets of the project's own rows.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Worst droop, active over passive, typical corner | at most 0.7 | 0.69938 |  | tt step_offset_ps=187.5 | 0.64641 | 0.69938 | met on the schematic |
-| Worst droop, active over passive | at most 0.7 | 0.7951 |  | ss_hot step_offset_ps=250 | 0.64285 | 0.7951 | missed on the schematic |
-| Peak overshoot after the step, active over passive | at most 1 | 0.37594 |  | ss_hot step_offset_ps=250 | 0 | 0.37594 | met on the schematic |
-| Switches open and bank recharged after the step | at most 1000 | 168.86 | ns | ss_hot | 105.79 | 168.86 | met on the schematic |
-| Undershoot trip point after trim, each comparator | at least -26, at most -14 | -28.69 | mV | ff_hot sample 5 | -28.69 | -27.14 | missed on the schematic |
+| Worst droop, active over passive, typical corner | at most 0.7 | 0.63305 |  | tt step_offset_ps=125 | 0.60847 | 0.63305 | met on the schematic |
+| Worst droop, active over passive | at most 0.7 | 0.70422 |  | ss_hot step_offset_ps=312.5 | 0.60847 | 0.70422 | missed on the schematic |
+| Peak overshoot after the step, active over passive | at most 1 | 0.14573 |  | ff_hot step_offset_ps=125 | 0 | 0.14573 | met on the schematic |
+| Switches open and bank recharged after the step | at most 1000 | 163.79 | ns | ss_hot | 101.46 | 163.79 | met on the schematic |
+| Undershoot trip point after trim, each comparator | at least -26, at most -14 | -24.273 | mV | ff_hot sample 6 | -24.273 | -16.253 | met on the schematic |
 | Untrimmed trip point, comparator 0 | at least -40, at most 0 |  | mV |  |  |  | not measured (stretch) |
 | Untrimmed trip point, comparator 1 | at least -40, at most 0 |  | mV |  |  |  | not measured (stretch) |
 | Untrimmed trip point, comparator 2 | at least -40, at most 0 |  | mV |  |  |  | not measured (stretch) |
 | Untrimmed trip point, comparator 3 | at least -40, at most 0 |  | mV |  |  |  | not measured (stretch) |
-| Sampling edge to switch gate at half the high rail | at most 0.9 | 1.6023 | ns | ss_hot | 1.3934 | 1.6023 | missed on the schematic |
-| VDD power when idle | at most 1.8 | 0.88042 | mW | tt | 0.88042 | 0.88042 | met on the schematic |
-| High-rail leakage when idle | at most 2 | 0.74023 | uA | ff_hot | 0.74023 | 0.74023 | met on the schematic |
-| Peak switch or clamp gate while disarmed and just after re-arming | at most 0.3 | 1.1554 | V | ss_cold vdd_first=1 | 0.028741 | 1.1554 | missed on the schematic |
-| EN rising to bank charged and detectors armed | at most 1 | 0.14497 | us | ss_hot vdd_first=0 | 0.14429 | 0.14497 | met on the schematic |
+| Sampling edge to switch gate at half the high rail | at most 0.9 | 1.1524 | ns | ss_hot | 1.0119 | 1.1524 | missed on the schematic |
+| VDD power when idle | at most 1.8 | 1.4208 | mW | tt | 1.4208 | 1.4208 | met on the schematic |
+| High-rail leakage when idle | at most 2 | 1.0487 | uA | ff_hot | 1.0487 | 1.0487 | met on the schematic |
+| Peak switch or clamp gate while disarmed and just after re-arming | at most 0.3 | 0.27506 | V | ss_cold vdd_first=1 | 0.028979 | 0.27506 | met on the schematic |
+| EN rising to bank charged and detectors armed | at most 1 | 0.14513 | us | ss_hot vdd_first=0 | 0.14437 | 0.14513 | met on the schematic |
 | Worst droop, model against transistors | at most 5 |  | mV |  |  |  | not measured |
 | Trim search result against the best code | at most 1 |  | LSB |  |  |  | not measured |
 | Failed checks of the self-checking trim bench | at most 0 |  |  |  |  |  | not measured |
@@ -71,20 +76,56 @@ the startup figure at ss_cold below was measured again afterwards.
 | Worst slack of the routed trim logic, slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst slack of the routed trim logic, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Routing and DRC violations of the trim logic | at most 0 |  |  |  |  |  | not measured |
-| Slice current at turn-on, Vgs = VDDH - VDD | at least 15, at most 25 | 15.286 | mA | ss_hot | 15.286 | 24.256 | met on the schematic |
-| Slice recharge time constant | at most 60 | 39.848 | ns | ss_hot | 21.901 | 39.848 | met on the schematic |
-| Divider current from VDD | at most 100 | 68.202 | uA | ff_hot | 51.557 | 68.202 | met on the schematic |
-| FAST_UV over REF at a settled rail, as a share of the rail | at least 1.6, at most 1.75 | 1.6953 | % | ff_hot | 1.6777 | 1.6953 | met on the schematic |
-| REF over FAST_OV at a settled rail, as a share of the rail | at least 2.4, at most 2.6 | 2.4829 | % | ff_hot | 2.4829 | 2.501 | met on the schematic |
-| Reference filter time constant | at least 50, at most 120 | 110.18 | ns | ss_cold | 65.456 | 110.18 | met on the schematic |
+| Slice current at turn-on, Vgs = VDDH - VDD | at least 15, at most 25 | 15.287 | mA | ss_hot | 15.287 | 24.252 | met on the schematic |
+| Slice recharge time constant | at most 60 | 39.828 | ns | ss_hot | 21.905 | 39.828 | met on the schematic |
+| Comparator output at VDD/2 to HIGHB at VDDH/2, loaded by the gate driver | at most 250 | 306 | ps | ss_hot | 267.37 | 306 | missed on the schematic |
+| HIGHB at VDDH/2 to the switch gate at VDDH/2, one slice | at most 200 | 199.01 | ps | ss_hot | 154.42 | 199.01 | met on the schematic |
+| Comparator output at VDD/2 to HIGHB at VDDH/2, VDD at 1.00 V | at most 250 | 415.04 | ps | ss_hot | 406.12 | 415.04 | missed on the schematic (stretch) |
+| HIGHB at VDDH/2 to the switch gate at VDDH/2, VDD at 1.00 V | at most 200 | 227.26 | ps | ss_hot | 192.63 | 227.26 | missed on the schematic (stretch) |
+| Comparator output falling to the switch gate below VDD | at most 1000 | 747.75 | ps | ss_hot | 666.62 | 747.75 | met on the schematic |
+| Comparator output falling to the switch gate below VDD, VDD at 1.00 V | at most 1000 | 771.86 | ps | ff_hot | 667.88 | 771.86 | met on the schematic |
+| Recharge gate at 0.9 x VDDH ahead of the switch gate at VDD + 0.5 V | at least 0 | 10.224 | ps | tt | 10.224 | 39.219 | met on the schematic |
+| Recharge gate at 0.9 x VDDH ahead of the switch gate at VDD + 0.5 V, VDD at 1.00 V | at least 0 | 9.6835 | ps | ff_hot | 9.6835 | 42.575 | met on the schematic |
+| Switch gate below VDD + 0.5 V ahead of the recharge gate below 0.9 x VDDH | at least 0 | 205.38 | ps | tt | 205.38 | 346.2 | met on the schematic |
+| Switch gate below VDD + 0.5 V ahead of the recharge gate below 0.9 x VDDH, VDD at 1.00 V | at least 0 | 192.49 | ps | tt | 192.49 | 330.77 | met on the schematic |
+| Shifter load on each comparator output | at most 20 | 19.914 | fF | ff_hot | 18.01 | 19.914 | met on the schematic |
+| High-rail leakage of four idle shifters and drivers | at most 0.8 | 0.3791 | uA | ff_hot | 0.3791 | 0.3791 | met on the schematic |
+| Highest voltage on the thin-oxide pull-downs under the cascodes | at most 1.3 | 1.1918 | V | ff_hot | 1.0435 | 1.1918 | met on the schematic |
+| High-rail current of the shared cascode gate bias | at most 0.8 | 0.52145 | uA | ff_hot | 0.18145 | 0.52145 | met on the schematic |
+| Cascode gate bias droop while two shifters decide at once | at most 50 | 32.692 | mV | ff_hot | 16.01 | 32.692 | met on the schematic |
+| Peak switch gate with VDD absent during a 1 ns or 100 ns VDDH ramp, or disarmed | at most 0.3 | 0.078794 | V | ss_hot | 0.071237 | 0.078794 | met on the schematic |
+| Divider current from VDD | at most 100 | 68.204 | uA | ff_hot | 51.559 | 68.204 | met on the schematic |
+| FAST_UV over REF at a settled rail, as a share of the rail | at least 1.6, at most 1.75 | 1.6917 | % | ff_hot | 1.6736 | 1.6917 | met on the schematic |
+| REF over FAST_OV at a settled rail, as a share of the rail | at least 2.4, at most 2.6 | 2.4866 | % | ff_hot | 2.4866 | 2.5052 | met on the schematic |
+| Reference filter time constant | at least 50, at most 120 | 110.08 | ns | ss_cold | 65.383 | 110.08 | met on the schematic |
+| Comparator sampling edge to OUT at half the rail, 6 mV past the trip point | at most 250 | 645.08 | ps | ss_hot | 563.82 | 645.08 | missed on the schematic |
+| Comparator decision as above with the rail at 1.00 V | at most 1000 | 890.54 | ps | ss_hot | 882.61 | 890.54 | met on the schematic |
+| Comparator trip point while toggling, less the trip point from rest, referred to the rail | at least -1, at most 1 | -1.2351 | mV | ss_cold | -1.2351 | 0.25807 | missed on the schematic |
+| Comparator preamplifier output time constant | at most 200 | 80.641 | ps | ss_hot | 80.641 | 80.641 | met on the schematic |
+| Comparator trim step referred to the rail, positive when a higher code trips deeper | at least 1.6, at most 2.4 | 2.1011 | mV | tt | 2.1011 | 2.1011 | met on the schematic |
+| Comparator trip point at code 8 without mismatch, at the inputs | at least -1.2, at most 1.2 | 0.63425 | mV | ss_cold | 0.33755 | 0.63425 | met on the schematic |
+| Comparator trip point at code 8 with mismatch, at the inputs | at most 1.6 | 3.367 | mV | tt, sigma of 20 samples | 3.367 | 3.367 | missed on the schematic |
+| Comparator VDD power at 500 MHz with the decision steady | at most 65 | 97.508 | uW | tt | 97.508 | 97.508 | missed on the schematic |
+| Largest excursion of phases, OV and switch gates outside their rails | at most 0.3 | 0.057754 | V | ff_hot step_offset_ps=0 | 0.040733 | 0.057754 | met on the schematic |
+| Slices that fire after the load step | at least 4 | 4 |  | tt step_offset_ps=0 | 4 | 4 | met on the schematic |
+| CLK stopping to ARM low | at most 10 | 4.2914 | ns | ss_hot vdd_first=1 | 2.1598 | 4.2914 | met on the schematic |
+| Shortest phase period at 1.00 V, 2 GHz CLK of 45% and 55% duty | at least 1.95 | 2 | ns | ss_cold duty=0.55 | 2 | 2 | met on the schematic |
+| Longest phase period at 1.00 V; a lost CLK edge adds 0.5 ns | at most 2.05 | 2.0002 | ns | ss_cold duty=0.45 | 2 | 2.0002 | met on the schematic |
+| Shortest low time of any phase at 1.00 V, the comparator reset | at least 0.8 | 0.807 | ns | ss_cold duty=0.45 | 0.807 | 0.95957 | met on the schematic |
+| Least spacing between successive rising phase edges at 1.00 V | at least 0.45 | 0.47558 | ns | ss_cold duty=0.45 | 0.47558 | 0.49198 | met on the schematic |
+| Greatest spacing between successive rising phase edges at 1.00 V | at most 0.55 | 0.5268 | ns | ss_cold duty=0.45 | 0.51472 | 0.5268 | met on the schematic |
+| Rising phase edges out of the order PH0, PH1, PH2, PH3 | at most 0 | 0 |  | tt duty=0.45 | 0 | 0 | met on the schematic |
+| ARM falling edges while CLK runs at 1.00 V | at most 0 | 0 |  | tt duty=0.45 | 0 | 0 | met on the schematic |
+| CLK stopping high (45% run) or low (55% run) to ARM low, 1.00 V | at most 10 | 6.2255 | ns | ss_hot duty=0.45 | 3.4271 | 6.2255 | met on the schematic |
+| Phase generator power from VDD at 1.2 V, 2 GHz CLK | at most 0.5 | 0.69079 | mW | tt cycles=10 rail=1.2 | 0.69079 | 0.69079 | missed on the schematic |
 
-After the bypass gate was widened, `signoff sim signoff/cuadecap.toml
-startup --corner ss_cold` gave a peak gate of 0.282 V (VDD first) and
-0.043 V (VDDH first), with the clamp gate at 0.025 V, so startup_quiet is
-met and is not on the pending list. The droop bench at tt with the step at
-187.5 ps gave 0.6994 again after that change.
+Rows that are missed or not measured stand in signoff/pending with their
+reasons. The real-number model, the trim search logic and its flow, the
+offset bench and the drawn detector core are not built yet.
 
-The droop bench at tt, with the step at 187.5 ps, the worst offset:
+The droop bench at tt with the step at the start of a sampling slot
+(`make droop`, droop ratio 0.625). The four slices fire 0.5 ns apart,
+discharge into VDD, and recharge once the rail has recovered.
 
 ![droop at tt](doc/droop_tt.png)
 
