@@ -10,21 +10,8 @@ namespace eval latency {
     variable settle 0.9e-9
 }
 
-# Crossings of level in one direction (rise or fall), in order.
-proc latency::crossings {times values level {direction rise}} {
-    set found {}
-    set count [llength $times]
-    for {set k 1} {$k < $count} {incr k} {
-        set before [lindex $values [expr {$k - 1}]]
-        set after [lindex $values $k]
-        if {($direction eq "rise" && $before < $level && $after >= $level)
-            || ($direction eq "fall" && $before > $level && $after <= $level)} {
-            set t0 [lindex $times [expr {$k - 1}]]
-            set t1 [lindex $times $k]
-            lappend found [expr {$t0 + ($t1 - $t0) * ($level - $before) / double($after - $before)}]
-        }
-    }
-    return $found
+proc latency::rises {times values level} {
+    return [waveform::crossings $times $values $level rise]
 }
 
 # First of the ordered times later than start, or {} where there is none.
@@ -35,10 +22,6 @@ proc latency::first_after {times start} {
         }
     }
     return {}
-}
-
-proc latency::rises {times values level} {
-    return [crossings $times $values $level rise]
 }
 
 # Columns: time, step monitor, VDD, VDDH, PH0 to PH3, GN0 to GN3, the
@@ -65,7 +48,7 @@ proc latency::figures {table} {
             error "latency: switch $i never turns on after its sampling edge"
         }
         set decide [first_after [rises $times [waveform::column $table [expr {12 + $i}]] [expr {0.5 * $rail}]] $edge]
-        set fire [first_after [crossings $times [waveform::column $table [expr {16 + $i}]] [expr {0.5 * $high}] fall] $edge]
+        set fire [first_after [waveform::crossings $times [waveform::column $table [expr {16 + $i}]] [expr {0.5 * $high}] fall] $edge]
         if {$decide eq {} || $fire eq {} || $decide > $fire || $fire > $gate} {
             error "latency: channel $i has no ordered decision, shifter and gate edges"
         }

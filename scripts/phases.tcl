@@ -11,23 +11,6 @@ namespace eval phases {
     variable periods 50
 }
 
-# Crossings of level in one direction, in order.
-proc phases::crossings {times values level direction} {
-    set found {}
-    set count [llength $times]
-    for {set k 1} {$k < $count} {incr k} {
-        set before [lindex $values [expr {$k - 1}]]
-        set after [lindex $values $k]
-        if {($direction eq "rise" && $before < $level && $after >= $level)
-            || ($direction eq "fall" && $before > $level && $after <= $level)} {
-            set t0 [lindex $times [expr {$k - 1}]]
-            set t1 [lindex $times $k]
-            lappend found [expr {$t0 + ($t1 - $t0) * ($level - $before) / double($after - $before)}]
-        }
-    }
-    return $found
-}
-
 proc phases::within {edges from to} {
     set kept {}
     foreach edge $edges {
@@ -48,12 +31,12 @@ proc phases::figures {table} {
 
     # the clock stops at its last edge
     set clock [waveform::column $table 2]
-    set clock_edges [lsort -real [concat [crossings $times $clock $half rise] \
-                                         [crossings $times $clock $half fall]]]
+    set clock_edges [lsort -real [concat [waveform::crossings $times $clock $half rise] \
+                                         [waveform::crossings $times $clock $half fall]]]
     set stopped [lindex $clock_edges end]
 
     # window: the first phase periods after settle
-    set first [lindex [within [crossings $times [waveform::column $table 4] $half rise] $settle $stopped] 0]
+    set first [lindex [within [waveform::crossings $times [waveform::column $table 4] $half rise] $settle $stopped] 0]
     if {$first eq {}} {
         error "phases: PH0 never rises while the clock runs"
     }
@@ -69,8 +52,8 @@ proc phases::figures {table} {
     set all {}
     for {set i 0} {$i < 4} {incr i} {
         set values [waveform::column $table [expr {4 + $i}]]
-        set rises [within [crossings $times $values $half rise] $first $last]
-        set falls [within [crossings $times $values $half fall] $first $last]
+        set rises [within [waveform::crossings $times $values $half rise] $first $last]
+        set falls [within [waveform::crossings $times $values $half fall] $first $last]
         if {[llength $rises] < 2} {
             error "phases: PH$i rises [llength $rises] times in the window"
         }
@@ -111,8 +94,8 @@ proc phases::figures {table} {
 
     # clock loss: ARM must hold while the clock runs and fall after it stops
     set arm [waveform::column $table 3]
-    set arm_drops [llength [within [crossings $times $arm $half fall] 0 $stopped]]
-    set disarm [lindex [within [crossings $times $arm $half fall] $stopped [lindex $times end]] 0]
+    set arm_drops [llength [within [waveform::crossings $times $arm $half fall] 0 $stopped]]
+    set disarm [lindex [within [waveform::crossings $times $arm $half fall] $stopped [lindex $times end]] 0]
     if {$disarm eq {}} {
         set disarm [lindex $times end]
     }

@@ -77,6 +77,24 @@ proc waveform::crossing {times values level {direction rise}} {
     error "waveform: the signal never crosses $level ($direction)"
 }
 
+# Every crossing of level in one direction (rise or fall), in order, by
+# linear interpolation. Empty where there is none.
+proc waveform::crossings {times values level {direction rise}} {
+    set found {}
+    set count [llength $times]
+    for {set i 1} {$i < $count} {incr i} {
+        set before [lindex $values [expr {$i - 1}]]
+        set after [lindex $values $i]
+        if {($direction eq "rise" && $before < $level && $after >= $level)
+            || ($direction eq "fall" && $before > $level && $after <= $level)} {
+            set t0 [lindex $times [expr {$i - 1}]]
+            set t1 [lindex $times $i]
+            lappend found [expr {$t0 + ($t1 - $t0) * ($level - $before) / double($after - $before)}]
+        }
+    }
+    return $found
+}
+
 # Time average over [from, to] by the trapezoid rule on the samples inside.
 proc waveform::average {times values from to} {
     set area 0.0
