@@ -231,8 +231,9 @@ bench, row or test that covers it.
      - medium
      - The droop and idle benches print the largest excursion of the
        phases, OV and the switch gates outside their rails over the whole
-       run. The schematic's armed start stayed within 60 mV at tt, so no
-       .ic value was changed.
+       run. In the whole run on commit cdd641f the largest excursion was
+       58 mV (ff_hot) over every corner and offset, so no .ic value was
+       changed.
      - droop bench (armed_start at every corner and offset); idle bench
        (excursion_v)
    * - 19
