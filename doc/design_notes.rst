@@ -258,10 +258,12 @@ files in each run folder, with eight runs at a time on eight cores.
 
 The locked rows put the start-up runs last, so they form the last 14
 minutes of the run. The recovery runs now end 200 ns after the step instead
-of 250 ns, which keeps every earlier time point and saves about 10 CPU
-minutes, because the slowest recovery took 164 ns. The run stays above the
-320 CPU-minute budget and the 30-minute aim, and is listed in the pending
-file.
+of 250 ns, which keeps every earlier time point, because the slowest
+recovery took 164 ns. A second whole run of .ci/run, on commit 13fcda3,
+gave the same table to every digit in 51 minutes and 373 CPU minutes, with
+every bench 5 to 15% slower than in the first and the recovery runs at 49.2
+CPU minutes. The run stays above the 320 CPU-minute budget and the 30-minute
+aim, and is listed in the pending file.
 
 1.19 Level shifter from the decision node
 -----------------------------------------

@@ -40,13 +40,12 @@ table is doc/design_review.rst.
 ## Results
 
 The table below is spec/table.md of a whole `signoff run
-signoff/cuadecap.toml`, run by .ci/run on a clean clone of commit cdd641f
-(46.5 minutes on 8 cores, 341 CPU minutes). Every figure comes from the
-schematic with estimated wire loads, and nothing is drawn yet. That run's
-verdict was SIGNOFF FAIL only because the trip point row, now met, was still
-on the pending list. With that row removed the same figures give SIGNOFF
-OPEN, and the macro is not signed off. Commit bd888d9 ends the recovery runs
-50 ns earlier, which leaves every time point of their figures as it was.
+signoff/cuadecap.toml`, run by .ci/run on a clean clone of commit 13fcda3
+(51 minutes on 8 cores, 373 CPU minutes). Its verdict was SIGNOFF OPEN, so
+the macro is not signed off. Every figure comes from the schematic with
+estimated wire loads, and nothing is drawn yet. An earlier whole run on
+commit cdd641f gave the same table to every digit in 46.5 minutes and 341
+CPU minutes.
 
 The main function is met at the typical corner (worst droop ratio 0.633)
 and at ss_cold and ff_hot, and missed by 0.004 at ss_hot. The detection
