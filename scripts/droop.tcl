@@ -27,15 +27,8 @@ proc droop::firing {table start} {
     set fired 0
     for {set i 0} {$i < 4} {incr i} {
         set gate [waveform::column $table [expr {4 + $i}]]
-        set count [llength $times]
-        for {set k 1} {$k < $count} {incr k} {
-            if {[lindex $times $k] < $start} continue
-            set before [lindex $gate [expr {$k - 1}]]
-            set after [lindex $gate $k]
-            if {$before < 0.5 * $high && $after >= 0.5 * $high} {
-                set t0 [lindex $times [expr {$k - 1}]]
-                set t1 [lindex $times $k]
-                set when [expr {$t0 + ($t1 - $t0) * (0.5 * $high - $before) / double($after - $before)}]
+        foreach when [waveform::crossings $times $gate [expr {0.5 * $high}] rise] {
+            if {$when >= $start} {
                 dict set figures fire${i}_ns [expr {1e9 * ($when - $start)}]
                 incr fired
                 break

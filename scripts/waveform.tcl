@@ -63,18 +63,11 @@ proc waveform::column {table index} {
 # First time the signal crosses level, in the given direction, by linear
 # interpolation. Errors out when it never does.
 proc waveform::crossing {times values level {direction rise}} {
-    set count [llength $times]
-    for {set i 1} {$i < $count} {incr i} {
-        set before [lindex $values [expr {$i - 1}]]
-        set after [lindex $values $i]
-        if {($direction eq "rise" && $before < $level && $after >= $level)
-            || ($direction eq "fall" && $before > $level && $after <= $level)} {
-            set t0 [lindex $times [expr {$i - 1}]]
-            set t1 [lindex $times $i]
-            return [expr {$t0 + ($t1 - $t0) * ($level - $before) / double($after - $before)}]
-        }
+    set found [crossings $times $values $level $direction]
+    if {[llength $found] == 0} {
+        error "waveform: the signal never crosses $level ($direction)"
     }
-    error "waveform: the signal never crosses $level ($direction)"
+    return [lindex $found 0]
 }
 
 # Every crossing of level in one direction (rise or fall), in order, by
