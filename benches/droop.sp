@@ -37,7 +37,7 @@ Vstep    step     0     pwl(0 0 {tstep} 0 {tstep+1n} 1)
 * ---------------------------------------------------------------------------
 * Run
 * ---------------------------------------------------------------------------
-.tran 10p {tstop}
+.tran 20p {tstop}
 .save v(vdd_a) v(vss_a) v(vdd_p) v(vss_p) v(step) v(vddh_a) v(ov)
 + v(xmacro.gn0) v(xmacro.gn1) v(xmacro.gn2) v(xmacro.gn3)
 + v(xmacro.xslice0.ct) v(xmacro.xslice1.ct) v(xmacro.xslice2.ct) v(xmacro.xslice3.ct)

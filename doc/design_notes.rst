@@ -517,3 +517,41 @@ The bench runs with its rail stiff, because the package network with the
 armed initial conditions rang to 4 V in the first time steps and aborted
 the run at ff_hot.
 
+
+1.31 Run time, second attempt
+-----------------------------
+
+Solo runs on this machine (one ngspice, nothing else running) showed where
+the time goes. An armed macro takes about 70 time points a nanosecond
+whatever the step cap above 20 ps, because the CLK edges, the phases and
+eight comparator decisions a nanosecond set the step, and one point costs
+about 20 ms (four Newton iterations of 5 ms). Eight copies of the idle run
+at once took 1.2 times as long as one alone. The start-up runs took 5.4 to
+6.5 minutes, a droop run 2.0 minutes, a recovery run 5 minutes and a trim
+run 1.0 to 1.8 minutes.
+
+The droop bench capped its step at 10 ps, which forced 100 points a
+nanosecond. At ss_hot and a step offset of 312.5 ps the worst droop ratio
+read 0.7042 at 10 ps (4272 points), 0.7047 at 20 ps (2553), 0.7053 at 30 ps
+and 0.7052 at 50 ps (2064), and the slices fired up to 9 ps later at the
+longer steps. The bench now runs at 20 ps, which took 82 s against 120 s and
+reads 0.0005 high. The trim bench's five search runs read only latched
+decisions, so they run at 50 ps. One decision of one sample at ss_cold then
+landed on the other side of a code boundary (code 6 for 5, trip point
+-22.73 mV either way), which is within the half LSB that a tester's noise
+decides. The trip run keeps 10 ps, because it reads the inputs in the 20 ps
+before each sampling edge. The phases bench keeps 10 ps, because at 50 ps
+its shortest low time read 8 ps long, and the tightest corner has only 7 ps
+of margin.
+
+waveform::average now takes the signal as linear between samples, so a
+window shorter than the time step reads the interpolated mean instead of
+failing, and it refuses a window outside the table.
+
+The start-up bench makes its trim-mode pass only in the runs with VDD
+first. With VDDH first EN rises at 235 ns and the run ends 25 ns earlier,
+which took 344 s against 392 s at ss_cold with the same figures
+(``signoff sim signoff/cuadecap.toml startup --corner ss_cold``). The
+comparator offset row now runs at tt alone, as the untrimmed trip rows do,
+which drops 60 of its 80 runs. Its figure at tt is 3.37 mV, as over all
+corners.

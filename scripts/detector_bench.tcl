@@ -182,7 +182,7 @@ proc detector::deck {settings} {
             "print v(vref)-v(vss_a)" ".endc"
     } else {
         lappend lines "Vvref vref_source vss_a $vref" "Rvref vref_source vref 100" \
-            ".tran 10p $stop" ".save v(uv0) v(uv1) v(uv2) v(uv3) v(vdd_a) v(vss_a) v(ref) v(fast_uv)" \
+            ".tran [format %.3g $step] $stop" ".save v(uv0) v(uv1) v(uv2) v(uv3) v(vdd_a) v(vss_a) v(ref) v(fast_uv)" \
             ".control" "set wr_singlescale" "set wr_vecnames" "run" \
             "wrdata $::env(SIGNOFF_DIR)/$name.dat v(uv0,vss_a) v(uv1,vss_a) v(uv2,vss_a) v(uv3,vss_a) v(vdd_a,vss_a) v(ref,vss_a) v(fast_uv,vss_a)" ".endc"
     }
@@ -222,7 +222,7 @@ proc detector::conditions {} {
     set factor [dict get {typ 1.0 wcs 1.1 bcs 0.9} $::env(SIGNOFF_CAP)]
     return [dict create title "" name run vdd $::env(SIGNOFF_VDD) vddh $::env(SIGNOFF_VDDH) \
         temp $::env(SIGNOFF_TEMP) rail $::env(SIGNOFF_VDD) codes {8 8 8 8} \
-        trim_mode 0 enable 1 vref 0 load {} stop 6.1e-9 decap [expr {3.6e-9 * $factor + 10e-12}]]
+        trim_mode 0 enable 1 vref 0 load {} stop 6.1e-9 step 10e-12 decap [expr {3.6e-9 * $factor + 10e-12}]]
 }
 
 # The tester's read of REF through the undriven VREF_TRIM pin, rail at 1.220 V.
@@ -247,6 +247,9 @@ proc detector::trim_run {settings reference codes shift} {
     dict set settings codes $codes
     dict set settings vref [expr {$reference + $shift}]
     dict set settings stop [expr {[edge 3 [expr {$majority + 1}]] + 1.2e-9}]
+    # Only the latched decisions are read, so the time step may be long
+    # between clock edges; the trip run keeps 10 ps for its input reads.
+    dict set settings step 50e-12
     simulate $settings
     set table [waveform::read [file join $::env(SIGNOFF_DIR) [dict get $settings name].dat]]
     set flags {}

@@ -88,22 +88,34 @@ proc waveform::crossings {times values level {direction rise}} {
     return $found
 }
 
-# Time average over [from, to] by the trapezoid rule on the samples inside.
+# Time average over [from, to] by the trapezoid rule, with the signal taken
+# as linear between samples, so a window narrower than the time step reads
+# the interpolated mean. The window must lie within the table.
 proc waveform::average {times values from to} {
-    set area 0.0
-    set span 0.0
     set count [llength $times]
+    if {$count < 2 || [llength $values] != $count} {
+        error "waveform: an average needs two or more samples and one value a time"
+    }
+    if {!($to > $from)} {
+        error "waveform: no samples between $from and $to"
+    }
+    if {$from < [lindex $times 0] || $to > [lindex $times end]} {
+        error "waveform: the window $from to $to runs outside the table"
+    }
+    set area 0.0
     for {set i 1} {$i < $count} {incr i} {
         set t0 [lindex $times [expr {$i - 1}]]
         set t1 [lindex $times $i]
-        if {$t0 < $from || $t1 > $to} continue
-        set area [expr {$area + 0.5 * ($t1 - $t0) * ([lindex $values [expr {$i - 1}]] + [lindex $values $i])}]
-        set span [expr {$span + $t1 - $t0}]
+        if {$t1 <= $from || $t0 >= $to || $t1 <= $t0} continue
+        set v0 [lindex $values [expr {$i - 1}]]
+        set v1 [lindex $values $i]
+        set a [expr {max($t0, $from)}]
+        set b [expr {min($t1, $to)}]
+        set va [expr {$v0 + ($v1 - $v0) * ($a - $t0) / ($t1 - $t0)}]
+        set vb [expr {$v0 + ($v1 - $v0) * ($b - $t0) / ($t1 - $t0)}]
+        set area [expr {$area + 0.5 * ($b - $a) * ($va + $vb)}]
     }
-    if {$span <= 0.0} {
-        error "waveform: no samples between $from and $to"
-    }
-    return [expr {$area / $span}]
+    return [expr {$area / ($to - $from)}]
 }
 
 # Extreme value and its time over [from, to]: kind is min or max.
