@@ -5,7 +5,9 @@
 
 .param vdd=1.2 vddh=3.3
 .param low_rail=1.0
-.option reltol=1e-4
+* Without a 1 Tohm shunt on every node the operating point found a singular
+* matrix at ss, -40 C with VDD at 1.26 V and VDDH at 3.0 V.
+.option reltol=1e-4 rshunt=1e12
 
 * ---------------------------------------------------------------------------
 * One channel: comparator, level shifter, gate driver and slice

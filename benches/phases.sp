@@ -5,8 +5,10 @@
 .include benches/package.inc
 
 * A loose trtol saves a quarter of the run time and moves no edge by more
-* than 1 ps.
-.option method=gear reltol=1e-4 trtol=20
+* than 1 ps. Without a 1 Gohm shunt on every node the operating point found
+* a singular matrix at ss, -40 C and a 1.2 V rail. The shunts draw at most
+* 1.2 nA a node.
+.option method=gear reltol=1e-4 trtol=20 rshunt=1e9
 .param vdd=1.2 vddh=3.3 rail=1.0 duty=0.5
 .param cycles=50 tfirst=0.2n
 .param phase_periods={cycles}
