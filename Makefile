@@ -37,7 +37,11 @@ check: test signoff
 sweep:
 	tclsh scripts/sweep.tcl
 
-layout flow:
+# detector_core from the kit's PCells, with unwired schematic copies for LVS
+layout:
+	$(PYTHON_EXE) layout/detector_core.py
+
+flow:
 	@echo "$@: not built yet, listed in signoff/pending" >&2
 	@exit 1
 

@@ -1,0 +1,317 @@
+# ---------------------------------------------------------------------------
+# detector_core.py    detector_core drawn from the kit's PCells
+# ---------------------------------------------------------------------------
+import os
+import re
+import sys
+
+root = os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout/python"
+sys.path[:0] = [root, root + "/pycell4klayout-api/source/python"]
+
+import pya
+import sg13g2_pycell_lib  # noqa: F401, registers SG13_dev
+
+# ---------------------------------------------------------------------------
+# Rules and layers
+# ---------------------------------------------------------------------------
+LIBRARY      = "SG13_dev"
+GRID         = 0.005
+DEVICE_GAP   = 0.60    # between neighbouring devices in a row
+GROUP_GAP    = 2.50    # between wells and oxide groups
+TRACK_PITCH  = 0.50
+CHANNEL_EDGE = 1.20    # row edge to the first and last track
+TAP_EVERY    = 8       # devices between substrate and well taps
+SEGMENT      = 10.0    # longest rhigh segment, um
+
+LAYERS = {
+    "Activ":  (1, 0),  "GatPoly": (5, 0),  "Cont":    (6, 0),
+    "Metal1": (8, 0),  "Via1":    (19, 0), "Metal2":  (10, 0),
+    "Via2":   (29, 0), "Metal3":  (30, 0), "NWell":   (31, 0),
+    "TGO":    (44, 0), "Metal3.pin": (30, 2), "Metal3.text": (30, 25),
+}
+
+layout = pya.Layout()
+layout.dbu = 0.001
+
+
+def layer(name):
+    return layout.layer(*LAYERS[name])
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def box(cell, name, x0, y0, x1, y1):
+    cell.shapes(layer(name)).insert(pya.DBox(snap(x0), snap(y0), snap(x1), snap(y1)))
+
+
+def rects(cell, name):
+    found = set()
+    for shape in cell.begin_shapes_rec(layer(name)):
+        if shape.shape().is_box() or shape.shape().is_polygon():
+            b = shape.shape().dbbox().transformed(shape.dtrans())
+            found.add((b.left, b.bottom, b.right, b.top))
+    return sorted(found)
+
+
+# ---------------------------------------------------------------------------
+# Schematic
+# ---------------------------------------------------------------------------
+def read_subckt(path, name):
+    text = open(path).read().replace("\n+", " ")
+    body = re.search(r"^\.subckt\s+%s\s+(.*?)^\.ends" % name, text, re.M | re.S | re.I)
+    lines = body.group(1).splitlines()
+    ports = lines[0].split()
+    devices = []
+    for line in lines[1:]:
+        line = line.split("$")[0].strip()
+        if not line.upper().startswith("X"):
+            continue
+        words = line.split()
+        params = {k.lower(): v for k, v in (w.split("=") for w in words if "=" in w)}
+        plain = [w for w in words if "=" not in w]
+        devices.append({"name": plain[0], "nets": plain[1:-1], "model": plain[-1], "params": params})
+    return ports, devices
+
+
+# LVS compares against the schematic less its estimated wire loads, which
+# the extraction replaces.
+def unwired(path, folder):
+    lines = [line for line in open(path).read().splitlines()
+             if not re.match(r"^X\S*\s.*\scparasitic\s", line, re.I)]
+    open(os.path.join(folder, os.path.basename(path)), "w").write("\n".join(lines) + "\n")
+
+
+def micron(value):
+    scale = {"u": 1.0, "n": 1e-3, "p": 1e-6}
+    return float(value[:-1]) * scale[value[-1]] if value[-1] in scale else float(value) * 1e6
+
+
+# ---------------------------------------------------------------------------
+# Device wrappers
+# ---------------------------------------------------------------------------
+# Every wrapper faces its channel in +y. A terminal is a Via1 at (x, y)
+# with a net, from which a Metal2 riser runs to the net's track.
+class Part:
+    def __init__(self, cell, terminals, kind):
+        self.cell = cell
+        self.terminals = terminals
+        self.kind = kind
+        self.bbox = cell.dbbox()
+
+
+def via1(cell, x, y):
+    box(cell, "Via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+
+MOS_CELLS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos",
+             "sg13_hv_nmos": "nmosHV", "sg13_hv_pmos": "pmosHV"}
+
+
+def mos(device, label):
+    drain, gate, source, bulk = device["nets"]
+    p = device["params"]
+    params = {"w": p["w"], "l": p["l"], "ng": p.get("ng", "1")}
+    pcell = layout.create_cell(MOS_CELLS[device["model"]], LIBRARY, params)
+    cell = layout.create_cell(label)
+    cell.insert(pya.DCellInstArray(pcell.cell_index(), pya.DTrans()))
+
+    strips = []
+    for left, bottom, right, top in rects(pcell, "Metal1"):
+        if not strips or abs(strips[-1][0] - left) > 0.01:
+            strips.append((left, bottom, right, top))
+    gates = rects(pcell, "GatPoly")
+    active_top = max(r[3] for r in rects(pcell, "Activ"))
+    poly_top = max(r[3] for r in gates)
+    metal_top = max(r[3] for r in strips)
+
+    # gate bar over the fingers, contact beside the last strip
+    bar = snap(max(poly_top, active_top + 0.10))
+    for left, bottom, right, top in gates:
+        box(cell, "GatPoly", left, top - 0.05, right, bar + 0.05)
+    contact_x = snap(strips[-1][2] + 0.36)
+    contact_y = bar + 0.15
+    box(cell, "GatPoly", gates[0][0], bar, contact_x + 0.15, bar + 0.30)
+    box(cell, "Cont", contact_x - 0.08, contact_y - 0.08, contact_x + 0.08, contact_y + 0.08)
+    box(cell, "Metal1", contact_x - 0.155, contact_y - 0.155, contact_x + 0.155, contact_y + 0.155)
+    via1(cell, contact_x, contact_y)
+    terminals = [(contact_x, contact_y, gate)]
+
+    # source and drain strips alternate, source first
+    for index, (left, bottom, right, top) in enumerate(strips):
+        x = (left + right) / 2
+        y = snap(max(bottom + 0.145, min(metal_top, top) - 0.145))
+        box(cell, "Metal1", x - 0.105, y - 0.23, x + 0.105, y + 0.23)
+        via1(cell, x, y)
+        terminals.append((x, y, source if index % 2 == 0 else drain))
+    kind = device["model"].replace("sg13_", "")
+    return Part(cell, terminals, kind), bulk
+
+
+def resistor(device, label):
+    a, b, bulk = device["nets"]
+    w, total = device["params"]["w"], micron(device["params"]["l"])
+    count = max(2, 2 * int(-(-total // (2 * SEGMENT))))
+    length = total / count
+    pcell = layout.create_cell("rhigh", LIBRARY, {"w": w, "l": "%.4fu" % length, "b": 0})
+    heads = rects(pcell, "Metal1")
+    low, high = heads[0], heads[-1]
+    pitch = micron(w) + 0.9
+    cell = layout.create_cell(label)
+    for index in range(count):
+        cell.insert(pya.DCellInstArray(pcell.cell_index(), pya.DTrans(index * pitch, 0)))
+
+    # segments in series, joined alternately at the foot and the head
+    for index in range(count - 1):
+        head = low if index % 2 == 0 else high
+        box(cell, "Metal1", head[0] + index * pitch, head[1], head[2] + (index + 1) * pitch, head[3])
+    y = (high[1] + high[3]) / 2
+    x = (high[0] + high[2]) / 2
+    via1(cell, x, y)
+    via1(cell, x + (count - 1) * pitch, y)
+    terminals = [(x, y, a), (x + (count - 1) * pitch, y, b)]
+    return Part(cell, terminals, "rhigh"), bulk
+
+
+def tap(kind, net, label):
+    params = {"w": "1u", "l": "1u"} if kind == "ntap1" else {"w": "0.78u", "l": "0.78u"}
+    pcell = layout.create_cell(kind, LIBRARY, params)
+    cell = layout.create_cell(label)
+    cell.insert(pya.DCellInstArray(pcell.cell_index(), pya.DTrans()))
+    metal = rects(pcell, "Metal1")[0]
+    x, y = snap((metal[0] + metal[2]) / 2), snap((metal[1] + metal[3]) / 2)
+    via1(cell, x, y)
+    return Part(cell, [(x, y, net)], kind)
+
+
+# ---------------------------------------------------------------------------
+# Rows and channel
+# ---------------------------------------------------------------------------
+# NMOS and resistors stand below the channel, PMOS above it, mirrored. Each
+# net has one Metal3 track, so risers of the two rows may share a column
+# only where their spans miss each other.
+def assemble(name, ports, lower, upper):
+    cell = layout.create_cell(name)
+    nets = []
+    for group in lower + upper:
+        for part in group[1]:
+            for _, _, net in part.terminals:
+                if net not in nets:
+                    nets.append(net)
+    track = {net: CHANNEL_EDGE + index * TRACK_PITCH for index, net in enumerate(nets)}
+    ceiling = CHANNEL_EDGE * 2 + (len(nets) - 1) * TRACK_PITCH
+
+    risers = []
+
+    def place(groups, mirrored):
+        cursor = 0.0
+        for well, parts in groups:
+            first = None
+            for part in parts:
+                x = cursor - part.bbox.left
+                while True:
+                    trans = (pya.DTrans(pya.DTrans.M0, x, ceiling + part.bbox.top) if mirrored
+                             else pya.DTrans(x, -part.bbox.top))
+                    columns = []
+                    for tx, ty, net in part.terminals:
+                        point = trans * pya.DPoint(tx, ty)
+                        span = sorted((point.y, track[net]))
+                        columns.append((point.x, span[0], span[1], net))
+                    if not any(clash(column) for column in columns):
+                        break
+                    x += 0.1
+                cell.insert(pya.DCellInstArray(part.cell.cell_index(), trans))
+                risers.extend(columns)
+                placed = part.bbox.transformed(trans)
+                first = placed if first is None else first + placed
+                cursor = placed.right + DEVICE_GAP
+            if well:
+                for layer_name in well:
+                    box(cell, layer_name, first.left - 0.3, first.bottom - 0.3,
+                        first.right + 0.3, first.top + 0.3)
+            cursor += GROUP_GAP
+
+    def clash(column):
+        x, low, high, net = column
+        for ox, olow, ohigh, onet in risers:
+            apart = abs(ox - x)
+            near = apart < 0.42 and (onet != net or apart > 0.001)
+            if near and low < ohigh + 0.5 and olow < high + 0.5:
+                return True
+        return False
+
+    place(lower, False)
+    place(upper, True)
+
+    # risers, vias and tracks
+    for x, low, high, net in risers:
+        box(cell, "Metal2", x - 0.1, low - 0.145, x + 0.1, high + 0.145)
+        box(cell, "Via2", x - 0.095, track[net] - 0.095, x + 0.095, track[net] + 0.095)
+    for net in nets:
+        xs = [x for x, _, _, n in risers if n == net]
+        left, right = min(xs) - 0.15, max(max(xs) + 0.15, min(xs) + 0.8)
+        y = track[net]
+        box(cell, "Metal3", left, y - 0.1, right, y + 0.1)
+        if net in ports:
+            box(cell, "Metal3.pin", left, y - 0.1, right, y + 0.1)
+            cell.shapes(layer("Metal3.text")).insert(pya.DText(net, pya.DTrans(left + 0.1, y)))
+    return cell
+
+
+def with_taps(parts, kind, net, prefix):
+    out = []
+    for index, part in enumerate(parts):
+        if index % TAP_EVERY == 0:
+            out.append(tap(kind, net, "%s_tap%d" % (prefix, index)))
+        out.append(part)
+    out.append(tap(kind, net, "%s_tap%d" % (prefix, len(parts))))
+    return out
+
+
+def draw(path, subckt, order=()):
+    ports, devices = read_subckt(path, subckt)
+    rank = {name: index for index, name in enumerate(order)}
+    devices.sort(key=lambda d: rank.get(d["name"], len(rank)))
+    groups = {}
+    for device in devices:
+        label = "%s_%s" % (subckt, device["name"])
+        if device["model"] in MOS_CELLS:
+            part, bulk = mos(device, label)
+        elif device["model"] == "rhigh":
+            part, bulk = resistor(device, label)
+        else:
+            continue
+        groups.setdefault((part.kind, bulk), []).append(part)
+
+    lower, upper = [], []
+    thin = groups.get(("lv_nmos", "VSS"), []) + groups.get(("rhigh", "VSS"), [])
+    lower.append((None, with_taps(thin, "ptap1", "VSS", subckt + "_lv")))
+    if ("hv_nmos", "VSS") in groups:
+        lower.append((["TGO"], with_taps(groups[("hv_nmos", "VSS")], "ptap1", "VSS", subckt + "_hv")))
+    for (kind, bulk), parts in sorted(groups.items()):
+        if kind.endswith("pmos"):
+            well = ["NWell", "TGO"] if kind.startswith("hv") else ["NWell"]
+            upper.append((well, with_taps(parts, "ntap1", bulk, "%s_%s_%s" % (subckt, kind, bulk))))
+    return assemble(subckt, ports, lower, upper)
+
+
+# ---------------------------------------------------------------------------
+# Cells
+# ---------------------------------------------------------------------------
+here = os.path.dirname(os.path.abspath(__file__))
+cells = os.path.join(here, "..", "cells")
+out = os.path.join(here, "..", "build", "layout")
+os.makedirs(os.path.join(out, "schematic"), exist_ok=True)
+for name in ["detector_core.sp", "comparator.sp", "level_shifter.sp"]:
+    unwired(os.path.join(cells, name), os.path.join(out, "schematic"))
+
+comparator = draw(os.path.join(cells, "comparator.sp"), "comparator",
+                  ["XTRIMP3", "XTRIMP2", "XTRIMP1", "XTRIMP0", "XSAP", "XCASM", "XPREP",
+                   "XPTAIL", "XBIAS", "XPREM", "XCASP", "XSAM",
+                   "XTRIMM0", "XTRIMM1", "XTRIMM2", "XTRIMM3"])
+
+for top in [comparator]:
+    options = pya.SaveLayoutOptions()
+    options.add_cell(top.cell_index())
+    layout.write(os.path.join(out, top.name + ".gds"), options)
