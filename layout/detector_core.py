@@ -27,7 +27,8 @@ LAYERS = {
     "Activ":  (1, 0),  "GatPoly": (5, 0),  "Cont":    (6, 0),
     "Metal1": (8, 0),  "Via1":    (19, 0), "Metal2":  (10, 0),
     "Via2":   (29, 0), "Metal3":  (30, 0), "NWell":   (31, 0),
-    "TGO":    (44, 0), "Metal3.pin": (30, 2), "Metal3.text": (30, 25),
+    "TGO":    (44, 0), "Metal4":  (50, 0), "Metal5":  (67, 0), "TopVia1": (125, 0),
+    "TopMetal1": (126, 0), "Metal3.pin": (30, 2), "Metal3.text": (30, 25),
 }
 
 layout = pya.Layout()
@@ -174,6 +175,33 @@ def resistor(device, label):
     return Part(cell, terminals, "rhigh"), bulk
 
 
+def stack(cell, x, y):
+    pcell = layout.create_cell("via_stack", LIBRARY, {"b_layer": "Metal2", "t_layer": "Metal5",
+                                                      "vn_columns": 1, "vn_rows": 1})
+    cell.insert(pya.DCellInstArray(pcell.cell_index(), pya.DTrans(x, y)))
+    for name in ["Metal3", "Metal4"]:
+        box(cell, name, x - 0.21, y - 0.21, x + 0.21, y + 0.21)
+
+
+# The bottom plate leaves through a Metal5 tongue on the left, the top plate
+# through TopMetal1 on the right, down to a Metal5 island.
+def mim(device, label):
+    top, bottom = device["nets"]
+    w, l = micron(device["params"]["w"]), micron(device["params"]["l"])
+    pcell = layout.create_cell("cmim", LIBRARY, {"w": device["params"]["w"], "l": device["params"]["l"]})
+    cell = layout.create_cell(label)
+    cell.insert(pya.DCellInstArray(pcell.cell_index(), pya.DTrans()))
+    box(cell, "Metal5", -0.6, l, 1.4, l + 2.0)
+    stack(cell, 0.4, l + 1.5)
+    right = w - 0.33
+    box(cell, "TopMetal1", right - 1.8, l - 1.0, right, l + 5.0)
+    middle = right - 0.9
+    box(cell, "TopVia1", middle - 0.21, l + 4.0 - 0.21, middle + 0.21, l + 4.0 + 0.21)
+    box(cell, "Metal5", middle - 0.6, l + 3.2, middle + 0.6, l + 4.8)
+    stack(cell, middle, l + 4.0)
+    return Part(cell, [(0.4, l + 1.5, bottom), (middle, l + 4.0, top)], "cmim"), "VSS"
+
+
 def tap(kind, net, label):
     params = {"w": "1u", "l": "1u"} if kind == "ntap1" else {"w": "0.78u", "l": "0.78u"}
     pcell = layout.create_cell(kind, LIBRARY, params)
@@ -228,8 +256,8 @@ def assemble(name, ports, lower, upper):
                 cursor = placed.right + DEVICE_GAP
             if well:
                 for layer_name in well:
-                    box(cell, layer_name, first.left - 0.3, first.bottom - 0.3,
-                        first.right + 0.3, first.top + 0.3)
+                    box(cell, layer_name, first.left - 0.7, first.bottom - 0.7,
+                        first.right + 0.7, first.top + 0.7)
             cursor += GROUP_GAP
 
     def clash(column):
@@ -280,12 +308,15 @@ def draw(path, subckt, order=()):
             part, bulk = mos(device, label)
         elif device["model"] == "rhigh":
             part, bulk = resistor(device, label)
+        elif device["model"] == "cap_cmim":
+            part, bulk = mim(device, label)
         else:
             continue
         groups.setdefault((part.kind, bulk), []).append(part)
 
     lower, upper = [], []
     thin = groups.get(("lv_nmos", "VSS"), []) + groups.get(("rhigh", "VSS"), [])
+    thin += groups.get(("cmim", "VSS"), [])
     lower.append((None, with_taps(thin, "ptap1", "VSS", subckt + "_lv")))
     if ("hv_nmos", "VSS") in groups:
         lower.append((["TGO"], with_taps(groups[("hv_nmos", "VSS")], "ptap1", "VSS", subckt + "_hv")))
@@ -311,7 +342,9 @@ comparator = draw(os.path.join(cells, "comparator.sp"), "comparator",
                    "XPTAIL", "XBIAS", "XPREM", "XCASP", "XSAM",
                    "XTRIMM0", "XTRIMM1", "XTRIMM2", "XTRIMM3"])
 
-for top in [comparator]:
+level_shifter = draw(os.path.join(cells, "level_shifter.sp"), "level_shifter")
+
+for top in [comparator, level_shifter]:
     options = pya.SaveLayoutOptions()
     options.add_cell(top.cell_index())
     layout.write(os.path.join(out, top.name + ".gds"), options)
