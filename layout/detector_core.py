@@ -28,7 +28,9 @@ LAYERS = {
     "Metal1": (8, 0),  "Via1":    (19, 0), "Metal2":  (10, 0),
     "Via2":   (29, 0), "Metal3":  (30, 0), "NWell":   (31, 0),
     "TGO":    (44, 0), "Metal4":  (50, 0), "Metal5":  (67, 0), "TopVia1": (125, 0),
-    "TopMetal1": (126, 0), "Metal3.pin": (30, 2), "Metal3.text": (30, 25),
+    "TopMetal1": (126, 0), "Via3":    (49, 0), "Via4":    (66, 0),
+    "Metal3.pin": (30, 2), "Metal3.text": (30, 25),
+    "Metal5.pin": (67, 2), "Metal5.text": (67, 25),
 }
 
 layout = pya.Layout()
@@ -150,10 +152,10 @@ def mos(device, label):
     return Part(cell, terminals, kind), bulk
 
 
-def resistor(device, label):
+def resistor(device, label, segment):
     a, b, bulk = device["nets"]
     w, total = device["params"]["w"], micron(device["params"]["l"])
-    count = max(2, 2 * int(-(-total // (2 * SEGMENT))))
+    count = max(2, 2 * int(-(-total // (2 * segment))))
     length = total / count
     pcell = layout.create_cell("rhigh", LIBRARY, {"w": w, "l": "%.4fu" % length, "b": 0})
     heads = rects(pcell, "Metal1")
@@ -175,12 +177,14 @@ def resistor(device, label):
     return Part(cell, terminals, "rhigh"), bulk
 
 
-def stack(cell, x, y):
-    pcell = layout.create_cell("via_stack", LIBRARY, {"b_layer": "Metal2", "t_layer": "Metal5",
+# Only the inner metals of a stack get pads, the outer two are wires.
+def stack(cell, x, y, bottom=2, top=5):
+    pcell = layout.create_cell("via_stack", LIBRARY, {"b_layer": "Metal%d" % bottom,
+                                                      "t_layer": "Metal%d" % top,
                                                       "vn_columns": 1, "vn_rows": 1})
     cell.insert(pya.DCellInstArray(pcell.cell_index(), pya.DTrans(x, y)))
-    for name in ["Metal3", "Metal4"]:
-        box(cell, name, x - 0.21, y - 0.21, x + 0.21, y + 0.21)
+    for level in range(bottom + 1, top):
+        box(cell, "Metal%d" % level, x - 0.21, y - 0.21, x + 0.21, y + 0.21)
 
 
 # The bottom plate leaves through a Metal5 tongue on the left, the top plate
@@ -219,7 +223,8 @@ def tap(kind, net, label):
 # NMOS and resistors stand below the channel, PMOS above it, mirrored. Each
 # net has one Metal3 track, so risers of the two rows may share a column
 # only where their spans miss each other.
-def assemble(name, ports, lower, upper):
+def assemble(name, ports, lower, upper, level=2, gap=DEVICE_GAP):
+    riser, via, metal = "Metal%d" % level, "Via%d" % level, "Metal%d" % (level + 1)
     cell = layout.create_cell(name)
     nets = []
     for group in lower + upper:
@@ -253,7 +258,7 @@ def assemble(name, ports, lower, upper):
                 risers.extend(columns)
                 placed = part.bbox.transformed(trans)
                 first = placed if first is None else first + placed
-                cursor = placed.right + DEVICE_GAP
+                cursor = placed.right + gap
             if well:
                 for layer_name in well:
                     box(cell, layer_name, first.left - 0.7, first.bottom - 0.7,
@@ -274,17 +279,23 @@ def assemble(name, ports, lower, upper):
 
     # risers, vias and tracks
     for x, low, high, net in risers:
-        box(cell, "Metal2", x - 0.1, low - 0.145, x + 0.1, high + 0.145)
-        box(cell, "Via2", x - 0.095, track[net] - 0.095, x + 0.095, track[net] + 0.095)
+        box(cell, riser, x - 0.1, low - 0.145, x + 0.1, high + 0.145)
+        box(cell, via, x - 0.095, track[net] - 0.095, x + 0.095, track[net] + 0.095)
+    spans = TRACKS.setdefault(name, {})
     for net in nets:
         xs = [x for x, _, _, n in risers if n == net]
         left, right = min(xs) - 0.15, max(max(xs) + 0.15, min(xs) + 0.8)
         y = track[net]
-        box(cell, "Metal3", left, y - 0.1, right, y + 0.1)
+        box(cell, metal, left, y - 0.1, right, y + 0.1)
+        spans[net] = (y, left, right)
         if net in ports:
-            box(cell, "Metal3.pin", left, y - 0.1, right, y + 0.1)
-            cell.shapes(layer("Metal3.text")).insert(pya.DText(net, pya.DTrans(left + 0.1, y)))
+            box(cell, metal + ".pin", left, y - 0.1, right, y + 0.1)
+            cell.shapes(layer(metal + ".text")).insert(pya.DText(net, pya.DTrans(left + 0.1, y)))
     return cell
+
+
+TRACKS = {}
+PORTS = {}
 
 
 def with_taps(parts, kind, net, prefix):
@@ -297,7 +308,7 @@ def with_taps(parts, kind, net, prefix):
     return out
 
 
-def draw(path, subckt, order=()):
+def draw(path, subckt, order=(), segment=SEGMENT):
     ports, devices = read_subckt(path, subckt)
     rank = {name: index for index, name in enumerate(order)}
     devices.sort(key=lambda d: rank.get(d["name"], len(rank)))
@@ -307,7 +318,7 @@ def draw(path, subckt, order=()):
         if device["model"] in MOS_CELLS:
             part, bulk = mos(device, label)
         elif device["model"] == "rhigh":
-            part, bulk = resistor(device, label)
+            part, bulk = resistor(device, label, segment)
         elif device["model"] == "cap_cmim":
             part, bulk = mim(device, label)
         else:
@@ -324,7 +335,58 @@ def draw(path, subckt, order=()):
         if kind.endswith("pmos"):
             well = ["NWell", "TGO"] if kind.startswith("hv") else ["NWell"]
             upper.append((well, with_taps(parts, "ntap1", bulk, "%s_%s_%s" % (subckt, kind, bulk))))
+    PORTS[subckt] = ports
     return assemble(subckt, ports, lower, upper)
+
+
+# ---------------------------------------------------------------------------
+# Top level
+# ---------------------------------------------------------------------------
+# A block is reached by Via3 on its own port tracks, and the top level routes
+# in Metal4 risers and Metal5 tracks over it.
+def block(inner, nets, label):
+    cell = layout.create_cell(label)
+    cell.insert(pya.DCellInstArray(inner.cell_index(), pya.DTrans()))
+    terminals = []
+    for port, net in zip(PORTS[inner.name], nets):
+        y, left, right = TRACKS[inner.name][port]
+        x = left + 0.3
+        while any(abs(x - other) < 0.45 for other, _, _ in terminals):
+            x += 0.1
+        x = snap(x)
+        if x > right - 0.3:
+            box(cell, "Metal3", right - 0.2, y - 0.1, x + 0.3, y + 0.1)
+        box(cell, "Via3", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+        terminals.append((x, y, net))
+    return Part(cell, terminals, inner.name)
+
+
+def buffer(nets, label, standard):
+    output, driven, supply, ground = nets
+    cell = layout.create_cell(label)
+    cell.insert(pya.DCellInstArray(standard.cell_index(), pya.DTrans()))
+    terminals = [(1.95, 1.68, driven), (0.95, 1.68, output), (0.3, 0.0, ground), (1.45, 3.78, supply)]
+    for x, y, _ in terminals:
+        stack(cell, x, y, 1, 4)
+    return Part(cell, terminals, "buffer")
+
+
+def core(path, blocks):
+    ports, devices = read_subckt(path, "detector_core")
+    kit = pya.Layout()
+    kit.read(os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds")
+    standard = layout.create_cell("sg13g2_buf_2")
+    standard.copy_tree(kit.cell("sg13g2_buf_2"))
+    lower, upper = [], []
+    for device in devices:
+        label = "detector_core_" + device["name"]
+        if device["model"] == "sg13g2_buf_2":
+            lower.append(buffer(device["nets"], label, standard))
+        elif device["model"] == "comparator":
+            lower.append(block(blocks["comparator"], device["nets"], label))
+        elif device["model"] in blocks:
+            upper.append(block(blocks[device["model"]], device["nets"], label))
+    return assemble("detector_core", ports, [(None, lower)], [(None, upper)], 4, GROUP_GAP)
 
 
 # ---------------------------------------------------------------------------
@@ -343,8 +405,11 @@ comparator = draw(os.path.join(cells, "comparator.sp"), "comparator",
                    "XTRIMM0", "XTRIMM1", "XTRIMM2", "XTRIMM3"])
 
 level_shifter = draw(os.path.join(cells, "level_shifter.sp"), "level_shifter")
+bias = draw(os.path.join(cells, "level_shifter.sp"), "cascode_bias", segment=40.0)
+detector_core = core(os.path.join(cells, "detector_core.sp"),
+                     {"comparator": comparator, "level_shifter": level_shifter, "cascode_bias": bias})
 
-for top in [comparator, level_shifter]:
+for top in [comparator, level_shifter, detector_core]:
     options = pya.SaveLayoutOptions()
     options.add_cell(top.cell_index())
     layout.write(os.path.join(out, top.name + ".gds"), options)
