@@ -386,7 +386,46 @@ def core(path, blocks):
             lower.append(block(blocks["comparator"], device["nets"], label))
         elif device["model"] in blocks:
             upper.append(block(blocks[device["model"]], device["nets"], label))
-    return assemble("detector_core", ports, [(None, lower)], [(None, upper)], 4, GROUP_GAP)
+    pair = next(d for d in read_subckt(path.replace("detector_core", "comparator"), "comparator")[1]
+                if d["name"] == "XPREP")
+    dummy = {"nets": ["VSS"] * 4, "model": pair["model"], "params": pair["params"]}
+    ends = assemble("comparator_dummy", ["VSS"], [(None, [tap("ptap1", "VSS", "comparator_dummy_tap"),
+                                                           mos(dummy, "comparator_dummy_pair")[0]])], [])
+    PORTS[ends.name] = ["VSS"]
+    lower = [block(ends, ["VSS"], "detector_core_dummy_left")] + lower
+    lower.append(block(ends, ["VSS"], "detector_core_dummy_right"))
+    cell = assemble("detector_core", ports, [(None, lower)], [(None, upper)], 4, GROUP_GAP)
+    guard(cell)
+    return cell
+
+
+# Substrate ring round the shifter row, tied to the VSS track from its
+# bottom left corner, where no riser runs.
+def guard(cell):
+    shifters = pya.DBox()
+    for instance in cell.each_inst():
+        if instance.dcplx_trans.is_mirror():
+            shifters += instance.dbbox()
+    ring = shifters.enlarged(1.5, 1.5)
+    width = 0.78
+    sides = [(ring.left - width, ring.bottom - width, ring.width() + 2 * width, width),
+             (ring.left - width, ring.top, ring.width() + 2 * width, width),
+             (ring.left - width, ring.bottom, width, ring.height()),
+             (ring.right, ring.bottom, width, ring.height())]
+    for x, y, w, l in sides:
+        pcell = layout.create_cell("ptap1", LIBRARY, {"w": "%.3fu" % w, "l": "%.3fu" % l})
+        cell.insert(pya.DCellInstArray(pcell.cell_index(), pya.DTrans(snap(x), snap(y))))
+    frame = ring.enlarged(width - 0.1, width - 0.1)
+    box(cell, "Metal1", frame.left, frame.bottom, frame.right, frame.bottom + width - 0.2)
+    box(cell, "Metal1", frame.left, frame.top - width + 0.2, frame.right, frame.top)
+    box(cell, "Metal1", frame.left, frame.bottom, frame.left + width - 0.2, frame.top)
+    box(cell, "Metal1", frame.right - width + 0.2, frame.bottom, frame.right, frame.top)
+    x, top = snap(ring.left - width / 2), snap(ring.bottom - width / 2)
+    y, left, _ = TRACKS[cell.name]["VSS"]
+    stack(cell, x, top, 1, 4)
+    box(cell, "Metal4", x - 0.1, y - 0.145, x + 0.1, top + 0.145)
+    box(cell, "Via4", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    box(cell, "Metal5", x - 0.3, y - 0.1, left + 0.3, y + 0.1)
 
 
 # ---------------------------------------------------------------------------
