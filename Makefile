@@ -4,6 +4,7 @@
 CONFIG    := signoff/cuadecap.toml
 DROOP_DIR := build/signoff/cuadecap.sim.droop/spec/droop
 OFFSET    ?= 0
+PYTHON_EXE ?= python3
 
 # a failed bench must fail the target, also through tee
 SHELL       := /bin/bash

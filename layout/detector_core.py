@@ -20,7 +20,8 @@ DEVICE_GAP   = 0.60    # between neighbouring devices in a row
 GROUP_GAP    = 2.50    # between wells and oxide groups
 TRACK_PITCH  = 0.50
 CHANNEL_EDGE = 1.20    # row edge to the first and last track
-TAP_EVERY    = 8       # devices between substrate and well taps
+TAP_EVERY    = 8       # devices between substrate taps
+TAP_REACH    = 12.0    # longest run of a well without a tap, um
 SEGMENT      = 10.0    # longest rhigh segment, um
 
 LAYERS = {
@@ -237,29 +238,57 @@ def assemble(name, ports, lower, upper, level=2, gap=DEVICE_GAP):
 
     risers = []
 
+    def target(part):
+        nets = {net for _, _, net in part.terminals} - SUPPLIES
+        xs = [x for x, _, _, net in risers if net in nets]
+        return sum(xs) / len(xs) if xs else None
+
+    def put(part, left, mirrored):
+        x = snap(left - part.bbox.left)
+        while True:
+            trans = (pya.DTrans(pya.DTrans.M0, x, ceiling + part.bbox.top) if mirrored
+                     else pya.DTrans(x, -part.bbox.top))
+            columns = []
+            for tx, ty, net in part.terminals:
+                point = trans * pya.DPoint(tx, ty)
+                span = sorted((point.y, track[net]))
+                columns.append((point.x, span[0], span[1], net))
+            if not any(clash(column) for column in columns):
+                break
+            x = snap(x + 0.1)
+        cell.insert(pya.DCellInstArray(part.cell.cell_index(), trans))
+        risers.extend(columns)
+        return part.bbox.transformed(trans)
+
+    # The upper row follows the lower one. Each part is sorted and pushed
+    # toward the mean of the lower risers on its signal nets, and a well tap
+    # goes in wherever the last one is more than TAP_REACH behind.
     def place(groups, mirrored):
         cursor = 0.0
         for well, parts in groups:
-            first = None
+            placed = []
+            taps = [part for part in parts if part.kind.endswith("tap1")]
+            if mirrored:
+                parts = sorted((part for part in parts if not part.kind.endswith("tap1")),
+                               key=lambda part: (target(part) is None, target(part) or 0))
+            reach = None
             for part in parts:
-                x = cursor - part.bbox.left
-                while True:
-                    trans = (pya.DTrans(pya.DTrans.M0, x, ceiling + part.bbox.top) if mirrored
-                             else pya.DTrans(x, -part.bbox.top))
-                    columns = []
-                    for tx, ty, net in part.terminals:
-                        point = trans * pya.DPoint(tx, ty)
-                        span = sorted((point.y, track[net]))
-                        columns.append((point.x, span[0], span[1], net))
-                    if not any(clash(column) for column in columns):
-                        break
-                    x += 0.1
-                cell.insert(pya.DCellInstArray(part.cell.cell_index(), trans))
-                risers.extend(columns)
-                placed = part.bbox.transformed(trans)
-                first = placed if first is None else first + placed
-                cursor = placed.right + gap
-            if well:
+                aim = target(part) if mirrored else None
+                left = cursor if aim is None else max(cursor, aim - part.bbox.width() / 2)
+                if mirrored and taps and (reach is None or left + part.bbox.width() > reach):
+                    spot = max(cursor, left - taps[0].bbox.width() - gap)
+                    placed.append(put(taps[0], spot, mirrored))
+                    reach = placed[-1].right + TAP_REACH
+                    left = max(left, placed[-1].right + gap)
+                placed.append(put(part, left, mirrored))
+                cursor = placed[-1].right + gap
+            if mirrored and taps and placed and placed[-1].right > reach - TAP_REACH / 2:
+                placed.append(put(taps[0], cursor, mirrored))
+                cursor = placed[-1].right + gap
+            if well and placed:
+                first = placed[0]
+                for other in placed[1:]:
+                    first += other
                 for layer_name in well:
                     box(cell, layer_name, first.left - 0.7, first.bottom - 0.7,
                         first.right + 0.7, first.top + 0.7)
@@ -296,6 +325,7 @@ def assemble(name, ports, lower, upper, level=2, gap=DEVICE_GAP):
 
 TRACKS = {}
 PORTS = {}
+SUPPLIES = {"VDD", "VSS", "VDDH"}
 
 
 def with_taps(parts, kind, net, prefix):
@@ -334,7 +364,7 @@ def draw(path, subckt, order=(), segment=SEGMENT):
     for (kind, bulk), parts in sorted(groups.items()):
         if kind.endswith("pmos"):
             well = ["NWell", "TGO"] if kind.startswith("hv") else ["NWell"]
-            upper.append((well, with_taps(parts, "ntap1", bulk, "%s_%s_%s" % (subckt, kind, bulk))))
+            upper.append((well, [tap("ntap1", bulk, "%s_%s_%s_tap" % (subckt, kind, bulk))] + parts))
     PORTS[subckt] = ports
     return assemble(subckt, ports, lower, upper)
 
@@ -444,7 +474,7 @@ comparator = draw(os.path.join(cells, "comparator.sp"), "comparator",
                    "XTRIMM0", "XTRIMM1", "XTRIMM2", "XTRIMM3"])
 
 level_shifter = draw(os.path.join(cells, "level_shifter.sp"), "level_shifter")
-bias = draw(os.path.join(cells, "level_shifter.sp"), "cascode_bias", segment=40.0)
+bias = draw(os.path.join(cells, "level_shifter.sp"), "cascode_bias", segment=50.0)
 detector_core = core(os.path.join(cells, "detector_core.sp"),
                      {"comparator": comparator, "level_shifter": level_shifter, "cascode_bias": bias})
 
