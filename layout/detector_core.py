@@ -18,10 +18,10 @@ LIBRARY      = "SG13_dev"
 GRID         = 0.005
 DEVICE_GAP   = 0.60    # between neighbouring devices in a row
 GROUP_GAP    = 2.50    # between wells and oxide groups
-TRACK_PITCH  = 0.50
+TRACK_PITCH  = 0.80
 CHANNEL_EDGE = 1.20    # row edge to the first and last track
-TAP_EVERY    = 8       # devices between substrate taps
-TAP_REACH    = 12.0    # longest run of a well without a tap, um
+TAP_REACH    = 12.0    # longest run of a row without a tap, um
+TOP_PITCH    = 2.00    # Metal5 lines, wide apart against coupling
 SEGMENT      = 10.0    # longest rhigh segment, um
 
 LAYERS = {
@@ -222,47 +222,42 @@ def tap(kind, net, label):
 # Rows and channel
 # ---------------------------------------------------------------------------
 # NMOS and resistors stand below the channel, PMOS above it, mirrored. Each
-# net has one Metal3 track, so risers of the two rows may share a column
-# only where their spans miss each other.
-def assemble(name, ports, lower, upper, level=2, gap=DEVICE_GAP):
+# net has one Metal3 track, and nets whose spans miss each other share a
+# line. The two rows never share a riser column, so any line order is free
+# of crossings, and the upper row is raised once the lines are counted.
+def assemble(name, ports, lower, upper, level=2, gap=DEVICE_GAP, anchor=None, pitch=TRACK_PITCH):
     riser, via, metal = "Metal%d" % level, "Via%d" % level, "Metal%d" % (level + 1)
     cell = layout.create_cell(name)
-    nets = []
-    for group in lower + upper:
-        for part in group[1]:
-            for _, _, net in part.terminals:
-                if net not in nets:
-                    nets.append(net)
-    track = {net: CHANNEL_EDGE + index * TRACK_PITCH for index, net in enumerate(nets)}
-    ceiling = CHANNEL_EDGE * 2 + (len(nets) - 1) * TRACK_PITCH
-
     risers = []
+    raised = []
+    wells = []
 
     def target(part):
         nets = {net for _, _, net in part.terminals} - SUPPLIES
-        xs = [x for x, _, _, net in risers if net in nets]
+        xs = [x for x, _, net, _ in risers if net in nets]
         return sum(xs) / len(xs) if xs else None
 
     def put(part, left, mirrored):
         x = snap(left - part.bbox.left)
         while True:
-            trans = (pya.DTrans(pya.DTrans.M0, x, ceiling + part.bbox.top) if mirrored
+            trans = (pya.DTrans(pya.DTrans.M0, x, part.bbox.top) if mirrored
                      else pya.DTrans(x, -part.bbox.top))
             columns = []
             for tx, ty, net in part.terminals:
                 point = trans * pya.DPoint(tx, ty)
-                span = sorted((point.y, track[net]))
-                columns.append((point.x, span[0], span[1], net))
+                columns.append([point.x, point.y, net, mirrored])
             if not any(clash(column) for column in columns):
                 break
             x = snap(x + 0.1)
-        cell.insert(pya.DCellInstArray(part.cell.cell_index(), trans))
+        instance = cell.insert(pya.DCellInstArray(part.cell.cell_index(), trans))
+        if mirrored:
+            raised.append(instance)
         risers.extend(columns)
         return part.bbox.transformed(trans)
 
     # The upper row follows the lower one. Each part is sorted and pushed
-    # toward the mean of the lower risers on its signal nets, and a well tap
-    # goes in wherever the last one is more than TAP_REACH behind.
+    # toward the mean of the lower risers on its signal nets. In both rows a
+    # tap goes in wherever the last one is more than TAP_REACH behind.
     def place(groups, mirrored):
         cursor = 0.0
         for well, parts in groups:
@@ -275,45 +270,75 @@ def assemble(name, ports, lower, upper, level=2, gap=DEVICE_GAP):
             for part in parts:
                 aim = target(part) if mirrored else None
                 left = cursor if aim is None else max(cursor, aim - part.bbox.width() / 2)
-                if mirrored and taps and (reach is None or left + part.bbox.width() > reach):
+                if taps and (reach is None or left + part.bbox.width() > reach):
                     spot = max(cursor, left - taps[0].bbox.width() - gap)
                     placed.append(put(taps[0], spot, mirrored))
                     reach = placed[-1].right + TAP_REACH
                     left = max(left, placed[-1].right + gap)
                 placed.append(put(part, left, mirrored))
                 cursor = placed[-1].right + gap
-            if mirrored and taps and placed and placed[-1].right > reach - TAP_REACH / 2:
+            if taps and placed and placed[-1].right > reach - TAP_REACH / 2:
                 placed.append(put(taps[0], cursor, mirrored))
                 cursor = placed[-1].right + gap
             if well and placed:
                 first = placed[0]
                 for other in placed[1:]:
                     first += other
-                for layer_name in well:
-                    box(cell, layer_name, first.left - 0.7, first.bottom - 0.7,
-                        first.right + 0.7, first.top + 0.7)
+                wells.extend((layer_name, first.enlarged(0.7, 0.7), mirrored) for layer_name in well)
             cursor += GROUP_GAP
 
     def clash(column):
-        x, low, high, net = column
-        for ox, olow, ohigh, onet in risers:
+        x, _, net, _ = column
+        for ox, _, onet, _ in risers:
             apart = abs(ox - x)
-            near = apart < 0.42 and (onet != net or apart > 0.001)
-            if near and low < ohigh + 0.5 and olow < high + 0.5:
+            if apart < 0.42 and (onet != net or apart > 0.001):
                 return True
         return False
 
     place(lower, False)
     place(upper, True)
 
+    # lines packed from the left
+    extent = {}
+    for x, _, net, _ in risers:
+        left, right = extent.get(net, (x, x))
+        extent[net] = (min(left, x - 0.15), max(right, x + 0.15))
+    if anchor:
+        net, x = anchor
+        extent[net] = (min(extent[net][0], x - 0.3), extent[net][1])
+    extent = {net: (left, max(right, left + 0.8)) for net, (left, right) in extent.items()}
+    lines, line = [], {}
+    for net in sorted(extent, key=lambda net: extent[net][0]):
+        free = [index for index, end in enumerate(lines) if end + pitch < extent[net][0]]
+        if free:
+            lines[free[0]] = extent[net][1]
+        else:
+            free = [len(lines)]
+            lines.append(extent[net][1])
+        line[net] = free[0]
+
+    # lines that mostly serve the lower row go low, to keep risers short
+    lean = [0.0] * len(lines)
+    for _, _, net, mirrored in risers:
+        lean[line[net]] += 1 if mirrored else -1
+    order = sorted(range(len(lines)), key=lambda index: lean[index])
+    track = {net: CHANNEL_EDGE + order.index(line[net]) * pitch for net in line}
+    ceiling = CHANNEL_EDGE * 2 + (len(lines) - 1) * pitch
+    for instance in raised:
+        instance.transform(pya.DTrans(0, ceiling))
+    for column in risers:
+        column[1] += ceiling if column[3] else 0
+    for layer_name, area, mirrored in wells:
+        area = area.moved(0, ceiling) if mirrored else area
+        box(cell, layer_name, area.left, area.bottom, area.right, area.top)
+
     # risers, vias and tracks
-    for x, low, high, net in risers:
+    for x, y, net, _ in risers:
+        low, high = sorted((y, track[net]))
         box(cell, riser, x - 0.1, low - 0.145, x + 0.1, high + 0.145)
         box(cell, via, x - 0.095, track[net] - 0.095, x + 0.095, track[net] + 0.095)
     spans = TRACKS.setdefault(name, {})
-    for net in nets:
-        xs = [x for x, _, _, n in risers if n == net]
-        left, right = min(xs) - 0.15, max(max(xs) + 0.15, min(xs) + 0.8)
+    for net, (left, right) in extent.items():
         y = track[net]
         box(cell, metal, left, y - 0.1, right, y + 0.1)
         spans[net] = (y, left, right)
@@ -326,16 +351,6 @@ def assemble(name, ports, lower, upper, level=2, gap=DEVICE_GAP):
 TRACKS = {}
 PORTS = {}
 SUPPLIES = {"VDD", "VSS", "VDDH"}
-
-
-def with_taps(parts, kind, net, prefix):
-    out = []
-    for index, part in enumerate(parts):
-        if index % TAP_EVERY == 0:
-            out.append(tap(kind, net, "%s_tap%d" % (prefix, index)))
-        out.append(part)
-    out.append(tap(kind, net, "%s_tap%d" % (prefix, len(parts))))
-    return out
 
 
 def draw(path, subckt, order=(), segment=SEGMENT):
@@ -353,14 +368,16 @@ def draw(path, subckt, order=(), segment=SEGMENT):
             part, bulk = mim(device, label)
         else:
             continue
+        part.name = device["name"]
         groups.setdefault((part.kind, bulk), []).append(part)
 
     lower, upper = [], []
     thin = groups.get(("lv_nmos", "VSS"), []) + groups.get(("rhigh", "VSS"), [])
     thin += groups.get(("cmim", "VSS"), [])
-    lower.append((None, with_taps(thin, "ptap1", "VSS", subckt + "_lv")))
+    thin.sort(key=lambda part: rank.get(part.name, len(rank)))
+    lower.append((None, [tap("ptap1", "VSS", subckt + "_lv_tap")] + thin))
     if ("hv_nmos", "VSS") in groups:
-        lower.append((["TGO"], with_taps(groups[("hv_nmos", "VSS")], "ptap1", "VSS", subckt + "_hv")))
+        lower.append((["TGO"], [tap("ptap1", "VSS", subckt + "_hv_tap")] + groups[("hv_nmos", "VSS")]))
     for (kind, bulk), parts in sorted(groups.items()):
         if kind.endswith("pmos"):
             well = ["NWell", "TGO"] if kind.startswith("hv") else ["NWell"]
@@ -424,20 +441,25 @@ def core(path, blocks):
     PORTS[ends.name] = ["VSS"]
     lower = [block(ends, ["VSS"], "detector_core_dummy_left")] + lower
     lower.append(block(ends, ["VSS"], "detector_core_dummy_right"))
-    cell = assemble("detector_core", ports, [(None, lower)], [(None, upper)], 4, GROUP_GAP)
+    cell = assemble("detector_core", ports, [(None, lower)], [(None, upper)], 4, GROUP_GAP, ("VSS", TIE),
+                    TOP_PITCH)
     guard(cell)
     return cell
 
 
-# Substrate ring round the shifter row, tied to the VSS track from its
-# bottom left corner, where no riser runs.
+# Substrate ring round the shifter row, tied to the VSS track at TIE, left
+# of every riser.
+TIE = -3.0
+
+
 def guard(cell):
     shifters = pya.DBox()
     for instance in cell.each_inst():
         if instance.dcplx_trans.is_mirror():
             shifters += instance.dbbox()
-    ring = shifters.enlarged(1.5, 1.5)
     width = 0.78
+    ring = shifters.enlarged(1.5, 1.5)
+    ring.left = TIE + width / 2
     sides = [(ring.left - width, ring.bottom - width, ring.width() + 2 * width, width),
              (ring.left - width, ring.top, ring.width() + 2 * width, width),
              (ring.left - width, ring.bottom, width, ring.height()),
@@ -450,12 +472,11 @@ def guard(cell):
     box(cell, "Metal1", frame.left, frame.top - width + 0.2, frame.right, frame.top)
     box(cell, "Metal1", frame.left, frame.bottom, frame.left + width - 0.2, frame.top)
     box(cell, "Metal1", frame.right - width + 0.2, frame.bottom, frame.right, frame.top)
-    x, top = snap(ring.left - width / 2), snap(ring.bottom - width / 2)
-    y, left, _ = TRACKS[cell.name]["VSS"]
-    stack(cell, x, top, 1, 4)
-    box(cell, "Metal4", x - 0.1, y - 0.145, x + 0.1, top + 0.145)
-    box(cell, "Via4", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-    box(cell, "Metal5", x - 0.3, y - 0.1, left + 0.3, y + 0.1)
+    top = snap(ring.bottom - width / 2)
+    y = TRACKS[cell.name]["VSS"][0]
+    stack(cell, TIE, top, 1, 4)
+    box(cell, "Metal4", TIE - 0.1, y - 0.145, TIE + 0.1, top + 0.145)
+    box(cell, "Via4", TIE - 0.095, y - 0.095, TIE + 0.095, y + 0.095)
 
 
 # ---------------------------------------------------------------------------
@@ -469,11 +490,16 @@ for name in ["detector_core.sp", "comparator.sp", "level_shifter.sp"]:
     unwired(os.path.join(cells, name), os.path.join(out, "schematic"))
 
 comparator = draw(os.path.join(cells, "comparator.sp"), "comparator",
-                  ["XTRIMP3", "XTRIMP2", "XTRIMP1", "XTRIMP0", "XSAP", "XCASM", "XPREP",
-                   "XPTAIL", "XBIAS", "XPREM", "XCASP", "XSAM",
-                   "XTRIMM0", "XTRIMM1", "XTRIMM2", "XTRIMM3"])
+                  ["XTRIMP3", "XTRIMP2", "XTRIMP1", "XTRIMP0", "XSAM", "XRLOADM", "XCASM", "XPREP",
+                   "XPTAIL", "XBIAS", "XRBIAS", "XTAIL", "XPREM", "XCASP", "XRLOADP", "XSAP",
+                   "XTRIMM0", "XTRIMM1", "XTRIMM2", "XTRIMM3",
+                   "XLATNS", "XHOLDS", "XLATNR", "XHOLDR", "XCLKBN",
+                   "XLATMN", "XLATMNC", "XSETHN", "XSETN", "XCLRO", "XRESETN", "XRESETHN",
+                   "XLATPNC", "XLATPN", "XCLRN", "XSENSEN", "XKEEPN", "XSENSEBN", "XKEEPBN"])
 
-level_shifter = draw(os.path.join(cells, "level_shifter.sp"), "level_shifter")
+level_shifter = draw(os.path.join(cells, "level_shifter.sp"), "level_shifter",
+                     ["XARMBN", "XARMDN", "XRSTART", "XCSTART", "XDISARM", "XARMED", "XPDB", "XPD",
+                      "XCASB", "XCAS", "XKEEP", "XFBN", "XBBN"])
 bias = draw(os.path.join(cells, "level_shifter.sp"), "cascode_bias", segment=50.0)
 detector_core = core(os.path.join(cells, "detector_core.sp"),
                      {"comparator": comparator, "level_shifter": level_shifter, "cascode_bias": bias})
