@@ -223,10 +223,13 @@ def tap(kind, net, label):
 # ---------------------------------------------------------------------------
 # NMOS and resistors stand below the channel, PMOS above it, mirrored. Each
 # net has one Metal3 track, and nets whose spans miss each other share a
-# line. The two rows never share a riser column, so any line order is free
-# of crossings, and the upper row is raised once the lines are counted.
+# line. In a block the lower row rises in Metal2 and the upper row comes
+# down in Metal4, so the rows never cross and any line order is free. At the
+# top level both rows use Metal4 and never share a column. The upper row is
+# raised once the lines are counted.
 def assemble(name, ports, lower, upper, level=2, gap=DEVICE_GAP, anchor=None, pitch=TRACK_PITCH):
     riser, via, metal = "Metal%d" % level, "Via%d" % level, "Metal%d" % (level + 1)
+    split = level == 2
     cell = layout.create_cell(name)
     risers = []
     raised = []
@@ -288,8 +291,10 @@ def assemble(name, ports, lower, upper, level=2, gap=DEVICE_GAP, anchor=None, pi
             cursor += GROUP_GAP
 
     def clash(column):
-        x, _, net, _ = column
-        for ox, _, onet, _ in risers:
+        x, _, net, mirrored = column
+        for ox, _, onet, omirrored in risers:
+            if split and omirrored != mirrored:
+                continue
             apart = abs(ox - x)
             if apart < 0.42 and (onet != net or apart > 0.001):
                 return True
@@ -333,10 +338,20 @@ def assemble(name, ports, lower, upper, level=2, gap=DEVICE_GAP, anchor=None, pi
         box(cell, layer_name, area.left, area.bottom, area.right, area.top)
 
     # risers, vias and tracks
-    for x, y, net, _ in risers:
+    for x, y, net, mirrored in risers:
         low, high = sorted((y, track[net]))
+        if split and mirrored:
+            for name_of in ["Metal2", "Metal3"]:
+                box(cell, name_of, x - 0.1, y - 0.36, x + 0.1, y + 0.36)
+            for name_of in ["Via2", "Via3"]:
+                box(cell, name_of, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+            box(cell, "Metal4", x - 0.1, low - 0.145, x + 0.1, high + 0.145)
+            box(cell, "Via3", x - 0.095, track[net] - 0.095, x + 0.095, track[net] + 0.095)
+            continue
         box(cell, riser, x - 0.1, low - 0.145, x + 0.1, high + 0.145)
         box(cell, via, x - 0.095, track[net] - 0.095, x + 0.095, track[net] + 0.095)
+    if split:
+        DOWN[name] = [x for x, _, _, mirrored in risers if mirrored]
     spans = TRACKS.setdefault(name, {})
     for net, (left, right) in extent.items():
         y = track[net]
@@ -350,6 +365,7 @@ def assemble(name, ports, lower, upper, level=2, gap=DEVICE_GAP, anchor=None, pi
 
 TRACKS = {}
 PORTS = {}
+DOWN = {}
 SUPPLIES = {"VDD", "VSS", "VDDH"}
 
 
@@ -390,18 +406,22 @@ def draw(path, subckt, order=(), segment=SEGMENT):
 # Top level
 # ---------------------------------------------------------------------------
 # A block is reached by Via3 on its own port tracks, and the top level routes
-# in Metal4 risers and Metal5 tracks over it.
+# in Metal4 risers and Metal5 tracks over it, clear of the block's own
+# Metal4 columns.
 def block(inner, nets, label):
     cell = layout.create_cell(label)
     cell.insert(pya.DCellInstArray(inner.cell_index(), pya.DTrans()))
     terminals = []
     for port, net in zip(PORTS[inner.name], nets):
         y, left, right = TRACKS[inner.name][port]
-        x = left + 0.3
-        while any(abs(x - other) < 0.45 for other, _, _ in terminals):
-            x += 0.1
-        x = snap(x)
+        taken = DOWN.get(inner.name, []) + [other for other, _, _ in terminals]
+        x = snap(left + 0.3)
+        while any(abs(x - other) < 0.45 for other in taken):
+            x = snap(x + 0.05)
         if x > right - 0.3:
+            for other, (oy, oleft, oright) in TRACKS[inner.name].items():
+                if other != port and abs(oy - y) < 0.01 and oleft < x + 0.6 and oright > right:
+                    raise RuntimeError("no column for %s of %s" % (port, inner.name))
             box(cell, "Metal3", right - 0.2, y - 0.1, x + 0.3, y + 0.1)
         box(cell, "Via3", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
         terminals.append((x, y, net))
@@ -489,13 +509,15 @@ os.makedirs(os.path.join(out, "schematic"), exist_ok=True)
 for name in ["detector_core.sp", "comparator.sp", "level_shifter.sp"]:
     unwired(os.path.join(cells, name), os.path.join(out, "schematic"))
 
+# The decision latch and the output latch are mirrored about XTAIL, so the
+# DI nodes, SET and RESET see the same wiring.
 comparator = draw(os.path.join(cells, "comparator.sp"), "comparator",
-                  ["XTRIMP3", "XTRIMP2", "XTRIMP1", "XTRIMP0", "XSAM", "XRLOADM", "XCASM", "XPREP",
-                   "XPTAIL", "XBIAS", "XRBIAS", "XTAIL", "XPREM", "XCASP", "XRLOADP", "XSAP",
+                  ["XRBIAS", "XBIAS", "XRLOADP", "XCASP", "XPREM", "XPTAIL", "XPREP", "XCASM", "XRLOADM",
+                   "XRESETN", "XRESETHN", "XLATPNC", "XLATPN", "XLATNR", "XHOLDR",
+                   "XTRIMP3", "XTRIMP2", "XTRIMP1", "XTRIMP0", "XSAM", "XTAIL", "XSAP",
                    "XTRIMM0", "XTRIMM1", "XTRIMM2", "XTRIMM3",
-                   "XLATNS", "XHOLDS", "XLATNR", "XHOLDR", "XCLKBN",
-                   "XLATMN", "XLATMNC", "XSETHN", "XSETN", "XCLRO", "XRESETN", "XRESETHN",
-                   "XLATPNC", "XLATPN", "XCLRN", "XSENSEN", "XKEEPN", "XSENSEBN", "XKEEPBN"])
+                   "XHOLDS", "XLATNS", "XLATMN", "XLATMNC", "XSETHN", "XSETN",
+                   "XCLKBN", "XCLRN", "XCLRO", "XSENSEN", "XKEEPN", "XSENSEBN", "XKEEPBN"])
 
 level_shifter = draw(os.path.join(cells, "level_shifter.sp"), "level_shifter",
                      ["XARMBN", "XARMDN", "XRSTART", "XCSTART", "XDISARM", "XARMED", "XPDB", "XPD",
