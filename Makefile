@@ -4,6 +4,7 @@
 CONFIG    := signoff/cuadecap.toml
 DROOP_DIR := build/signoff/cuadecap.sim.droop/spec/droop
 OFFSET    ?= 0
+PYTHON_EXE ?= python3
 
 # a failed bench must fail the target, also through tee
 SHELL       := /bin/bash
@@ -37,7 +38,11 @@ check: test signoff
 sweep:
 	tclsh scripts/sweep.tcl
 
-layout flow:
+# detector_core from the kit's PCells, with unwired schematic copies for LVS
+layout:
+	$(PYTHON_EXE) layout/detector_core.py
+
+flow:
 	@echo "$@: not built yet, listed in signoff/pending" >&2
 	@exit 1
 

@@ -1,0 +1,532 @@
+# ---------------------------------------------------------------------------
+# detector_core.py    detector_core drawn from the kit's PCells
+# ---------------------------------------------------------------------------
+import os
+import re
+import sys
+
+root = os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout/python"
+sys.path[:0] = [root, root + "/pycell4klayout-api/source/python"]
+
+import pya
+import sg13g2_pycell_lib  # noqa: F401, registers SG13_dev
+
+# ---------------------------------------------------------------------------
+# Rules and layers
+# ---------------------------------------------------------------------------
+LIBRARY      = "SG13_dev"
+GRID         = 0.005
+DEVICE_GAP   = 0.60    # between neighbouring devices in a row
+GROUP_GAP    = 2.50    # between wells and oxide groups
+TRACK_PITCH  = 0.80
+CHANNEL_EDGE = 1.20    # row edge to the first and last track
+TAP_REACH    = 12.0    # longest run of a row without a tap, um
+TOP_PITCH    = 2.00    # Metal5 lines, wide apart against coupling
+SEGMENT      = 10.0    # longest rhigh segment, um
+
+LAYERS = {
+    "Activ":  (1, 0),  "GatPoly": (5, 0),  "Cont":    (6, 0),
+    "Metal1": (8, 0),  "Via1":    (19, 0), "Metal2":  (10, 0),
+    "Via2":   (29, 0), "Metal3":  (30, 0), "NWell":   (31, 0),
+    "TGO":    (44, 0), "Metal4":  (50, 0), "Metal5":  (67, 0), "TopVia1": (125, 0),
+    "TopMetal1": (126, 0), "Via3":    (49, 0), "Via4":    (66, 0),
+    "Metal3.pin": (30, 2), "Metal3.text": (30, 25),
+    "Metal5.pin": (67, 2), "Metal5.text": (67, 25),
+}
+
+layout = pya.Layout()
+layout.dbu = 0.001
+
+
+def layer(name):
+    return layout.layer(*LAYERS[name])
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def box(cell, name, x0, y0, x1, y1):
+    cell.shapes(layer(name)).insert(pya.DBox(snap(x0), snap(y0), snap(x1), snap(y1)))
+
+
+def rects(cell, name):
+    found = set()
+    for shape in cell.begin_shapes_rec(layer(name)):
+        if shape.shape().is_box() or shape.shape().is_polygon():
+            b = shape.shape().dbbox().transformed(shape.dtrans())
+            found.add((b.left, b.bottom, b.right, b.top))
+    return sorted(found)
+
+
+# ---------------------------------------------------------------------------
+# Schematic
+# ---------------------------------------------------------------------------
+def read_subckt(path, name):
+    text = open(path).read().replace("\n+", " ")
+    body = re.search(r"^\.subckt\s+%s\s+(.*?)^\.ends" % name, text, re.M | re.S | re.I)
+    lines = body.group(1).splitlines()
+    ports = lines[0].split()
+    devices = []
+    for line in lines[1:]:
+        line = line.split("$")[0].strip()
+        if not line.upper().startswith("X"):
+            continue
+        words = line.split()
+        params = {k.lower(): v for k, v in (w.split("=") for w in words if "=" in w)}
+        plain = [w for w in words if "=" not in w]
+        devices.append({"name": plain[0], "nets": plain[1:-1], "model": plain[-1], "params": params})
+    return ports, devices
+
+
+# LVS compares against the schematic less its estimated wire loads, which
+# the extraction replaces.
+def unwired(path, folder):
+    lines = [line for line in open(path).read().splitlines()
+             if not re.match(r"^X\S*\s.*\scparasitic\s", line, re.I)]
+    open(os.path.join(folder, os.path.basename(path)), "w").write("\n".join(lines) + "\n")
+
+
+def micron(value):
+    scale = {"u": 1.0, "n": 1e-3, "p": 1e-6}
+    return float(value[:-1]) * scale[value[-1]] if value[-1] in scale else float(value) * 1e6
+
+
+# ---------------------------------------------------------------------------
+# Device wrappers
+# ---------------------------------------------------------------------------
+# Every wrapper faces its channel in +y. A terminal is a Via1 at (x, y)
+# with a net, from which a Metal2 riser runs to the net's track.
+class Part:
+    def __init__(self, cell, terminals, kind):
+        self.cell = cell
+        self.terminals = terminals
+        self.kind = kind
+        self.bbox = cell.dbbox()
+
+
+def via1(cell, x, y):
+    box(cell, "Via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+
+MOS_CELLS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos",
+             "sg13_hv_nmos": "nmosHV", "sg13_hv_pmos": "pmosHV"}
+
+
+def mos(device, label):
+    drain, gate, source, bulk = device["nets"]
+    p = device["params"]
+    params = {"w": p["w"], "l": p["l"], "ng": p.get("ng", "1")}
+    pcell = layout.create_cell(MOS_CELLS[device["model"]], LIBRARY, params)
+    cell = layout.create_cell(label)
+    cell.insert(pya.DCellInstArray(pcell.cell_index(), pya.DTrans()))
+
+    strips = []
+    for left, bottom, right, top in rects(pcell, "Metal1"):
+        if not strips or abs(strips[-1][0] - left) > 0.01:
+            strips.append((left, bottom, right, top))
+    gates = rects(pcell, "GatPoly")
+    active_top = max(r[3] for r in rects(pcell, "Activ"))
+    poly_top = max(r[3] for r in gates)
+    metal_top = max(r[3] for r in strips)
+
+    # gate bar over the fingers, contact beside the last strip
+    bar = snap(max(poly_top, active_top + 0.10))
+    for left, bottom, right, top in gates:
+        box(cell, "GatPoly", left, top - 0.05, right, bar + 0.05)
+    contact_x = snap(strips[-1][2] + 0.36)
+    contact_y = bar + 0.15
+    box(cell, "GatPoly", gates[0][0], bar, contact_x + 0.15, bar + 0.30)
+    box(cell, "Cont", contact_x - 0.08, contact_y - 0.08, contact_x + 0.08, contact_y + 0.08)
+    box(cell, "Metal1", contact_x - 0.155, contact_y - 0.155, contact_x + 0.155, contact_y + 0.155)
+    via1(cell, contact_x, contact_y)
+    terminals = [(contact_x, contact_y, gate)]
+
+    # source and drain strips alternate, source first
+    for index, (left, bottom, right, top) in enumerate(strips):
+        x = (left + right) / 2
+        y = snap(max(bottom + 0.145, min(metal_top, top) - 0.145))
+        box(cell, "Metal1", x - 0.105, y - 0.23, x + 0.105, y + 0.23)
+        via1(cell, x, y)
+        terminals.append((x, y, source if index % 2 == 0 else drain))
+    kind = device["model"].replace("sg13_", "")
+    return Part(cell, terminals, kind), bulk
+
+
+def resistor(device, label, segment):
+    a, b, bulk = device["nets"]
+    w, total = device["params"]["w"], micron(device["params"]["l"])
+    count = max(2, 2 * int(-(-total // (2 * segment))))
+    length = total / count
+    pcell = layout.create_cell("rhigh", LIBRARY, {"w": w, "l": "%.4fu" % length, "b": 0})
+    heads = rects(pcell, "Metal1")
+    low, high = heads[0], heads[-1]
+    pitch = micron(w) + 0.9
+    cell = layout.create_cell(label)
+    for index in range(count):
+        cell.insert(pya.DCellInstArray(pcell.cell_index(), pya.DTrans(index * pitch, 0)))
+
+    # segments in series, joined alternately at the foot and the head
+    for index in range(count - 1):
+        head = low if index % 2 == 0 else high
+        box(cell, "Metal1", head[0] + index * pitch, head[1], head[2] + (index + 1) * pitch, head[3])
+    y = (high[1] + high[3]) / 2
+    x = (high[0] + high[2]) / 2
+    via1(cell, x, y)
+    via1(cell, x + (count - 1) * pitch, y)
+    terminals = [(x, y, a), (x + (count - 1) * pitch, y, b)]
+    return Part(cell, terminals, "rhigh"), bulk
+
+
+# Only the inner metals of a stack get pads, the outer two are wires.
+def stack(cell, x, y, bottom=2, top=5):
+    pcell = layout.create_cell("via_stack", LIBRARY, {"b_layer": "Metal%d" % bottom,
+                                                      "t_layer": "Metal%d" % top,
+                                                      "vn_columns": 1, "vn_rows": 1})
+    cell.insert(pya.DCellInstArray(pcell.cell_index(), pya.DTrans(x, y)))
+    for level in range(bottom + 1, top):
+        box(cell, "Metal%d" % level, x - 0.21, y - 0.21, x + 0.21, y + 0.21)
+
+
+# The bottom plate leaves through a Metal5 tongue on the left, the top plate
+# through TopMetal1 on the right, down to a Metal5 island.
+def mim(device, label):
+    top, bottom = device["nets"]
+    w, l = micron(device["params"]["w"]), micron(device["params"]["l"])
+    pcell = layout.create_cell("cmim", LIBRARY, {"w": device["params"]["w"], "l": device["params"]["l"]})
+    cell = layout.create_cell(label)
+    cell.insert(pya.DCellInstArray(pcell.cell_index(), pya.DTrans()))
+    box(cell, "Metal5", -0.6, l, 1.4, l + 2.0)
+    stack(cell, 0.4, l + 1.5)
+    right = w - 0.33
+    box(cell, "TopMetal1", right - 1.8, l - 1.0, right, l + 5.0)
+    middle = right - 0.9
+    box(cell, "TopVia1", middle - 0.21, l + 4.0 - 0.21, middle + 0.21, l + 4.0 + 0.21)
+    box(cell, "Metal5", middle - 0.6, l + 3.2, middle + 0.6, l + 4.8)
+    stack(cell, middle, l + 4.0)
+    return Part(cell, [(0.4, l + 1.5, bottom), (middle, l + 4.0, top)], "cmim"), "VSS"
+
+
+def tap(kind, net, label):
+    params = {"w": "1u", "l": "1u"} if kind == "ntap1" else {"w": "0.78u", "l": "0.78u"}
+    pcell = layout.create_cell(kind, LIBRARY, params)
+    cell = layout.create_cell(label)
+    cell.insert(pya.DCellInstArray(pcell.cell_index(), pya.DTrans()))
+    metal = rects(pcell, "Metal1")[0]
+    x, y = snap((metal[0] + metal[2]) / 2), snap((metal[1] + metal[3]) / 2)
+    via1(cell, x, y)
+    return Part(cell, [(x, y, net)], kind)
+
+
+# ---------------------------------------------------------------------------
+# Rows and channel
+# ---------------------------------------------------------------------------
+# NMOS and resistors stand below the channel, PMOS above it, mirrored. Each
+# net has one Metal3 track, and nets whose spans miss each other share a
+# line. In a block the lower row rises in Metal2 and the upper row comes
+# down in Metal4, so the rows never cross and any line order is free. At the
+# top level both rows use Metal4 and never share a column. The upper row is
+# raised once the lines are counted.
+def assemble(name, ports, lower, upper, level=2, gap=DEVICE_GAP, anchor=None, pitch=TRACK_PITCH):
+    riser, via, metal = "Metal%d" % level, "Via%d" % level, "Metal%d" % (level + 1)
+    split = level == 2
+    cell = layout.create_cell(name)
+    risers = []
+    raised = []
+    wells = []
+
+    def target(part):
+        nets = {net for _, _, net in part.terminals} - SUPPLIES
+        xs = [x for x, _, net, _ in risers if net in nets]
+        return sum(xs) / len(xs) if xs else None
+
+    def put(part, left, mirrored):
+        x = snap(left - part.bbox.left)
+        while True:
+            trans = (pya.DTrans(pya.DTrans.M0, x, part.bbox.top) if mirrored
+                     else pya.DTrans(x, -part.bbox.top))
+            columns = []
+            for tx, ty, net in part.terminals:
+                point = trans * pya.DPoint(tx, ty)
+                columns.append([point.x, point.y, net, mirrored])
+            if not any(clash(column) for column in columns):
+                break
+            x = snap(x + 0.1)
+        instance = cell.insert(pya.DCellInstArray(part.cell.cell_index(), trans))
+        if mirrored:
+            raised.append(instance)
+        risers.extend(columns)
+        return part.bbox.transformed(trans)
+
+    # The upper row follows the lower one. Each part is sorted and pushed
+    # toward the mean of the lower risers on its signal nets. In both rows a
+    # tap goes in wherever the last one is more than TAP_REACH behind.
+    def place(groups, mirrored):
+        cursor = 0.0
+        for well, parts in groups:
+            placed = []
+            taps = [part for part in parts if part.kind.endswith("tap1")]
+            if mirrored:
+                parts = sorted((part for part in parts if not part.kind.endswith("tap1")),
+                               key=lambda part: (target(part) is None, target(part) or 0))
+            reach = None
+            for part in parts:
+                aim = target(part) if mirrored else None
+                left = cursor if aim is None else max(cursor, aim - part.bbox.width() / 2)
+                if taps and (reach is None or left + part.bbox.width() > reach):
+                    spot = max(cursor, left - taps[0].bbox.width() - gap)
+                    placed.append(put(taps[0], spot, mirrored))
+                    reach = placed[-1].right + TAP_REACH
+                    left = max(left, placed[-1].right + gap)
+                placed.append(put(part, left, mirrored))
+                cursor = placed[-1].right + gap
+            if taps and placed and placed[-1].right > reach - TAP_REACH / 2:
+                placed.append(put(taps[0], cursor, mirrored))
+                cursor = placed[-1].right + gap
+            if well and placed:
+                first = placed[0]
+                for other in placed[1:]:
+                    first += other
+                wells.extend((layer_name, first.enlarged(0.7, 0.7), mirrored) for layer_name in well)
+            cursor += GROUP_GAP
+
+    def clash(column):
+        x, _, net, mirrored = column
+        for ox, _, onet, omirrored in risers:
+            if split and omirrored != mirrored:
+                continue
+            apart = abs(ox - x)
+            if apart < 0.42 and (onet != net or apart > 0.001):
+                return True
+        return False
+
+    place(lower, False)
+    place(upper, True)
+
+    # lines packed from the left
+    extent = {}
+    for x, _, net, _ in risers:
+        left, right = extent.get(net, (x, x))
+        extent[net] = (min(left, x - 0.15), max(right, x + 0.15))
+    if anchor:
+        net, x = anchor
+        extent[net] = (min(extent[net][0], x - 0.3), extent[net][1])
+    extent = {net: (left, max(right, left + 0.8)) for net, (left, right) in extent.items()}
+    lines, line = [], {}
+    for net in sorted(extent, key=lambda net: extent[net][0]):
+        free = [index for index, end in enumerate(lines) if end + pitch < extent[net][0]]
+        if free:
+            lines[free[0]] = extent[net][1]
+        else:
+            free = [len(lines)]
+            lines.append(extent[net][1])
+        line[net] = free[0]
+
+    # lines that mostly serve the lower row go low, to keep risers short
+    lean = [0.0] * len(lines)
+    for _, _, net, mirrored in risers:
+        lean[line[net]] += 1 if mirrored else -1
+    order = sorted(range(len(lines)), key=lambda index: lean[index])
+    track = {net: CHANNEL_EDGE + order.index(line[net]) * pitch for net in line}
+    ceiling = CHANNEL_EDGE * 2 + (len(lines) - 1) * pitch
+    for instance in raised:
+        instance.transform(pya.DTrans(0, ceiling))
+    for column in risers:
+        column[1] += ceiling if column[3] else 0
+    for layer_name, area, mirrored in wells:
+        area = area.moved(0, ceiling) if mirrored else area
+        box(cell, layer_name, area.left, area.bottom, area.right, area.top)
+
+    # risers, vias and tracks
+    for x, y, net, mirrored in risers:
+        low, high = sorted((y, track[net]))
+        if split and mirrored:
+            for name_of in ["Metal2", "Metal3"]:
+                box(cell, name_of, x - 0.1, y - 0.36, x + 0.1, y + 0.36)
+            for name_of in ["Via2", "Via3"]:
+                box(cell, name_of, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+            box(cell, "Metal4", x - 0.1, low - 0.145, x + 0.1, high + 0.145)
+            box(cell, "Via3", x - 0.095, track[net] - 0.095, x + 0.095, track[net] + 0.095)
+            continue
+        box(cell, riser, x - 0.1, low - 0.145, x + 0.1, high + 0.145)
+        box(cell, via, x - 0.095, track[net] - 0.095, x + 0.095, track[net] + 0.095)
+    if split:
+        DOWN[name] = [x for x, _, _, mirrored in risers if mirrored]
+    spans = TRACKS.setdefault(name, {})
+    for net, (left, right) in extent.items():
+        y = track[net]
+        box(cell, metal, left, y - 0.1, right, y + 0.1)
+        spans[net] = (y, left, right)
+        if net in ports:
+            box(cell, metal + ".pin", left, y - 0.1, right, y + 0.1)
+            cell.shapes(layer(metal + ".text")).insert(pya.DText(net, pya.DTrans(left + 0.1, y)))
+    return cell
+
+
+TRACKS = {}
+PORTS = {}
+DOWN = {}
+SUPPLIES = {"VDD", "VSS", "VDDH"}
+
+
+def draw(path, subckt, order=(), segment=SEGMENT):
+    ports, devices = read_subckt(path, subckt)
+    rank = {name: index for index, name in enumerate(order)}
+    devices.sort(key=lambda d: rank.get(d["name"], len(rank)))
+    groups = {}
+    for device in devices:
+        label = "%s_%s" % (subckt, device["name"])
+        if device["model"] in MOS_CELLS:
+            part, bulk = mos(device, label)
+        elif device["model"] == "rhigh":
+            part, bulk = resistor(device, label, segment)
+        elif device["model"] == "cap_cmim":
+            part, bulk = mim(device, label)
+        else:
+            continue
+        part.name = device["name"]
+        groups.setdefault((part.kind, bulk), []).append(part)
+
+    lower, upper = [], []
+    thin = groups.get(("lv_nmos", "VSS"), []) + groups.get(("rhigh", "VSS"), [])
+    thin += groups.get(("cmim", "VSS"), [])
+    thin.sort(key=lambda part: rank.get(part.name, len(rank)))
+    lower.append((None, [tap("ptap1", "VSS", subckt + "_lv_tap")] + thin))
+    if ("hv_nmos", "VSS") in groups:
+        lower.append((["TGO"], [tap("ptap1", "VSS", subckt + "_hv_tap")] + groups[("hv_nmos", "VSS")]))
+    for (kind, bulk), parts in sorted(groups.items()):
+        if kind.endswith("pmos"):
+            well = ["NWell", "TGO"] if kind.startswith("hv") else ["NWell"]
+            upper.append((well, [tap("ntap1", bulk, "%s_%s_%s_tap" % (subckt, kind, bulk))] + parts))
+    PORTS[subckt] = ports
+    return assemble(subckt, ports, lower, upper)
+
+
+# ---------------------------------------------------------------------------
+# Top level
+# ---------------------------------------------------------------------------
+# A block is reached by Via3 on its own port tracks, and the top level routes
+# in Metal4 risers and Metal5 tracks over it, clear of the block's own
+# Metal4 columns.
+def block(inner, nets, label):
+    cell = layout.create_cell(label)
+    cell.insert(pya.DCellInstArray(inner.cell_index(), pya.DTrans()))
+    terminals = []
+    for port, net in zip(PORTS[inner.name], nets):
+        y, left, right = TRACKS[inner.name][port]
+        taken = DOWN.get(inner.name, []) + [other for other, _, _ in terminals]
+        x = snap(left + 0.3)
+        while any(abs(x - other) < 0.45 for other in taken):
+            x = snap(x + 0.05)
+        if x > right - 0.3:
+            for other, (oy, oleft, oright) in TRACKS[inner.name].items():
+                if other != port and abs(oy - y) < 0.01 and oleft < x + 0.6 and oright > right:
+                    raise RuntimeError("no column for %s of %s" % (port, inner.name))
+            box(cell, "Metal3", right - 0.2, y - 0.1, x + 0.3, y + 0.1)
+        box(cell, "Via3", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+        terminals.append((x, y, net))
+    return Part(cell, terminals, inner.name)
+
+
+def buffer(nets, label, standard):
+    output, driven, supply, ground = nets
+    cell = layout.create_cell(label)
+    cell.insert(pya.DCellInstArray(standard.cell_index(), pya.DTrans()))
+    terminals = [(1.95, 1.68, driven), (0.95, 1.68, output), (0.3, 0.0, ground), (1.45, 3.78, supply)]
+    for x, y, _ in terminals:
+        stack(cell, x, y, 1, 4)
+    return Part(cell, terminals, "buffer")
+
+
+def core(path, blocks):
+    ports, devices = read_subckt(path, "detector_core")
+    kit = pya.Layout()
+    kit.read(os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds")
+    standard = layout.create_cell("sg13g2_buf_2")
+    standard.copy_tree(kit.cell("sg13g2_buf_2"))
+    lower, upper = [], []
+    for device in devices:
+        label = "detector_core_" + device["name"]
+        if device["model"] == "sg13g2_buf_2":
+            lower.append(buffer(device["nets"], label, standard))
+        elif device["model"] == "comparator":
+            lower.append(block(blocks["comparator"], device["nets"], label))
+        elif device["model"] in blocks:
+            upper.append(block(blocks[device["model"]], device["nets"], label))
+    pair = next(d for d in read_subckt(path.replace("detector_core", "comparator"), "comparator")[1]
+                if d["name"] == "XPREP")
+    dummy = {"nets": ["VSS"] * 4, "model": pair["model"], "params": pair["params"]}
+    ends = assemble("comparator_dummy", ["VSS"], [(None, [tap("ptap1", "VSS", "comparator_dummy_tap"),
+                                                           mos(dummy, "comparator_dummy_pair")[0]])], [])
+    PORTS[ends.name] = ["VSS"]
+    lower = [block(ends, ["VSS"], "detector_core_dummy_left")] + lower
+    lower.append(block(ends, ["VSS"], "detector_core_dummy_right"))
+    cell = assemble("detector_core", ports, [(None, lower)], [(None, upper)], 4, GROUP_GAP, ("VSS", TIE),
+                    TOP_PITCH)
+    guard(cell)
+    return cell
+
+
+# Substrate ring round the shifter row, tied to the VSS track at TIE, left
+# of every riser.
+TIE = -3.0
+
+
+def guard(cell):
+    shifters = pya.DBox()
+    for instance in cell.each_inst():
+        if instance.dcplx_trans.is_mirror():
+            shifters += instance.dbbox()
+    width = 0.78
+    ring = shifters.enlarged(1.5, 1.5)
+    ring.left = TIE + width / 2
+    sides = [(ring.left - width, ring.bottom - width, ring.width() + 2 * width, width),
+             (ring.left - width, ring.top, ring.width() + 2 * width, width),
+             (ring.left - width, ring.bottom, width, ring.height()),
+             (ring.right, ring.bottom, width, ring.height())]
+    for x, y, w, l in sides:
+        pcell = layout.create_cell("ptap1", LIBRARY, {"w": "%.3fu" % w, "l": "%.3fu" % l})
+        cell.insert(pya.DCellInstArray(pcell.cell_index(), pya.DTrans(snap(x), snap(y))))
+    frame = ring.enlarged(width - 0.1, width - 0.1)
+    box(cell, "Metal1", frame.left, frame.bottom, frame.right, frame.bottom + width - 0.2)
+    box(cell, "Metal1", frame.left, frame.top - width + 0.2, frame.right, frame.top)
+    box(cell, "Metal1", frame.left, frame.bottom, frame.left + width - 0.2, frame.top)
+    box(cell, "Metal1", frame.right - width + 0.2, frame.bottom, frame.right, frame.top)
+    top = snap(ring.bottom - width / 2)
+    y = TRACKS[cell.name]["VSS"][0]
+    stack(cell, TIE, top, 1, 4)
+    box(cell, "Metal4", TIE - 0.1, y - 0.145, TIE + 0.1, top + 0.145)
+    box(cell, "Via4", TIE - 0.095, y - 0.095, TIE + 0.095, y + 0.095)
+
+
+# ---------------------------------------------------------------------------
+# Cells
+# ---------------------------------------------------------------------------
+here = os.path.dirname(os.path.abspath(__file__))
+cells = os.path.join(here, "..", "cells")
+out = os.path.join(here, "..", "build", "layout")
+os.makedirs(os.path.join(out, "schematic"), exist_ok=True)
+for name in ["detector_core.sp", "comparator.sp", "level_shifter.sp"]:
+    unwired(os.path.join(cells, name), os.path.join(out, "schematic"))
+
+# The decision latch and the output latch are mirrored about XTAIL, so the
+# DI nodes, SET and RESET see the same wiring.
+comparator = draw(os.path.join(cells, "comparator.sp"), "comparator",
+                  ["XRBIAS", "XBIAS", "XRLOADP", "XCASP", "XPREM", "XPTAIL", "XPREP", "XCASM", "XRLOADM",
+                   "XRESETN", "XRESETHN", "XLATPNC", "XLATPN", "XLATNR", "XHOLDR",
+                   "XTRIMP3", "XTRIMP2", "XTRIMP1", "XTRIMP0", "XSAM", "XTAIL", "XSAP",
+                   "XTRIMM0", "XTRIMM1", "XTRIMM2", "XTRIMM3",
+                   "XHOLDS", "XLATNS", "XLATMN", "XLATMNC", "XSETHN", "XSETN",
+                   "XCLKBN", "XCLRN", "XCLRO", "XSENSEN", "XKEEPN", "XSENSEBN", "XKEEPBN"])
+
+level_shifter = draw(os.path.join(cells, "level_shifter.sp"), "level_shifter",
+                     ["XARMBN", "XARMDN", "XRSTART", "XCSTART", "XDISARM", "XARMED", "XPDB", "XPD",
+                      "XCASB", "XCAS", "XKEEP", "XFBN", "XBBN"])
+bias = draw(os.path.join(cells, "level_shifter.sp"), "cascode_bias", segment=50.0)
+detector_core = core(os.path.join(cells, "detector_core.sp"),
+                     {"comparator": comparator, "level_shifter": level_shifter, "cascode_bias": bias})
+
+for top in [comparator, level_shifter, detector_core]:
+    options = pya.SaveLayoutOptions()
+    options.add_cell(top.cell_index())
+    layout.write(os.path.join(out, top.name + ".gds"), options)
