@@ -298,6 +298,31 @@ README's table of the same run.
      - none
      - not measured
 
+The corners move VDD and VDDH together. The droop bench was also run with
+the supplies crossed at the corners' process and temperature (``make
+sweep`` on commit 44a513a, from the schematic). The table gives the range of
+the droop ratio over the eight step offsets.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Process and temperature
+     - VDD
+     - VDDH
+     - Droop ratio
+   * - ss, -40 C
+     - 1.26 V
+     - 3.0 V
+     - 0.641 to 0.663
+   * - ss, 125 C
+     - 1.26 V
+     - 3.0 V
+     - 0.669 to 0.712
+   * - ff, 125 C
+     - 1.14 V
+     - 3.3 V
+     - 0.611 to 0.636
+
 7 Waveforms
 ===========
 

@@ -555,3 +555,92 @@ which took 344 s against 392 s at ss_cold with the same figures
 comparator offset row now runs at tt alone, as the untrimmed trip rows do,
 which drops 60 of its 80 runs. Its figure at tt is 3.37 mV, as over all
 corners.
+
+1.32 Untrimmed trip points
+--------------------------
+
+The offset bench measures each comparator's trip point before trim, at the
+trim condition (tt, 27 C, VDD 1.200 V, VDDH 3.3 V, trim mode with EN low,
+every code at 8). After the tester's read of REF with the rail at 1.220 V,
+one run holds VREF_TRIM for 4 ns with the clocks running and then ramps it
+over 100 ns, so FAST_UV - REF falls as in a droop. A comparator's threshold
+is FAST_UV - REF at the die at its first sampling edge with a changed
+decision, referred to the rail as in the trim bench, through FAST_UV less
+the REF tap and FAST_UV's share of the rail before the first clock edge.
+REF lags VREF_TRIM by about 8 ns through the trim switch, so at the die the
+ramp spans +8.1 to -44.1 mV in steps of 1.04 mV of rail between one
+comparator's sampling edges, and a figure can read up to one step deep. A
+comparator that flags before the ramp or never flags fails the run. Capped
+at 10 ps, a run read the same edges within 2 uV and took twice as long, so
+the cap is 0.2 ns and a run takes about 50 CPU seconds.
+
+Over 20 samples at tt (``signoff sim signoff/cuadecap.toml offset --corner
+tt --samples 20`` on commit 47715fd) the means were -19.4 to -22.3 mV and
+the sigmas 4.10 to 7.29 mV. At 3 sigma comparator 1 reaches -42.4 mV
+against the -40 mV limit of its stretch row, and the others stay inside.
+The pooled spread of 5.55 mV of rail is the comparator's own 3.37 mV at its
+inputs, about twice the 4 LSB at 3 sigma that the trim budget allows, and
+wider than the trim range of -16 to +14 mV.
+
+1.33 Crossed supplies and corners
+---------------------------------
+
+The locked corners move VDD and VDDH together, and the passives with the
+transistors. ``make sweep`` runs the droop bench at the crossed supplies and
+each block's shortest bench at four crossed corners (ff, 125 C, 1.14 V,
+3.0 V, fast passives; ss, -40 C, 1.26 V, 3.0 V, slow passives; ss, 125 C,
+1.14 V, 3.0 V with fast passives; ff, -40 C, 1.26 V, 3.3 V with slow
+passives), and appends what they print to runs/. The figures below are from
+the schematic, on commit 44a513a.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossed supplies
+     - Droop ratio over eight offsets
+   * - ss, -40 C, VDD 1.26 V, VDDH 3.0 V
+     - 0.641 to 0.663
+   * - ss, 125 C, VDD 1.26 V, VDDH 3.0 V
+     - 0.669 to 0.712
+   * - ff, 125 C, VDD 1.14 V, VDDH 3.3 V
+     - 0.611 to 0.636
+
+At ss and 125 C the lower high rail weakens the switch and the higher core
+rail takes overdrive from it, so the ratio passes 0.70 at two offsets. The
+ss_hot row is already open at the locked supplies, for the latency of the
+chain.
+
+At the crossed corners every block worked once two benches were mended.
+The chain bench's operating point found a singular matrix at ss, -40 C,
+1.26 V and 3.0 V, and so did the phases bench's power run at a 1.2 V rail.
+A shunt of 1 Tohm (chain) and 1 Gohm (phases) on every node lets both
+start, with the same figures to the printed digit at the locked corners.
+The rows that miss at the crossings only are the trim LSB (1.35 mV at ss,
+-40 C, 1.26 V and 2.63 mV at ff, 125 C, 1.14 V, against 2 mV and a drift of
+25% in the trim budget), the preamplifier time constant (218 and 226 ps
+against 200 ps at -40 C with slow passives) and the shifter input (20.1 fF
+against 20 fF at ff, -40 C). The trim bench without mismatch still placed
+every trip point between -17.6 and -21.7 mV there. All are listed in the
+pending file.
+
+1.34 First drawn detector_core
+------------------------------
+
+layout/detector_core.py draws detector_core from the kit's PCells (``make
+layout``): comparator, level shifter and cascode bias as cells, the
+comparator and the shifter placed four times with the output buffers, and
+the wiring in channels, one Metal3 line a net, with Metal4 and Metal5 at
+the top. signoff/detector_core.toml found no DRC error and matched LVS for
+each cell and for the whole core (123,700 um2, 1111 um by 111 um, most of
+the width set by the cascode bias capacitors), and the extraction held
+2855 fF of wiring. LVS refuses the estimated wire loads of the schematic as
+ideal elements, so the script writes copies of the schematic without them.
+
+The channel wiring put 10.7 and 9.6 fF on DIP and DIM, 17.2 and 15.7 fF on
+SET and RESET, and about 32 fF on each decision node, against estimates of
+1 to 3 fF. A mismatch of 1 fF on the DI nodes is worth several trim steps,
+and the output of the extracted comparator at tt stayed high with INM
+12.6 mV above INP, so its offset exceeded the search window. With the wiring
+capacitance stripped the same extraction decided in 331 ps. The latch core
+must be placed and wired by hand, mirror-symmetric, before the extracted
+core can replace the schematic in the latency row.

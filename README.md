@@ -149,7 +149,10 @@ Two commands do all the set-up and checking:
 
 `.ci/run` installs what the image lacks and calls `make droop` and
 `make check`. `make sweep` runs the droop bench at the crossed supplies and
-appends what it prints to runs/crossed_supplies.txt.
+each block's shortest bench at four crossed corners, outside the sign-off,
+and appends what they print to runs/crossed_supplies.txt and
+runs/crossed_corners.txt. `make layout` draws detector_core under
+build/layout (section 1.34 of the design notes gives its state).
 
 ## Layout of the repository
 
