@@ -161,6 +161,8 @@ build/layout (section 1.34 of the design notes gives its state).
 | cells/ | one SPICE subcircuit a file; cuadecap.sp only connects blocks |
 | benches/ | ngspice decks, one a bench, and their shared includes |
 | scripts/ | Tcl measurement and plotting code |
+| layout/ | the KLayout script that draws detector_core from the kit's PCells |
+| runs/ | figures of the sweeps outside the sign-off, written by scripts/sweep.tcl |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | project tests, their cases and the planted faults |
 | doc/ | datasheet, design review, design notes and plots |
