@@ -104,9 +104,11 @@ outcome.
      - The slice current was characterised at the crossed supplies: 13.2 mA
        at ss, 125 C, 1.26 V, 3.0 V and 28.8 mA at ff, -40 C, 1.14 V, 3.3 V
        against the 15 to 25 mA window. The window cannot hold there with one
-       switch and resistor, so the droop ratio at the crossed supplies must
-       be shown by recorded runs (``make sweep``).
-     - slice bench; crossed-supply droop runs, listed in signoff/pending
+       switch and resistor, so the droop ratio at the crossed supplies is
+       shown by recorded runs (``make sweep``): 0.641 to 0.712 at ss and
+       0.611 to 0.636 at ff (design notes, section 1.33).
+     - slice bench; crossed-supply droop runs in runs/crossed_supplies.txt,
+       the miss at ss, 125 C listed in signoff/pending
    * - 9
      - Trim mode disarms the macro, which cleared the decision latches that
        UV0 to UV3 read, and bypassed the filter, which tied VREF_TRIM to the
@@ -241,6 +243,6 @@ bench, row or test that covers it.
        switch, a time constant of 5 to 10 ns, so a ramp read at the pin
        lags REF by 0.75 to 1.5 mV.
      - medium
-     - The offset bench is to read REF minus FAST_UV at the die. It is not
-       built yet.
-     - offset bench, listed in signoff/pending
+     - The offset bench reads REF minus FAST_UV at the die, at the first
+       sampling edge with a changed decision (design notes, section 1.32).
+     - offset bench (untrimmed_trip0 to untrimmed_trip3), tests/test_offset.tcl
