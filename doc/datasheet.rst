@@ -146,6 +146,17 @@ operation. Its switch is open whenever TRIM_MODE is low. The cascode bias of
 the level shifters draws about 0.5 uA from VDDH at all times, which is part
 of the idle VDDH figure.
 
+The two rails may come up in either order. The switches and the clamp stay
+off during power-up, in trim mode and while CLK is stopped, and EN may rise
+once both rails are within their ranges. The macro arms 144 ns after EN
+rises with CLK running and TRIM_MODE low (section 3.1).
+
+The macro's footprint is that of its bank, about 80,000 um2 of cap_cmim at
+1.5 fF/um2, with the circuits placed under it. That is 0.30 of the
+footprint of the 400 pF of passive cap_cmim that gives the same first droop
+ratio of 1.0. Only detector_core is drawn so far (section 1.34 of the
+design notes).
+
 The FAST_UV tap carries a 14 pF lead capacitor from VDD, so during a fast
 droop the detectors act about 1 ns earlier than the rail alone would make
 them. For a step of the rail the tap overshoots for a few nanoseconds, which

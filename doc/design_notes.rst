@@ -633,7 +633,9 @@ the wiring in channels, one Metal3 line a net, with Metal4 and Metal5 at
 the top. signoff/detector_core.toml found no DRC error and matched LVS for
 each cell and for the whole core (123,700 um2, 1111 um by 111 um, most of
 the width set by the cascode bias capacitors), and the extraction held
-2855 fF of wiring. LVS refuses the estimated wire loads of the schematic as
+2855 fF of wiring. The core alone covers more than the bank's 80,000 um2,
+under which all the circuits must fit, so the bias capacitors must shrink
+or move before the macro is assembled. LVS refuses the estimated wire loads of the schematic as
 ideal elements, so the script writes copies of the schematic without them.
 
 The channel wiring put 10.7 and 9.6 fF on DIP and DIM, 17.2 and 15.7 fF on
