@@ -153,9 +153,9 @@ rises with CLK running and TRIM_MODE low (section 3.1).
 
 The macro's footprint is that of its bank, about 80,000 um2 of cap_cmim at
 1.5 fF/um2, with the circuits placed under it. That is 0.30 of the
-footprint of the 400 pF of passive cap_cmim that gives the same first droop
-ratio of 1.0. Only detector_core is drawn so far (section 1.34 of the
-design notes).
+footprint of the 400 pF of passive cap_cmim against which the droop is
+compared. Only detector_core is drawn so far (section 1.34 of the design
+notes).
 
 The FAST_UV tap carries a 14 pF lead capacitor from VDD, so during a fast
 droop the detectors act about 1 ns earlier than the rail alone would make
