@@ -42,9 +42,9 @@ sweep:
 layout:
 	$(PYTHON_EXE) layout/detector_core.py
 
+# trim_search through the stock OpenROAD flow, in build/trim_flow
 flow:
-	@echo "$@: not built yet, listed in signoff/pending" >&2
-	@exit 1
+	tclsh flow/run.tcl
 
 clean:
 	rm -rf build

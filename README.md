@@ -119,8 +119,10 @@ listed below with the block budgets of the project's own rows.
 | Phase generator power from VDD at 1.2 V, 2 GHz CLK | at most 0.5 | 0.69079 | mW | tt cycles=10 rail=1.2 | 0.69079 | 0.69079 | missed on the schematic |
 
 Rows that are missed or not measured stand in signoff/pending with their
-reasons. The real-number model, the trim search logic and its flow, the
-offset bench and the drawn detector core are not built yet.
+reasons. The real-number model, the offset bench and the drawn detector core
+are not built yet. The trim search logic, its testbenches and its flow were
+built after this run, and `signoff sim` of the benches trim_logic,
+trim_reset and trim_flow meets the six trim rows.
 
 The droop bench at tt with the step at the start of a sampling slot
 (`make droop`, droop ratio 0.625). The four slices fire 0.5 ns apart,
@@ -149,7 +151,9 @@ Two commands do all the set-up and checking:
 
 `.ci/run` installs what the image lacks and calls `make droop` and
 `make check`. `make sweep` runs the droop bench at the crossed supplies and
-appends what it prints to runs/crossed_supplies.txt.
+appends what it prints to runs/crossed_supplies.txt. `make flow` places and
+routes trim_search with the stock OpenROAD flow in build/trim_flow and prints
+its slack at both corners and its violations.
 
 ## Layout of the repository
 
@@ -157,6 +161,9 @@ appends what it prints to runs/crossed_supplies.txt.
 |---|---|
 | cells/ | one SPICE subcircuit a file; cuadecap.sp only connects blocks |
 | benches/ | ngspice decks, one a bench, and their shared includes |
+| rtl/ | trim_search, the tester's trim search in SystemVerilog |
+| tb/ | its testbenches and the behavioural model of the comparators |
+| flow/ | its OpenROAD configuration, constraints and run script |
 | scripts/ | Tcl measurement and plotting code |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | project tests, their cases and the planted faults |
