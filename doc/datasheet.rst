@@ -124,13 +124,59 @@ offset.
 2. Set EN low, hold VDD at 1.200 V and drive VREF_TRIM with the value read.
    The rail now stands 20 mV below the settled rail that VREF_TRIM
    represents.
-3. For each bit from the MSB down, set the bit, wait 4 ns, and take the
-   majority of 15 decisions on UVi. Keep the bit if the majority flags
-   undershoot.
-4. Drive VREF_TRIM half an LSB lower (0.6 mV) and take the majority again
-   at the final code. If the comparator still flags undershoot, the next
-   code up is nearer and is taken.
-5. Leave trim mode and program the four codes.
+3. Run trim_search (rtl/trim_search.sv) on the tester with UV0 to UV3 on
+   its inputs and its codes on the trim pins.
+4. Leave trim mode and program the four codes.
+
+trim_search searches the four comparators at once. A rising START sets the
+trial bit of every code, MSB first. Each step waits 128 cycles (1.28 us),
+more than ten time constants of the REF filter, and then counts 15
+decisions of each comparator, one a cycle. A comparator keeps the trial bit
+when at least 8 of its 15 decisions flag undershoot. After the last bit
+VREF_SHIFT asks the tester to hold VREF_TRIM half an LSB lower (0.6 mV,
+1 mV referred to the rail) for one more step. A comparator that still flags
+stands more than half an LSB above the condition, so its code steps up by
+one unless it is 15. A search takes 722 cycles (7.2 us at 100 MHz). The
+table lists the ports of trim_search.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Width
+     - Function
+   * - CLK
+     - input
+     - 1
+     - tester clock, 100 MHz, rising edge
+   * - RST_N
+     - input
+     - 1
+     - asynchronous reset, active low; clears the codes and holds VREF_SHIFT
+       and DONE low
+   * - START
+     - input
+     - 1
+     - a rising edge starts a search; synchronous to CLK
+   * - UV0 to UV3
+     - input
+     - 1 each
+     - decisions of comparators 0 to 3, each through a two-flop synchroniser
+   * - TRIM0 to TRIM3
+     - output
+     - 4 each
+     - codes of comparators 0 to 3 for TRIMi_3 to TRIMi_0, bit 3 the MSB
+   * - VREF_SHIFT
+     - output
+     - 1
+     - asks the tester to hold VREF_TRIM half an LSB lower for the final
+       comparison
+   * - DONE
+     - output
+     - 1
+     - high from the end of a search until the next START; the codes are
+       final while it is high
 
 5 Integration
 =============

@@ -646,3 +646,29 @@ and the output of the extracted comparator at tt stayed high with INM
 capacitance stripped the same extraction decided in 331 ps. The latch core
 must be placed and wired by hand, mirror-symmetric, before the extracted
 core can replace the schematic in the latency row.
+
+1.35 Trim search logic and its flow
+-----------------------------------
+
+The first run of the logic testbench ended every comparator on code 15,
+with 152 failed checks. The behavioural comparator had driven UV unknown,
+because in Icarus 13 ``$isunknown`` of a function's result returned true
+for a known code, and an unknown count kept every trial bit. The model now
+tests the code with a reduction XOR compared against 1'bx. Over 44 searches
+of four comparators (176 in all) the searches without noise ended on the
+best code, and 4 with noise ended one code off, where the two codes stood
+within 0.03 to 0.27 mV of the same distance from the condition, so
+code_error_lsb reads 1 against its limit of 1.
+
+In the flow a 4 um core margin stopped the power grid (PDN-0351), so the
+platform's 17.5 um margin is kept. A clock buffer spacing of 100 um left
+the clock root driving 16 buffers against the Liberty fanout limit of 8,
+and 50 um removed the violation. Routing tracks on the cells' pitch brought
+the detailed router from 4 min 45 s to under a minute. The routed block
+showed 6.26 ns of setup slack at the slow corner and 7.24 ns at the fast
+one with the 5% derate, and no routing or DRC violation. KLayout's deck
+also flags 15 density rules (the global and 800 um window densities of
+Activ, GatPoly and the metals), which belong to the filled chip and which a
+block of 152 um cannot meet alone. flow/run.tcl names them in its output
+and leaves them out of route_violations; every other rule counts. The
+figures are from ``make flow`` on commit d1d17b6.
