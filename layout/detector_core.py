@@ -113,7 +113,7 @@ MOS_CELLS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos",
              "sg13_hv_nmos": "nmosHV", "sg13_hv_pmos": "pmosHV"}
 
 
-def mos(device, label):
+def mos(device, label, drain_first=False):
     drain, gate, source, bulk = device["nets"]
     p = device["params"]
     params = {"w": p["w"], "l": p["l"], "ng": p.get("ng", "1")}
@@ -142,13 +142,14 @@ def mos(device, label):
     via1(cell, contact_x, contact_y)
     terminals = [(contact_x, contact_y, gate)]
 
-    # source and drain strips alternate, source first
+    # source and drain strips alternate, source first unless asked otherwise
+    first, second = (drain, source) if drain_first else (source, drain)
     for index, (left, bottom, right, top) in enumerate(strips):
         x = (left + right) / 2
         y = snap(max(bottom + 0.145, min(metal_top, top) - 0.145))
         box(cell, "Metal1", x - 0.105, y - 0.23, x + 0.105, y + 0.23)
         via1(cell, x, y)
-        terminals.append((x, y, source if index % 2 == 0 else drain))
+        terminals.append((x, y, first if index % 2 == 0 else second))
     kind = device["model"].replace("sg13_", "")
     return Part(cell, terminals, kind), bulk
 
@@ -216,6 +217,291 @@ def tap(kind, net, label):
     x, y = snap((metal[0] + metal[2]) / 2), snap((metal[1] + metal[3]) / 2)
     via1(cell, x, y)
     return Part(cell, [(x, y, net)], kind)
+
+
+# ---------------------------------------------------------------------------
+# Hand-placed pairs
+# ---------------------------------------------------------------------------
+# The preamplifier, the latch, the output latch and the trim capacitors are
+# drawn as two mirror-image halves about the comparator's axis at x = 0, in
+# Metal1 lines and Metal2 risers, so that each net of a pair sees the same
+# wiring as its partner. Pairs run from the axis outward, left half first.
+# Devices shared by the halves are split into two equal halves, which LVS
+# merges again.
+PAIRED_LOWER = [("XLATNS", "XLATNR"), ("XLATMN", "XLATPN"), ("XLATMNC", "XLATPNC"),
+                ("XHOLDS", "XHOLDR"), ("XSAP", "XSAM"), ("XTAIL", "XTAIL"), ("XCLKBN", "XCLKBN"),
+                ("XTRIMM3", "XTRIMP3"), ("XTRIMM2", "XTRIMP2"), ("XTRIMM1", "XTRIMP1"),
+                ("XTRIMM0", "XTRIMP0"), ("XSETHN", "XRESETHN"), ("XSETN", "XRESETN"),
+                ("XSENSEN", "XSENSEBN"), ("XKEEPN", "XKEEPBN"), ("XCASP", "XCASM"),
+                ("XPREM", "XPREP"), ("XPTAIL", "XPTAIL"), ("XRLOADP", "XRLOADM")]
+PAIRED_UPPER = [("XLATPS", "XLATPR"), ("XLATMP", "XLATPP"), ("XLATMPC", "XLATPPC"),
+                ("XRSTM", "XRSTP"), ("XTOP", "XTOP"), ("XCLKBP", "XCLKBP"), ("XSETP", "XRESETP"),
+                ("XSETHP", "XRESETHP"), ("XSENSEP", "XSENSEBP"), ("XKEEPP", "XKEEPBP")]
+PAIRED_SPLIT = {"XTAIL", "XTOP", "XPTAIL", "XCLKBN", "XCLKBP"}
+AXIS_GAP     = 0.80    # axis to the first device of a half
+LINE_WIDTH   = 0.26    # Metal1 lines, wide enough to enclose Via1
+RAIL_WIDTH   = 0.50
+RAIL_GAP     = 0.40    # row edge to its supply rail
+COLUMN       = 0.42    # least distance of two Metal2 risers
+
+
+def paired(devices, outside):
+    named = {device["name"]: device for device in devices}
+    cell = layout.create_cell("comparator_pairs")
+    risers = []
+    sinks = []
+    rows = {"lower": [], "upper": []}
+    raised = []
+    net_of = {}
+    mirror = {}
+
+    def build(name, label):
+        device = named[name]
+        if name in PAIRED_SPLIT:
+            params = device["params"]
+            halves = {"w": "%gu" % (micron(params["w"]) / 2),
+                      "ng": str(max(1, int(params.get("ng", "1")) // 2))}
+            device = dict(device, params=dict(params, **halves))
+        if device["model"] == "rhigh":
+            return resistor(device, label, SEGMENT)[0]
+
+        # An odd finger count puts the drain away from the gate contact, so
+        # that the risers of a cross-coupled gate and its own drain do not
+        # run side by side.
+        return mos(device, label, int(device["params"].get("ng", "1")) % 2 == 1)[0]
+
+    # A lower and an upper riser may share a column when the lower one's
+    # line lies below the upper one's. Each such order is kept, with its
+    # mirror, and a position that would make the orders circular is refused.
+    # A column that crosses the whole channel shares with nothing.
+    below = {}
+
+    def reaches(start, goal, extra):
+        seen, todo = set(), [start]
+        while todo:
+            key = todo.pop()
+            if key == goal:
+                return True
+            if key not in seen:
+                seen.add(key)
+                todo.extend(below.get(key, set()) | {b for a, b in extra if a == key})
+        return False
+
+    def fits(columns):
+        orders = set()
+        for x, key, role in columns:
+            for other_x, _, other, other_role in risers + sinks:
+                if abs(other_x - x) >= COLUMN or (other == key and abs(other_x - x) < 0.001):
+                    continue
+                if "through" in (role, other_role) or role.split()[0] == other_role.split()[0]:
+                    return None
+                if "sink" in role or "sink" in other_role:
+                    continue
+                low, high = (other, key) if role == "upper" else (key, other)
+                orders |= {(low, high), (mirror.get(low, low), mirror.get(high, high))}
+        if any(reaches(high, low, orders) for low, high in orders):
+            return None
+        return orders
+
+    def order(orders):
+        for low, high in orders:
+            below.setdefault(low, set()).add(high)
+
+    # A terminal's key names its line. A supply that faces a signal in the
+    # other half gets a line of its own, the signal's mirror, so that every
+    # line is symmetric. A net that leaves the block takes a line in each
+    # half, joined outside, so that it does not cross the axis.
+    def keys(left_nets, right_nets):
+        pairs = []
+        for left, right in zip(left_nets, right_nets):
+            if left != right and right in SUPPLIES:
+                pairs.append((left, "~" + left))
+                net_of["~" + left] = right
+            elif left != right and left in SUPPLIES:
+                pairs.append(("~" + right, right))
+                net_of["~" + right] = left
+            elif left == right and left in outside and left not in SUPPLIES:
+                pairs.append((left + "/left", right + "/right"))
+            else:
+                pairs.append((left, right))
+            net_of.setdefault(pairs[-1][0], left)
+            net_of.setdefault(pairs[-1][1], right)
+            mirror[pairs[-1][0]], mirror[pairs[-1][1]] = pairs[-1][1], pairs[-1][0]
+        return pairs
+
+    # The row's own supply drops to a rail beyond the row, across the
+    # device, so it takes no line and no column in the channel. VDD in the
+    # lower row climbs straight through the channel to the upper rail.
+    def role(key, row):
+        if (row, key) in [("lower", "VSS"), ("upper", "VDD")]:
+            return row + " sink"
+        return "through" if (row, key) == ("lower", "VDD") else row
+
+    def put(part, right_part, x, row, alone=False):
+        pairs = keys([net for _, _, net in part.terminals], [net for _, _, net in right_part.terminals])
+        while True:
+            trans = (pya.DTrans(pya.DTrans.M0, x, part.bbox.top) if row == "upper"
+                     else pya.DTrans(x, -part.bbox.top))
+            points = [trans * pya.DPoint(tx, ty) for tx, ty, _ in part.terminals]
+            orders = fits([(point.x, key, role(key, row)) for point, (key, _) in zip(points, pairs)])
+            if orders is not None and (alone or max(point.x for point in points) < -COLUMN / 2):
+                order(orders)
+                break
+            x = snap(x - 0.1)
+        sides = [(part, trans, 0)]
+        if not alone:
+            sides.append((right_part, pya.DTrans(pya.DTrans.M90) * trans, 1))
+        for piece, placed, side in sides:
+            instance = cell.insert(pya.DCellInstArray(piece.cell.cell_index(), placed))
+            for (tx, ty, _), pair in zip(piece.terminals, pairs):
+                point = placed * pya.DPoint(tx, ty)
+                kind = role(pair[side], row)
+                column = [point.x, point.y, pair[side], kind]
+                (sinks if "sink" in kind else risers).append(column)
+                if row == "upper":
+                    raised.append(column)
+            rows[row].append((instance, piece.bbox.transformed(placed)))
+        return part.bbox.transformed(trans).left
+
+    # rows, each with a tap on the axis and more within reach of every device
+    for pairs, row, kind, net in [(PAIRED_LOWER, "lower", "ptap1", "VSS"),
+                                  (PAIRED_UPPER, "upper", "ntap1", "VDD")]:
+        middle = tap(kind, net, "comparator_pairs_%s" % kind)
+        cursor = put(middle, middle, snap(-(middle.bbox.left + middle.bbox.right) / 2), row, True) - AXIS_GAP
+        reach = cursor - TAP_REACH
+        for left_name, right_name in pairs:
+            if left_name in PAIRED_SPLIT:
+                part = right_part = build(left_name, "comparator_pairs_%s_half" % left_name)
+            else:
+                part = build(left_name, "comparator_pairs_" + left_name)
+                right_part = build(right_name, "comparator_pairs_" + right_name)
+            if cursor - part.bbox.width() < reach:
+                cursor = put(middle, middle, snap(cursor - middle.bbox.right), row) - DEVICE_GAP
+                reach = cursor - TAP_REACH
+            cursor = put(part, right_part, snap(cursor - part.bbox.right), row) - DEVICE_GAP
+        put(middle, middle, snap(cursor - middle.bbox.right), row)
+    edge = snap(min(area.left for _, area in rows["lower"] + rows["upper"]))
+
+    # exits to the comparator's channel, mirrored
+    exits = []
+
+    def leave(start, key, kind, step=0.05):
+        partner = mirror.get(key, key)
+        for attempt in range(800):
+            x = snap(start + (attempt // 2 + 1) * step * (1 if attempt % 2 else -1))
+            orders = fits([(x, key, kind), (-x, partner, kind)])
+            if edge < x < -COLUMN and orders is not None:
+                order(orders)
+                break
+        for column, column_key in [(x, key), (-x, partner)]:
+            exits.append([column, None, column_key, kind])
+            risers.append(exits[-1])
+
+    for key in sorted({key for _, _, key, _ in risers if net_of.get(key, key) in outside}):
+        lefts = [x for x, _, other, kind in risers if other == key and x < 0 and kind != "through"]
+        if lefts and not any(other == key for _, _, other, _ in exits):
+            leave(snap(sum(lefts) / len(lefts)), key, "upper")
+    if "VSS" in outside:
+        leave(snap(edge + 0.5), "VSS", "through")
+    if "VDD" in outside:
+        leave(snap(edge + 0.5), "VDD", "upper sink")
+
+    # Lines are packed from whole mirror pairs, so every line is symmetric,
+    # bottom up in the order that shared columns need. A pair whose spans
+    # overlap takes two lines next to each other, with the lines either side
+    # kept clear over its span, so that both nets have the same neighbours.
+    extent = {}
+    for x, _, key, kind in risers:
+        if kind in ["lower", "upper"]:
+            left, right = extent.get(key, (x, x))
+            extent[key] = (min(left, x - 0.15), max(right, x + 0.15))
+    for key, (left, right) in extent.items():
+        if right - left < 0.8:
+            extent[key] = (left, left + 0.8) if left > 0 else (right - 0.8, right)
+    units = []
+    for key in sorted(extent):
+        partner = mirror.get(key, key)
+        if not any(key in unit for unit in units):
+            units.append(tuple(sorted({key, partner})))
+    lean = {unit: sum({"upper": 1, "lower": -1}.get(kind, 0) for _, _, key, kind in risers if key in unit)
+            for unit in units}
+    lines, line = [], {}
+    stacks = set()
+
+    def room(number, spans):
+        return number < 0 or number >= len(lines) or all(
+            right + TRACK_PITCH < left_new or right_new + TRACK_PITCH < left
+            for left, right in lines[number] for left_new, right_new in spans)
+
+    while units:
+        ready = [unit for unit in units
+                 if not any(low in other and high in unit for other in units if other != unit
+                            for low, highs in below.items() for high in highs)]
+        unit = min(ready, key=lambda unit: (lean[unit], unit))
+        units.remove(unit)
+        spans = [extent[key] for key in unit]
+        stacked = (len(unit) > 1 and spans[0][0] < spans[1][1] + TRACK_PITCH
+                   and spans[1][0] < spans[0][1] + TRACK_PITCH)
+        lowest = max([line[low] + 1 for low, highs in below.items() if low in line
+                      for high in highs if high in unit] + [0])
+        number = lowest
+        while not (all(room(number + step, spans) for step in ([-1, 0, 1, 2] if stacked else [0]))):
+            number += 1
+        while len(lines) < number + (3 if stacked else 1):
+            lines.append([])
+        if stacked:
+            for step in [-1, 0, 1, 2]:
+                if number + step >= 0:
+                    lines[number + step].extend(spans)
+            line[unit[0]], line[unit[1]] = number, number + 1
+            stacks.update(unit)
+        else:
+            lines[number].extend(spans)
+            for key in unit:
+                line[key] = number
+    while not any(line[key] == len(lines) - 1 for key in line):
+        lines.pop()
+    track = {key: CHANNEL_EDGE + line[key] * TRACK_PITCH for key in line}
+    ceiling = CHANNEL_EDGE * 2 + (len(lines) - 1) * TRACK_PITCH
+
+    # upper row raised over the channel, in its well, and the two rails
+    well = pya.DBox()
+    for instance, area in rows["upper"]:
+        instance.transform(pya.DTrans(0, ceiling))
+        well += area.moved(0, ceiling)
+    well = well.enlarged(0.7, 0.7)
+    box(cell, "NWell", well.left, well.bottom, well.right, well.top)
+    for column in raised:
+        column[1] += ceiling
+    ground = snap(min(area.bottom for _, area in rows["lower"]) - RAIL_GAP - RAIL_WIDTH / 2)
+    supply = snap(well.top - 0.7 + RAIL_GAP + RAIL_WIDTH / 2)
+    top = snap(supply + RAIL_WIDTH / 2 + 0.3)
+    for y in [ground, supply]:
+        box(cell, "Metal1", edge, y - RAIL_WIDTH / 2, -edge, y + RAIL_WIDTH / 2)
+
+    # risers, sinks, vias and lines
+    for x, y, key, kind in risers + sinks:
+        if y is None and "sink" in kind:
+            low, high = supply, top
+            via1(cell, x, supply)
+        elif kind == "through":
+            low, high = (ground, top) if key == "VSS" else (y, supply)
+            via1(cell, x, ground if key == "VSS" else supply)
+        elif "sink" in kind:
+            low, high = sorted((y, ground if key == "VSS" else supply))
+            via1(cell, x, ground if key == "VSS" else supply)
+        else:
+            # risers of a stacked pair reach past the partner's line too
+            far = track[mirror[key]] if key in stacks else track[key]
+            end = max(track[key], far) if kind == "lower" else min(track[key], far)
+            low, high = sorted((y if y is not None else top, end))
+            via1(cell, x, track[key])
+        box(cell, "Metal2", x - 0.1, low - 0.145, x + 0.1, high + 0.145)
+    for key, (left, right) in extent.items():
+        y = track[key]
+        box(cell, "Metal1", left, y - LINE_WIDTH / 2, right, y + LINE_WIDTH / 2)
+
+    return Part(cell, [(x, top, net_of.get(key, key)) for x, _, key, _ in exits], "pairs")
 
 
 # ---------------------------------------------------------------------------
@@ -332,7 +618,8 @@ def assemble(name, ports, lower, upper, level=2, gap=DEVICE_GAP, anchor=None, pi
     for instance in raised:
         instance.transform(pya.DTrans(0, ceiling))
     for column in risers:
-        column[1] += ceiling if column[3] else 0
+        if column[1] is not None:
+            column[1] += ceiling if column[3] else 0
     for layer_name, area, mirrored in wells:
         area = area.moved(0, ceiling) if mirrored else area
         box(cell, layer_name, area.left, area.bottom, area.right, area.top)
@@ -369,11 +656,19 @@ DOWN = {}
 SUPPLIES = {"VDD", "VSS", "VDDH"}
 
 
-def draw(path, subckt, order=(), segment=SEGMENT):
+def draw(path, subckt, order=(), segment=SEGMENT, paired_core=False):
     ports, devices = read_subckt(path, subckt)
     rank = {name: index for index, name in enumerate(order)}
     devices.sort(key=lambda d: rank.get(d["name"], len(rank)))
     groups = {}
+    if paired_core:
+        names = {name for pair in PAIRED_LOWER + PAIRED_UPPER for name in pair}
+        inside = [device for device in devices if device["name"] in names]
+        devices = [device for device in devices if device["name"] not in names]
+        drawn = [device for device in devices if device["model"] != "cparasitic"]
+        part = paired(inside, set(ports) | {net for device in drawn for net in device["nets"]})
+        part.name = "PAIRS"
+        groups[("lv_nmos", "VSS")] = [part]
     for device in devices:
         label = "%s_%s" % (subckt, device["name"])
         if device["model"] in MOS_CELLS:
@@ -415,13 +710,20 @@ def block(inner, nets, label):
     for port, net in zip(PORTS[inner.name], nets):
         y, left, right = TRACKS[inner.name][port]
         taken = DOWN.get(inner.name, []) + [other for other, _, _ in terminals]
+        neighbours = [(oleft, oright) for other, (oy, oleft, oright) in TRACKS[inner.name].items()
+                      if other != port and abs(oy - y) < 0.01]
         x = snap(left + 0.3)
         while any(abs(x - other) < 0.45 for other in taken):
             x = snap(x + 0.05)
-        if x > right - 0.3:
-            for other, (oy, oleft, oright) in TRACKS[inner.name].items():
-                if other != port and abs(oy - y) < 0.01 and oleft < x + 0.6 and oright > right:
-                    raise RuntimeError("no column for %s of %s" % (port, inner.name))
+        if x > right - 0.3 and any(oleft < x + 0.6 and oright > right for oleft, oright in neighbours):
+            # a short port line with no free column is lengthened to the left
+            x = snap(left + 0.25)
+            while any(abs(x - other) < 0.45 for other in taken):
+                x = snap(x - 0.05)
+            if any(oright > x - 0.6 and oleft < left for oleft, oright in neighbours):
+                raise RuntimeError("no column for %s of %s" % (port, inner.name))
+            box(cell, "Metal3", x - 0.3, y - 0.1, left + 0.2, y + 0.1)
+        elif x > right - 0.3:
             box(cell, "Metal3", right - 0.2, y - 0.1, x + 0.3, y + 0.1)
         box(cell, "Via3", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
         terminals.append((x, y, net))
@@ -509,15 +811,9 @@ os.makedirs(os.path.join(out, "schematic"), exist_ok=True)
 for name in ["detector_core.sp", "comparator.sp", "level_shifter.sp"]:
     unwired(os.path.join(cells, name), os.path.join(out, "schematic"))
 
-# The decision latch and the output latch are mirrored about XTAIL, so the
-# DI nodes, SET and RESET see the same wiring.
+# The clear devices stand left of the pairs, on the side where OUT leaves.
 comparator = draw(os.path.join(cells, "comparator.sp"), "comparator",
-                  ["XRBIAS", "XBIAS", "XRLOADP", "XCASP", "XPREM", "XPTAIL", "XPREP", "XCASM", "XRLOADM",
-                   "XRESETN", "XRESETHN", "XLATPNC", "XLATPN", "XLATNR", "XHOLDR",
-                   "XTRIMP3", "XTRIMP2", "XTRIMP1", "XTRIMP0", "XSAM", "XTAIL", "XSAP",
-                   "XTRIMM0", "XTRIMM1", "XTRIMM2", "XTRIMM3",
-                   "XHOLDS", "XLATNS", "XLATMN", "XLATMNC", "XSETHN", "XSETN",
-                   "XCLKBN", "XCLRN", "XCLRO", "XSENSEN", "XKEEPN", "XSENSEBN", "XKEEPBN"])
+                  ["XRBIAS", "XBIAS", "XCLRN", "XCLRO", "PAIRS"], paired_core=True)
 
 level_shifter = draw(os.path.join(cells, "level_shifter.sp"), "level_shifter",
                      ["XARMBN", "XARMDN", "XRSTART", "XCSTART", "XDISARM", "XARMED", "XPDB", "XPD",
