@@ -10,7 +10,7 @@ PYTHON_EXE ?= python3
 SHELL       := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: all tools droop check test signoff sweep layout flow clean
+.PHONY: all tools droop check test signoff sweep layout picture flow clean
 
 all: check
 
@@ -41,6 +41,10 @@ sweep:
 # detector_core from the kit's PCells, with unwired schematic copies for LVS
 layout:
 	$(PYTHON_EXE) layout/detector_core.py
+
+# picture of the drawn core for the documents
+picture: layout
+	$(PYTHON_EXE) layout/snapshot.py
 
 flow:
 	@echo "$@: not built yet, listed in signoff/pending" >&2

@@ -555,3 +555,100 @@ which took 344 s against 392 s at ss_cold with the same figures
 comparator offset row now runs at tt alone, as the untrimmed trip rows do,
 which drops 60 of its 80 runs. Its figure at tt is 3.37 mV, as over all
 corners.
+
+1.32 Drawn comparator
+---------------------
+
+The first drawn detector_core routed every comparator net in a channel of
+Metal3 lines, one a net, which put 10 to 17 fF on the DI nodes, SET and
+RESET and up to 1.4 fF more on one side of a pair than on the other. The
+extracted comparator then did not trip within 12 mV of its inputs at tt.
+The preamplifier, the latch, the output latch and the trim capacitors are
+now drawn by ``make layout`` as two mirror-image halves about the
+comparator's axis, in Metal1 lines and Metal2 risers, with only the bias,
+the clear inverter and the OUT clear devices left to the channel. Devices
+that the halves share (XTAIL, XTOP, XPTAIL and the clock inverter) are drawn
+as two halves of half the width, which LVS merges again. A supply that faces
+a trim code bit or CLRB in the other half gets its own line, the mirror of
+the signal's, and VSS and VDD leave the rows to rails beyond them. SET and
+RESET, and OUT and OUTB, cross the axis, so each pair takes two lines next
+to each other with the lines either side kept clear, and every riser of the
+pair reaches both lines. Odd-finger devices put the drain on the far side
+from the gate contact, which cut the coupling of SET to RESET by 3.1 fF.
+
+The extracted wiring of one comparator is given below for each pair of nets
+(``signoff extract``, totals of every capacitor on the net). The estimates
+are those of cells/comparator.sp.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Nets
+     - Extracted (fF)
+     - Estimate (fF)
+   * - DIP, DIM
+     - 9.60, 9.60
+     - 1, 1
+   * - SET, RESET
+     - 10.49, 10.43
+     - 1, 1
+   * - LATP, LATM
+     - 10.50, 10.47
+     - 1, 1
+   * - PREP, PREM
+     - 10.17, 10.17
+     - 2, 2
+   * - CASP, CASM
+     - 6.86, 6.86
+     - 1, 1
+   * - Q, QB
+     - 4.70, 4.69
+     - 1, 1
+   * - OUT, OUTB
+     - 26.46, 27.47
+     - 2, 2
+
+The pairs match within 0.06 fF, and OUT and OUTB within 1 fF, because their
+ports and clear devices are reached through the channel. With every wiring
+capacitor removed the extracted comparator trips where the schematic does,
+so the drawn devices add no offset. The comparator bench on the extracted
+netlist at tt (``signoff sim`` with the extraction in place of the
+schematic) is compared with the schematic in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at tt
+     - Schematic
+     - Extracted
+   * - Trip at code 8 (mV)
+     - 0.34
+     - -0.22
+   * - Threshold history (mV)
+     - 0.03
+     - 0.23
+   * - Trim LSB (mV)
+     - 2.10
+     - 1.11
+   * - Preamplifier time constant (ps)
+     - 108
+     - 249
+   * - Decision (ps)
+     - 438
+     - 675
+   * - Decision at 1.00 V (ps)
+     - 676
+     - 1069
+   * - Power (uW)
+     - 97.5
+     - 133
+
+The trip moves by 0.56 mV, within the 1 mV allowed. About 0.2 mV of it
+comes from the unequal OUT and OUTB wiring and 0.1 mV from SET coupling
+0.25 fF more to TOP than RESET does. The symmetric load is the larger
+problem. The trim capacitors are now half as large a part of the DI node, so
+the LSB halves. Without wiring capacitance the extraction decides in
+327 ps. The wiring on SET and RESET alone adds 140 ps to that, and the
+wiring on the DI nodes alone 65 ps. At ss_hot and ss_cold the decision takes longer than the
+bench's 1.1 ns window, so those figures could not be read. Latency is still
+judged on the schematic.

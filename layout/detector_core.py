@@ -240,6 +240,8 @@ PAIRED_UPPER = [("XLATPS", "XLATPR"), ("XLATMP", "XLATPP"), ("XLATMPC", "XLATPPC
 PAIRED_SPLIT = {"XTAIL", "XTOP", "XPTAIL", "XCLKBN", "XCLKBP"}
 AXIS_GAP     = 0.80    # axis to the first device of a half
 LINE_WIDTH   = 0.26    # Metal1 lines, wide enough to enclose Via1
+LINE_PITCH   = 0.60
+LINE_EDGE    = 0.80    # row edge to the first and last line
 RAIL_WIDTH   = 0.50
 RAIL_GAP     = 0.40    # row edge to its supply rail
 COLUMN       = 0.42    # least distance of two Metal2 risers
@@ -425,13 +427,14 @@ def paired(devices, outside):
             units.append(tuple(sorted({key, partner})))
     lean = {unit: sum({"upper": 1, "lower": -1}.get(kind, 0) for _, _, key, kind in risers if key in unit)
             for unit in units}
-    lines, line = [], {}
+    lines, guards, line = [], [], {}
     stacks = set()
 
-    def room(number, spans):
-        return number < 0 or number >= len(lines) or all(
-            right + TRACK_PITCH < left_new or right_new + TRACK_PITCH < left
-            for left, right in lines[number] for left_new, right_new in spans)
+    # A line kept clear for one pair may be kept clear for another.
+    def room(number, spans, guard=False):
+        taken = [] if number < 0 or number >= len(lines) else lines[number] + ([] if guard else guards[number])
+        return all(right + LINE_PITCH < left_new or right_new + LINE_PITCH < left
+                   for left, right in taken for left_new, right_new in spans)
 
     while units:
         ready = [unit for unit in units
@@ -440,19 +443,23 @@ def paired(devices, outside):
         unit = min(ready, key=lambda unit: (lean[unit], unit))
         units.remove(unit)
         spans = [extent[key] for key in unit]
-        stacked = (len(unit) > 1 and spans[0][0] < spans[1][1] + TRACK_PITCH
-                   and spans[1][0] < spans[0][1] + TRACK_PITCH)
+        stacked = (len(unit) > 1 and spans[0][0] < spans[1][1] + LINE_PITCH
+                   and spans[1][0] < spans[0][1] + LINE_PITCH)
         lowest = max([line[low] + 1 for low, highs in below.items() if low in line
                       for high in highs if high in unit] + [0])
         number = lowest
-        while not (all(room(number + step, spans) for step in ([-1, 0, 1, 2] if stacked else [0]))):
+        while not (room(number, spans) and (not stacked or (
+                room(number + 1, spans) and room(number - 1, spans, True) and room(number + 2, spans, True)))):
             number += 1
         while len(lines) < number + (3 if stacked else 1):
             lines.append([])
+            guards.append([])
         if stacked:
-            for step in [-1, 0, 1, 2]:
-                if number + step >= 0:
-                    lines[number + step].extend(spans)
+            lines[number].extend(spans)
+            lines[number + 1].extend(spans)
+            guards[number + 2].extend(spans)
+            if number > 0:
+                guards[number - 1].extend(spans)
             line[unit[0]], line[unit[1]] = number, number + 1
             stacks.update(unit)
         else:
@@ -461,8 +468,8 @@ def paired(devices, outside):
                 line[key] = number
     while not any(line[key] == len(lines) - 1 for key in line):
         lines.pop()
-    track = {key: CHANNEL_EDGE + line[key] * TRACK_PITCH for key in line}
-    ceiling = CHANNEL_EDGE * 2 + (len(lines) - 1) * TRACK_PITCH
+    track = {key: LINE_EDGE + line[key] * LINE_PITCH for key in line}
+    ceiling = LINE_EDGE * 2 + (len(lines) - 1) * LINE_PITCH
 
     # upper row raised over the channel, in its well, and the two rails
     well = pya.DBox()

@@ -149,7 +149,10 @@ Two commands do all the set-up and checking:
 
 `.ci/run` installs what the image lacks and calls `make droop` and
 `make check`. `make sweep` runs the droop bench at the crossed supplies and
-appends what it prints to runs/crossed_supplies.txt.
+appends what it prints to runs/crossed_supplies.txt. `make layout` draws
+detector_core from the kit's PCells into build/layout, `make picture`
+renders it as doc/detector_core_layout.png, and `signoff run
+signoff/detector_core.toml` checks its DRC, LVS and extraction.
 
 ## Layout of the repository
 
@@ -161,3 +164,4 @@ appends what it prints to runs/crossed_supplies.txt.
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | project tests, their cases and the planted faults |
 | doc/ | datasheet, design review, design notes and plots |
+| layout/ | KLayout scripts that draw detector_core and picture it |
