@@ -596,10 +596,10 @@ are those of cells/comparator.sp.
      - 10.50, 10.47
      - 1, 1
    * - PREP, PREM
-     - 10.17, 10.17
+     - 7.49, 7.49
      - 2, 2
    * - CASP, CASM
-     - 6.86, 6.86
+     - 8.41, 8.41
      - 1, 1
    * - Q, QB
      - 4.70, 4.69
@@ -632,23 +632,31 @@ schematic) is compared with the schematic in the table below.
      - 1.11
    * - Preamplifier time constant (ps)
      - 108
-     - 249
+     - 227
    * - Decision (ps)
      - 438
-     - 675
+     - 677
    * - Decision at 1.00 V (ps)
      - 676
-     - 1069
+     - 1067
    * - Power (uW)
      - 97.5
-     - 133
+     - 134
 
 The trip moves by 0.56 mV, within the 1 mV allowed. About 0.2 mV of it
 comes from the unequal OUT and OUTB wiring and 0.1 mV from SET coupling
 0.25 fF more to TOP than RESET does. The symmetric load is the larger
-problem. The trim capacitors are now half as large a part of the DI node, so
-the LSB halves. Without wiring capacitance the extraction decides in
-327 ps. The wiring on SET and RESET alone adds 140 ps to that, and the
-wiring on the DI nodes alone 65 ps. At ss_hot and ss_cold the decision takes longer than the
-bench's 1.1 ns window, so those figures could not be read. Latency is still
-judged on the schematic.
+problem. The trim capacitors are now a smaller part of the DI node's
+capacitance, so the LSB falls from 2.10 mV to 1.11 mV. Without wiring
+capacitance the extraction decides in 327 ps. The wiring on SET and RESET
+alone adds 140 ps to that, and the wiring on the DI nodes alone 65 ps. The
+loads stand next to the cascodes, so that the preamplifier outputs run only
+from the cascodes to the latch inputs, which brought the time constant from
+249 ps to 227 ps, still above its 200 ps limit.
+
+At ss_hot and ss_cold the falling decision at 1.14 V took 1167 ps and
+1048 ps, and at 1.00 V some decisions did not come within the bench's
+1.1 ns window, so the bench printed no figures there. Its trip search reads
+the output 0.9 ns after the edge, so at those corners its trip and history
+figures include the latch's delay. Latency is still judged on the
+schematic.

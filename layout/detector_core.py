@@ -233,7 +233,7 @@ PAIRED_LOWER = [("XLATNS", "XLATNR"), ("XLATMN", "XLATPN"), ("XLATMNC", "XLATPNC
                 ("XTRIMM3", "XTRIMP3"), ("XTRIMM2", "XTRIMP2"), ("XTRIMM1", "XTRIMP1"),
                 ("XTRIMM0", "XTRIMP0"), ("XSETHN", "XRESETHN"), ("XSETN", "XRESETN"),
                 ("XSENSEN", "XSENSEBN"), ("XKEEPN", "XKEEPBN"), ("XCASP", "XCASM"),
-                ("XPREM", "XPREP"), ("XPTAIL", "XPTAIL"), ("XRLOADP", "XRLOADM")]
+                ("XRLOADP", "XRLOADM"), ("XPREM", "XPREP"), ("XPTAIL", "XPTAIL")]
 PAIRED_UPPER = [("XLATPS", "XLATPR"), ("XLATMP", "XLATPP"), ("XLATMPC", "XLATPPC"),
                 ("XRSTM", "XRSTP"), ("XTOP", "XTOP"), ("XCLKBP", "XCLKBP"), ("XSETP", "XRESETP"),
                 ("XSETHP", "XRESETHP"), ("XSENSEP", "XSENSEBP"), ("XKEEPP", "XKEEPBP")]
