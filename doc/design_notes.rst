@@ -672,3 +672,108 @@ Activ, GatPoly and the metals), which belong to the filled chip and which a
 block of 152 um cannot meet alone. flow/run.tcl names them in its output
 and leaves them out of route_violations; every other rule counts. The
 figures are from ``make flow`` on commit d1d17b6.
+
+1.36 Drawn comparator
+---------------------
+
+The first drawn detector_core (section 1.34) routed every comparator net
+in a channel of Metal3 lines, one a net, which put 10 to 17 fF on the DI nodes, SET and
+RESET and up to 1.4 fF more on one side of a pair than on the other. The
+extracted comparator then did not trip within 12 mV of its inputs at tt.
+The preamplifier, the latch, the output latch and the trim capacitors are
+now drawn by ``make layout`` as two mirror-image halves about the
+comparator's axis, in Metal1 lines and Metal2 risers, with only the bias,
+the clear inverter and the OUT clear devices left to the channel. Devices
+that the halves share (XTAIL, XTOP, XPTAIL and the clock inverter) are drawn
+as two halves of half the width, which LVS merges again. A supply that faces
+a trim code bit or CLRB in the other half gets its own line, the mirror of
+the signal's, and VSS and VDD leave the rows to rails beyond them. SET and
+RESET, and OUT and OUTB, cross the axis, so each pair takes two lines next
+to each other with the lines either side kept clear, and every riser of the
+pair reaches both lines. Odd-finger devices put the drain on the far side
+from the gate contact, which cut the coupling of SET to RESET by 3.1 fF.
+
+The extracted wiring of one comparator is given below for each pair of nets
+(``signoff extract``, totals of every capacitor on the net). The estimates
+are those of cells/comparator.sp.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Nets
+     - Extracted (fF)
+     - Estimate (fF)
+   * - DIP, DIM
+     - 9.60, 9.60
+     - 1, 1
+   * - SET, RESET
+     - 10.49, 10.43
+     - 1, 1
+   * - LATP, LATM
+     - 10.50, 10.47
+     - 1, 1
+   * - PREP, PREM
+     - 7.49, 7.49
+     - 2, 2
+   * - CASP, CASM
+     - 8.41, 8.41
+     - 1, 1
+   * - Q, QB
+     - 4.70, 4.69
+     - 1, 1
+   * - OUT, OUTB
+     - 26.46, 27.47
+     - 2, 2
+
+The pairs match within 0.06 fF, and OUT and OUTB within 1 fF, because their
+ports and clear devices are reached through the channel. With every wiring
+capacitor removed the extracted comparator trips where the schematic does,
+so the drawn devices add no offset. The comparator bench on the extracted
+netlist at tt (``signoff sim`` with the extraction in place of the
+schematic) is compared with the schematic in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at tt
+     - Schematic
+     - Extracted
+   * - Trip at code 8 (mV)
+     - 0.34
+     - -0.22
+   * - Threshold history (mV)
+     - 0.03
+     - 0.23
+   * - Trim LSB (mV)
+     - 2.10
+     - 1.11
+   * - Preamplifier time constant (ps)
+     - 108
+     - 227
+   * - Decision (ps)
+     - 438
+     - 677
+   * - Decision at 1.00 V (ps)
+     - 676
+     - 1067
+   * - Power (uW)
+     - 97.5
+     - 134
+
+The trip moves by 0.56 mV, within the 1 mV allowed. About 0.2 mV of it
+comes from the unequal OUT and OUTB wiring and 0.1 mV from SET coupling
+0.25 fF more to TOP than RESET does. The symmetric load is the larger
+problem. The trim capacitors are now a smaller part of the DI node's
+capacitance, so the LSB falls from 2.10 mV to 1.11 mV. Without wiring
+capacitance the extraction decides in 327 ps. The wiring on SET and RESET
+alone adds 140 ps to that, and the wiring on the DI nodes alone 65 ps. The
+loads stand next to the cascodes, so that the preamplifier outputs run only
+from the cascodes to the latch inputs, which brought the time constant from
+249 ps to 227 ps, still above its 200 ps limit.
+
+At ss_hot and ss_cold the falling decision at 1.14 V took 1167 ps and
+1048 ps, and at 1.00 V some decisions did not come within the bench's
+1.1 ns window, so the bench printed no figures there. Its trip search reads
+the output 0.9 ns after the edge, so at those corners its trip and history
+figures include the latch's delay. Latency is still judged on the
+schematic.

@@ -153,10 +153,13 @@ Two commands do all the set-up and checking:
 `make check`. `make sweep` runs the droop bench at the crossed supplies and
 each block's shortest bench at four crossed corners, outside the sign-off,
 and appends what they print to runs/crossed_supplies.txt and
-runs/crossed_corners.txt. `make layout` draws detector_core under
-build/layout (section 1.34 of the design notes gives its state). `make flow` places
-and routes trim_search with the stock OpenROAD flow in build/trim_flow and
-prints its slack at both corners and its violations.
+runs/crossed_corners.txt. `make layout` draws detector_core from the kit's
+PCells into build/layout, `make picture` renders it as
+doc/detector_core_layout.png, and `signoff run signoff/detector_core.toml`
+checks its DRC, LVS and extraction (sections 1.34 and 1.36 of the design
+notes give its state). `make flow` places and routes trim_search with the
+stock OpenROAD flow in build/trim_flow and prints its slack at both corners
+and its violations.
 
 ## Layout of the repository
 
@@ -168,7 +171,7 @@ prints its slack at both corners and its violations.
 | tb/ | its testbenches and the behavioural model of the comparators |
 | flow/ | its OpenROAD configuration, constraints and run script |
 | scripts/ | Tcl measurement and plotting code |
-| layout/ | the KLayout script that draws detector_core from the kit's PCells |
+| layout/ | KLayout scripts that draw detector_core from the kit's PCells and picture it |
 | runs/ | figures of the sweeps outside the sign-off, written by scripts/sweep.tcl |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | project tests, their cases and the planted faults |
