@@ -390,3 +390,18 @@ The four slices fire 0.5 ns apart, their top plates fall from 3.3 V towards
 VDD, and the recharge starts once the switches open.
 
 .. image:: droop_tt.png
+
+8 Layout
+========
+
+detector_core is drawn from the kit's PCells by layout/detector_core.py
+(``make layout``, picture by ``make picture``). The four comparators stand in
+a row above the four level shifters, which lie beyond a substrate ring, and
+the cascode bias capacitors fill the right-hand end. Each comparator's
+preamplifier, latch, output latch and trim capacitors are drawn as two
+mirror-image halves. The core measures 124,060 um2 and passes DRC and LVS
+in ``signoff run signoff/detector_core.toml`` (commit d5ea9b8). Its wiring
+still loads the comparator's inner nodes with about 10 fF each, so the
+figures in section 6 come from the schematic.
+
+.. image:: detector_core_layout.png
