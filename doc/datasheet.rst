@@ -214,10 +214,13 @@ trip point in section 6 is the settled one.
 
 The table lists every row of the specification with its limit and the worst
 figure over the corners, step offsets and mismatch samples of one whole
-sign-off run by .ci/run on a clean clone of commit cdd641f, all from the
-schematic with estimated wire loads. Rows marked missed or not measured are
-on the pending list. The block budgets of the project's own rows are in the
-README's table of the same run.
+sign-off run by .ci/run on a clean clone of commit 3f8ef9f. The transistor
+rows come from the schematic with estimated wire loads, and the trim rows
+from the logic, its testbenches and its routed layout. Rows marked missed
+or not measured are on the pending list, and stretch rows gate nothing. The
+block budgets of the project's own rows are in the README's table of the
+same run. The table is written by scripts/spec_table.tcl from the run's
+spec/table.md.
 
 .. list-table::
    :header-rows: 1
@@ -230,20 +233,20 @@ README's table of the same run.
      - Status
    * - Worst droop, active over passive, typical corner
      - at most 0.7
-     - 0.63305
-     - ratio
+     - 0.63285
+     -
      - tt step_offset_ps=125
      - met on the schematic
    * - Worst droop, active over passive
      - at most 0.7
-     - 0.70422
-     - ratio
+     - 0.70465
+     -
      - ss_hot step_offset_ps=312.5
      - missed on the schematic
    * - Peak overshoot after the step, active over passive
      - at most 1
-     - 0.14573
-     - ratio
+     - 0.1461
+     -
      - ff_hot step_offset_ps=125
      - met on the schematic
    * - Switches open and bank recharged after the step
@@ -254,34 +257,34 @@ README's table of the same run.
      - met on the schematic
    * - Undershoot trip point after trim, each comparator
      - at least -26, at most -14
-     - -24.273
+     - -24.271
      - mV
      - ff_hot sample 6
      - met on the schematic
    * - Untrimmed trip point, comparator 0
      - at least -40, at most 0
-     - none
+     - -6.7463
      - mV
-     - none
-     - not measured (stretch)
+     - tt, 3sigma of 20 samples
+     - met on the schematic (stretch)
    * - Untrimmed trip point, comparator 1
      - at least -40, at most 0
-     - none
+     - -42.565
      - mV
-     - none
-     - not measured (stretch)
+     - tt, 3sigma of 20 samples
+     - missed on the schematic (stretch)
    * - Untrimmed trip point, comparator 2
      - at least -40, at most 0
-     - none
+     - -39.308
      - mV
-     - none
-     - not measured (stretch)
+     - tt, 3sigma of 20 samples
+     - met on the schematic (stretch)
    * - Untrimmed trip point, comparator 3
      - at least -40, at most 0
-     - none
+     - -34.71
      - mV
-     - none
-     - not measured (stretch)
+     - tt, 3sigma of 20 samples
+     - met on the schematic (stretch)
    * - Sampling edge to switch gate at half the high rail
      - at most 0.9
      - 1.1524
@@ -314,46 +317,46 @@ README's table of the same run.
      - met on the schematic
    * - Worst droop, model against transistors
      - at most 5
-     - none
+     -
      - mV
-     - none
+     -
      - not measured
    * - Trim search result against the best code
      - at most 1
-     - none
+     - 1
      - LSB
-     - none
-     - not measured
+     - tt
+     - met
    * - Failed checks of the self-checking trim bench
      - at most 0
-     - none
-     - 
-     - none
-     - not measured
+     - 0
+     -
+     - tt
+     - met
    * - Unknown trim outputs after reset, Icarus
      - at most 0
-     - none
-     - 
-     - none
-     - not measured
+     - 0
+     -
+     - tt
+     - met
    * - Worst slack of the routed trim logic, slow corner, 5% derate
      - at least 0
-     - none
+     - 6.2642
      - ns
-     - none
-     - not measured
+     - tt
+     - met
    * - Worst slack of the routed trim logic, fast corner, 5% derate
      - at least 0
-     - none
+     - 7.2386
      - ns
-     - none
-     - not measured
+     - tt
+     - met
    * - Routing and DRC violations of the trim logic
      - at most 0
-     - none
-     - 
-     - none
-     - not measured
+     - 0
+     -
+     - tt
+     - met
 
 The corners move VDD and VDDH together. The droop bench was also run with
 the supplies crossed at the corners' process and temperature (``make
@@ -384,7 +387,7 @@ the droop ratio over the eight step offsets.
 ===========
 
 The droop bench at tt with the load step at the start of a sampling slot is
-shown below (``make droop`` in the .ci/run of commit cdd641f, from the
+shown below (``make droop`` in the .ci/run of commit 3f8ef9f, from the
 schematic, droop ratio 0.625). The worst offset at tt, 125 ps, gave 0.633.
 The four slices fire 0.5 ns apart, their top plates fall from 3.3 V towards
 VDD, and the recharge starts once the switches open.

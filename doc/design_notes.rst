@@ -777,3 +777,80 @@ At ss_hot and ss_cold the falling decision at 1.14 V took 1167 ps and
 the output 0.9 ns after the edge, so at those corners its trip and history
 figures include the latch's delay. Latency is still judged on the
 schematic.
+
+1.37 Run time of the whole sign-off
+-----------------------------------
+
+A whole .ci/run on a clean clone of commit 3f8ef9f took 26.9 minutes on 8
+cores and 201 CPU minutes (user time), against 46.5 to 51 minutes and 341
+to 373 CPU minutes before section 1.31, and it now holds the offset bench
+and the trim logic. The table gives each bench's share as the sum of the
+wall times of its runs, from the times of the files in each run folder,
+with eight runs at a time. The budgets are those of the architecture,
+section 6.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - CPU minutes
+     - Longest run, minutes
+     - Budget
+   * - startup
+     - 8
+     - 49.3
+     - 7.1
+     - 50
+   * - offset
+     - 20
+     - 36.7
+     - 2.2
+     - 20
+   * - droop
+     - 32
+     - 35.3
+     - 1.4
+     - 80
+   * - trim
+     - 24
+     - 30.4
+     - 1.7
+     - 35
+   * - recovery
+     - 4
+     - 23.7
+     - 7.6
+     - 25
+   * - latency, idle
+     - 4
+     - 9.7
+     - 2.5
+     - 15
+   * - phases
+     - 9
+     - 6.3
+     - 0.8
+     - own rows
+   * - comparator, comparator_offset
+     - 24
+     - 6.7
+     - 0.8
+     - own rows
+   * - trim_flow, trim_logic, trim_reset
+     - 3
+     - 2.6
+     - 2.5
+     - 10
+   * - chain, slice, divider
+     - 12
+     - 1.5
+     - 0.3
+     - own rows
+
+The offset runs took about 50 CPU seconds each alone and twice that with
+eight at a time, so the bench stands above its budget of 20 while the whole
+run stays below 250. The start-up runs still come last, because the locked
+rows order the runs, and they set the last nine minutes of the run. The
+drawn core is not yet in the whole-macro benches, so its extraction's cost
+is still to be timed.
