@@ -222,10 +222,13 @@ bench, row or test that covers it.
        of them in the eight start-up runs, against about 250 that CI can
        carry on a smaller machine.
      - high
-     - The start-up bench arms once after a trim pass, stops the clock
-       and ends, 520 ns with 190 ns clocked. KLU replaces the default solver,
-       and quiet stretches take long time steps.
-     - CPU minutes of every bench in the design notes (section 1.18)
+     - The start-up bench arms once, makes its trim pass only with VDD
+       first and stops the clock. KLU replaces the default solver, quiet
+       stretches take long time steps, and the droop and trim search runs
+       cap their steps only where an edge needs it. The whole .ci/run on
+       commit 3f8ef9f took 26.9 minutes and 201 CPU minutes.
+     - CPU minutes of every bench in the design notes (sections 1.18 and
+       1.37)
    * - 18
      - Every droop run of the first build: OV stood at -16 to -25 V in the
        first time step, where the .ic values that start the macro armed
