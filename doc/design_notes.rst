@@ -486,6 +486,16 @@ decision time is the largest part. The trip point row, missed in the first
 build, is met in the same run: -24.3 to -16.3 mV over four corners and six
 samples.
 
+A fourth attempt on droop_ratio at ss_hot enlarged the lead capacitor on
+FAST_UV from 14 to 18 pF, with the bottom compensation capacitor scaled to
+match, so that the tap would lead the rail further during the droop. The
+divider rows stayed met (filter time constant 64 to 108 ns), but the ratio
+at ss_hot and a step offset of 312.5 ps moved only from 0.7047 to 0.7041,
+with the first slice firing 4 ps earlier, and ff_hot moved by under 0.001
+(``signoff sim`` of the divider and droop benches with the change). The
+first slice waits for its sampling phase and the chain, not for the trip
+point, so the lead stays at 14 pF.
+
 1.30 Phase generator on a drooped rail
 --------------------------------------
 
