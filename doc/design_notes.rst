@@ -864,3 +864,14 @@ run stays below 250. The start-up runs still come last, because the locked
 rows order the runs, and they set the last nine minutes of the run. The
 drawn core is not yet in the whole-macro benches, so its extraction's cost
 is still to be timed.
+
+One extracted run was timed before the drawn core enters the whole-macro
+benches. A scratch configuration gave detector_core its layout, and a copy
+of benches/armed.inc took the flat node names of the extraction
+(xcomp0_q for xcomp0.q). The latency bench at ss_hot then took 179 CPU
+seconds against 117 on the schematic, and read 1.688 ns (decision 973 ps,
+shifter 476 ps, driver 239 ps) against 1.152 ns. At that ratio the
+whole-macro benches of section 1.37 would take about 60 CPU minutes more,
+about 260 in all, below the 320 budget and above the 250 aim. The
+whole-macro benches need the flat node names for their initial conditions
+before the extracted core can replace the schematic.
