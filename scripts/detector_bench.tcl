@@ -157,10 +157,11 @@ proc detector::rail_load {profile capacitance} {
 # ---------------------------------------------------------------------------
 # Simulation
 # ---------------------------------------------------------------------------
-proc detector::deck {settings} {
+# Title, includes and parameters that every detector deck opens with.
+proc detector::deck_head {heading settings} {
     variable root
     dict with settings {}
-    set lines [list "* undershoot detectors, $title" \
+    return [list "* $heading" \
         ".include \"$::env(SIGNOFF_HEADER)\"" \
         ".include \"$::env(SIGNOFF_NETLIST)\"" \
         ".include \"$::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice\"" \
@@ -170,6 +171,11 @@ proc detector::deck {settings} {
         ".temp $temp" \
         ".param code0=[lindex $codes 0] code1=[lindex $codes 1] code2=[lindex $codes 2] code3=[lindex $codes 3]" \
         ".param trim_mode=$trim_mode enable=$enable rail=$rail"]
+}
+
+proc detector::deck {settings} {
+    dict with settings {}
+    set lines [deck_head "undershoot detectors, $title" $settings]
 
     if {[llength $load] == 0} {
         lappend lines "Iload vdd_a vss_a 0"
@@ -196,21 +202,29 @@ proc detector::simulate {settings} {
     if {[incr runs] > $run_limit} {
         error "detector: more than $run_limit simulations"
     }
-    set name [dict get $settings name]
+    if {[catch {run_deck [dict get $settings name] [deck $settings]} message]} {
+        error "detector: $message"
+    }
+    return $message
+}
+
+# Writes a deck as NAME.sp in the run folder, runs ngspice on it and returns
+# its log. A failed run or an error in the log fails.
+proc detector::run_deck {name text} {
     set folder $::env(SIGNOFF_DIR)
     set deck [file join $folder $name.sp]
     set handle [open $deck w]
-    puts $handle [deck $settings]
+    puts $handle $text
     close $handle
     set log [file join $folder $name.log]
     if {[catch {exec ngspice -b $deck >$log 2>@1}] || ![file exists $log]} {
-        error "detector: ngspice failed on $name; see $log"
+        error "ngspice failed on $name; see $log"
     }
     set handle [open $log r]
     set text [read $handle]
     close $handle
     if {[regexp -line {^(Error|ERROR|Fatal).*|.*[Tt]imestep too small.*|.*simulation\(s\) aborted.*} $text line]} {
-        error "detector: ngspice on $name: $line"
+        error "ngspice on $name: $line"
     }
     return $text
 }

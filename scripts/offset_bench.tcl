@@ -121,25 +121,15 @@ proc offset::ramp {reference rail} {
 proc offset::deck {settings} {
     variable grid
     variable step
-    set root $detector::root
     dict with settings {}
     set folder $::env(SIGNOFF_DIR)
-    set lines [list "* untrimmed trip points, $title" \
-        ".include \"$::env(SIGNOFF_HEADER)\"" \
-        ".include \"$::env(SIGNOFF_NETLIST)\"" \
-        ".include \"$::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice\"" \
-        ".include \"$root/benches/package.inc\"" \
-        ".include \"$root/benches/detector.inc\"" \
-        ".param vdd=$vdd vddh=$vddh" \
-        ".temp $temp" \
-        ".param code0=[lindex $codes 0] code1=[lindex $codes 1] code2=[lindex $codes 2] code3=[lindex $codes 3]" \
-        ".param trim_mode=$trim_mode enable=$enable rail=$rail" \
+    set lines [concat [detector::deck_head "untrimmed trip points, $title" $settings] [list \
         "Iload vdd_a vss_a 0" \
         "Vvref vref_source vss_a pwl([join [lmap value $vref {format %.9g $value}]])" \
         "Rvref vref_source vref 100" \
         ".tran $grid [format %.6g $stop] 0 $step" \
         ".save v(uv0) v(uv1) v(uv2) v(uv3) v(vdd_a) v(vss_a) v(ref) v(fast_uv) v(xdivider.ref_tap)" \
-        ".control" "set wr_singlescale" "set wr_vecnames" "run"]
+        ".control" "set wr_singlescale" "set wr_vecnames" "run"]]
 
     # The detector procs average over 20 ps windows of the saved samples,
     # and the solver's steps are often wider than that, so the table is
@@ -152,20 +142,8 @@ proc offset::deck {settings} {
 
 proc offset::simulate {settings} {
     set name [dict get $settings name]
-    set folder $::env(SIGNOFF_DIR)
-    set deck [file join $folder $name.sp]
-    set handle [open $deck w]
-    puts $handle [deck $settings]
-    close $handle
-    set log [file join $folder $name.log]
-    if {[catch {exec ngspice -b $deck >$log 2>@1}] || ![file exists $log]} {
-        error "offset: ngspice failed on $name; see $log"
-    }
-    set handle [open $log r]
-    set text [read $handle]
-    close $handle
-    if {[regexp -line {^(Error|ERROR|Fatal).*|.*[Tt]imestep too small.*|.*simulation\(s\) aborted.*} $text line]} {
-        error "offset: ngspice on $name: $line"
+    if {[catch {detector::run_deck $name [deck $settings]} message]} {
+        error "offset: $message"
     }
 }
 
