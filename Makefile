@@ -10,7 +10,7 @@ PYTHON_EXE ?= python3
 SHELL       := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: all tools droop check test signoff sweep layout picture flow clean
+.PHONY: all tools droop check test signoff sweep layout extraction picture flow clean
 
 all: check
 
@@ -21,7 +21,7 @@ tools:
 	@command -v gnuplot >/dev/null || { echo "tools: gnuplot could not be installed" >&2; exit 1; }
 
 # droop bench at the typical corner, with its plot
-droop: tools
+droop: tools extraction
 	mkdir -p build
 	signoff sim $(CONFIG) droop --corner tt --at step_offset_ps=$(OFFSET) | tee build/droop_tt.log
 	tclsh scripts/plot_droop.tcl $$(ls -d $(DROOP_DIR)/tt*/ | head -n 1)droop.dat doc/droop_tt.png
@@ -29,18 +29,27 @@ droop: tools
 test:
 	tclsh tests/run.tcl
 
-signoff:
+# the drawn core first: its run is short and the macro's simulates its
+# extraction
+signoff: extraction
+	signoff run signoff/detector_core.toml
 	signoff run $(CONFIG)
 
 check: test signoff
 
 # longer sweeps, results recorded under runs/
-sweep:
+sweep: extraction
 	tclsh scripts/sweep.tcl
 
 # detector_core from the kit's PCells, with unwired schematic copies for LVS
 layout:
 	$(PYTHON_EXE) layout/detector_core.py
+
+# the macro's benches simulate detector_core extracted, with the fingers
+# that Magic gives one by one merged into the schematic's devices
+extraction: layout
+	signoff extract signoff/detector_core.toml detector_core
+	tclsh scripts/merge_fingers.tcl build/extracted/detector_core.spice build/layout/detector_core.merged.spice
 
 # picture of the drawn core for the documents
 picture: layout

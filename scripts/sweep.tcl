@@ -72,7 +72,7 @@ proc sweep::record {path lines} {
 proc sweep::header {path} {
     set commit [string trim [exec git rev-parse --short HEAD]]
     set stamp [clock format [clock seconds] -gmt 1 -format {%Y-%m-%d %H:%M}]
-    record $path [list "# written by scripts/sweep.tcl on commit $commit, $stamp UTC, from the schematic"]
+    record $path [list "# written by scripts/sweep.tcl on commit $commit, $stamp UTC, from the schematic with detector_core extracted"]
 }
 
 # Crossed corners join the locked ones in a configuration of their own, so
