@@ -24,6 +24,19 @@ namespace eval detector {
     variable deepest    49e-3
     variable slow_slope 1.2e6
 
+    # history run, as input difference referred to the rail
+    # The sweeps cross the span that the trip run found, so every comparator
+    # changes its decision inside them. At 0.3 mV/ns a comparator's edges lie
+    # about 0.6 mV apart, against 1.5 mV on the trip ramp.
+    variable history_start  1.0e-9
+    variable history_fast   2e6
+    variable history_rate   0.3e6
+    variable history_lead   1.0e-3
+    variable history_margin 0.4e-3
+    variable history_dip    1.0e-3
+    variable history_hold   2.0e-9
+    variable history_reach  3.0e-3
+
     # package loop of package.inc, rail and return together
     variable loop_inductance 4e-9
     variable loop_resistance 0.2
@@ -59,25 +72,45 @@ proc detector::trim_search {evaluate} {
 # first flagging one, and the quiet history before it must hold at least one
 # edge, or the run says nothing about where the comparator trips.
 proc detector::threshold {edges} {
+    lassign [crossing $edges 0] before after
+    return [expr {0.5 * ($before + $after)}]
+}
+
+# Threshold along a rising input after flagging edges, halfway between the
+# last flagging edge and the first quiet one.
+proc detector::release {edges} {
+    lassign [crossing $edges 1] before after
+    return [expr {0.5 * ($before + $after)}]
+}
+
+# Input differences at the last edge with the opening decision and at the
+# first edge that differs from it.
+proc detector::crossing {edges opening} {
     if {[llength $edges] < 2} {
         error "detector: too few sampling edges to place a threshold"
     }
-    set quiet {}
+    set last {}
     foreach pair $edges {
         if {[llength $pair] != 2 || ![string is double -strict [lindex $pair 0]]
             || ![string is double -strict [lindex $pair 1]]} {
             error "detector: a sampling edge reads '$pair', not a decision and a voltage"
         }
         lassign $pair flag difference
-        if {$flag} {
-            if {$quiet eq {}} {
-                error "detector: the comparator flags undershoot from its first edge"
+        if {($flag != 0) != $opening} {
+            if {$last eq {}} {
+                error [lindex {
+                    "detector: the comparator flags undershoot from its first edge"
+                    "detector: the comparator does not flag undershoot at the start of the rising side"
+                } $opening]
             }
-            return [expr {0.5 * ($quiet + $difference)}]
+            return [list $last $difference]
         }
-        set quiet $difference
+        set last $difference
     }
-    error "detector: the comparator never flags undershoot"
+    error [lindex {
+        "detector: the comparator never flags undershoot"
+        "detector: the comparator never stops flagging on the rising side"
+    } $opening]
 }
 
 # Trip point referred to the rail, in volts, negative below the settled
@@ -182,6 +215,12 @@ proc detector::deck {settings} {
     } else {
         lappend lines "Iload vdd_a vss_a pwl([join [lmap value $load {format %.6g $value}]])"
     }
+    if {[llength $servo] > 0} {
+        # The load alone leaves the die rail ringing with the package by
+        # about 0.6 mV after a fast change, so a 2 S servo holds it on the
+        # intended rail.
+        lappend lines "Bservo vdd_a vss_a I = 2 * (v(vdd_a, vss_a) - pwl(time, [join [lmap value $servo {format %.9g $value}] {, }]))"
+    }
 
     if {$vref eq "open"} {
         lappend lines "Rvref vref vss_a 100meg" ".op" ".control" "run" \
@@ -189,8 +228,29 @@ proc detector::deck {settings} {
     } else {
         lappend lines "Vvref vref_source vss_a $vref" "Rvref vref_source vref 100" \
             ".tran [format %.3g $step] $stop" ".save v(uv0) v(uv1) v(uv2) v(uv3) v(vdd_a) v(vss_a) v(ref) v(fast_uv)" \
-            ".control" "set wr_singlescale" "set wr_vecnames" "run" \
-            "wrdata $::env(SIGNOFF_DIR)/$name.dat v(uv0,vss_a) v(uv1,vss_a) v(uv2,vss_a) v(uv3,vss_a) v(vdd_a,vss_a) v(ref,vss_a) v(fast_uv,vss_a)" ".endc"
+            ".control" "set wr_singlescale" "set wr_vecnames"
+        if {$halt eq ""} {
+            lappend lines "run"
+        } else {
+            # Stop once every comparator's output stands on the side given
+            # after the time given, and run on long enough for the decision
+            # at the next edge to be read.
+            lassign $halt after side delay
+            set level [format %.4g [expr {0.5 * $vdd}]]
+            set relation [dict get {flagged > released <} $side]
+            lappend lines "stop when time > [format %.6g $after][join [lmap node {uv0 uv1 uv2 uv3} {
+                    string cat " when v($node) $relation $level"
+                }] {}]" \
+                "run" \
+                "let last = time\[length(time) - 1\]" \
+                "if last < [format %.6g [expr {$stop - 1e-12}]]" \
+                "  let halt = last + [format %.3g $delay]" \
+                "  delete all" \
+                "  stop when time > \$&halt" \
+                "  resume" \
+                "end"
+        }
+        lappend lines "wrdata $::env(SIGNOFF_DIR)/$name.dat v(uv0,vss_a) v(uv1,vss_a) v(uv2,vss_a) v(uv3,vss_a) v(vdd_a,vss_a) v(ref,vss_a) v(fast_uv,vss_a)" ".endc"
     }
     lappend lines ".end"
     return [join $lines "\n"]
@@ -236,7 +296,7 @@ proc detector::conditions {} {
     set factor [dict get {typ 1.0 wcs 1.1 bcs 0.9} $::env(SIGNOFF_CAP)]
     return [dict create title "" name run vdd $::env(SIGNOFF_VDD) vddh $::env(SIGNOFF_VDDH) \
         temp $::env(SIGNOFF_TEMP) rail $::env(SIGNOFF_VDD) codes {8 8 8 8} \
-        trim_mode 0 enable 1 vref 0 load {} stop 6.1e-9 step 10e-12 decap [expr {3.6e-9 * $factor + 10e-12}]]
+        trim_mode 0 enable 1 vref 0 load {} stop 6.1e-9 step 10e-12 halt "" servo "" decap [expr {3.6e-9 * $factor + 10e-12}]]
 }
 
 # The tester's read of REF through the undriven VREF_TRIM pin, rail at 1.220 V.
@@ -283,6 +343,9 @@ proc detector::trim_run {settings reference codes shift} {
 # filter enters it, and it is referred to the rail through the settled taps.
 # The operating point at the start gives the settled taps, because REF has
 # no DC path but its filter and the comparators' kickback averages to zero.
+# The run ends a cycle after every comparator has flagged. Returns the trip
+# points, the span of rail-referred input differences that brackets them
+# (highest quiet edge, lowest flagging edge) and the model of REF.
 proc detector::trip_run {settings} {
     variable ramp_start
     variable approach
@@ -296,9 +359,23 @@ proc detector::trip_run {settings} {
     dict set settings title "rail ramp to [format %.1f [expr {$deepest * 1e3}]] mV"
     dict set settings load [rail_load $profile [dict get $settings decap]]
     dict set settings stop [expr {$bottom + 1.2e-9}]
+    dict set settings halt [list $ramp_start flagged 3.2e-9]
     simulate $settings
     set table [waveform::read [file join $::env(SIGNOFF_DIR) trip.dat]]
-    return [trip_points $table $ramp_start $bottom]
+    set until [expr {min($bottom, [lindex [waveform::column $table 0] end] - 1e-9)}]
+    set crossings [trip_crossings $table $ramp_start $until]
+    lassign [settled $table] difference ratio
+    set trips {}
+    set quiet {}
+    set flagged {}
+    foreach pair $crossings {
+        lassign $pair before after
+        lappend trips [rail_trip [expr {0.5 * ($before + $after)}] $difference $ratio]
+        lappend quiet [rail_trip $before $difference $ratio]
+        lappend flagged [rail_trip $after $difference $ratio]
+    }
+    return [dict create trips $trips span [list [tcl::mathfunc::max {*}$quiet] [tcl::mathfunc::min {*}$flagged]] \
+        model [reference_model $table]]
 }
 
 # Rail-referred trip point of each comparator, in volts, from a ramp run
@@ -306,19 +383,222 @@ proc detector::trip_run {settings} {
 proc detector::trip_points {table from until} {
     lassign [settled $table] difference ratio
     set trips {}
-    for {set comparator 0} {$comparator < 4} {incr comparator} {
-        set edges {}
-        for {set cycle 0} {[edge $comparator $cycle] <= $until} {incr cycle} {
-            set at [edge $comparator $cycle]
-            if {$at < $from} continue
-            lappend edges [list [decision $table $comparator $at] [input_difference $table $at]]
-        }
-        if {[catch {threshold $edges} value]} {
-            error "$value (comparator $comparator)"
-        }
-        lappend trips [rail_trip $value $difference $ratio]
+    foreach pair [trip_crossings $table $from $until] {
+        lappend trips [rail_trip [expr {0.5 * ([lindex $pair 0] + [lindex $pair 1])}] $difference $ratio]
     }
     return $trips
+}
+
+# Input differences at the last quiet and the first flagging edge of each
+# comparator.
+proc detector::trip_crossings {table from until} {
+    set crossings {}
+    for {set comparator 0} {$comparator < 4} {incr comparator} {
+        if {[catch {crossing [edges $table $comparator $from $until] 0} pair]} {
+            error "$pair (comparator $comparator)"
+        }
+        lappend crossings $pair
+    }
+    return $crossings
+}
+
+# Decision and input difference at each sampling edge of one comparator
+# from the time from to the time until.
+proc detector::edges {table comparator from until} {
+    set pairs {}
+    for {set cycle 0} {[edge $comparator $cycle] <= $until} {incr cycle} {
+        set at [edge $comparator $cycle]
+        if {$at < $from} continue
+        lappend pairs [list [decision $table $comparator $at] [input_difference $table $at]]
+    }
+    return $pairs
+}
+
+# Model of REF referred to the rail, fitted to a run that starts settled:
+# a share of the rail's change at once, through the divider, and the rest
+# through the filter of one time constant. Returns the two shares, the time
+# constant, REF over FAST_UV and the rail, both settled.
+proc detector::reference_model {table} {
+    set times [waveform::column $table 0]
+    lassign [levels $table] rail_settled reference_settled tap_settled
+    set scale [expr {$reference_settled / $rail_settled}]
+    set step 0.1e-9
+    set end [lindex $times end]
+    set rail {}
+    set reference {}
+    set rail_column [waveform::column $table 5]
+    set reference_column [waveform::column $table 6]
+    for {set time 0.0} {$time <= $end} {set time [expr {$time + $step}]} {
+        lappend rail [expr {[interpolate $times $rail_column $time] - $rail_settled}]
+        lappend reference [expr {([interpolate $times $reference_column $time] - $reference_settled) / $scale}]
+    }
+    if {[tcl::mathfunc::max {*}[lmap change $rail {expr {abs($change)}}]] < 1e-3} {
+        error "detector: the rail did not move enough to fit REF"
+    }
+    set best {}
+    for {set tau 20e-9} {$tau < 400e-9} {set tau [expr {$tau * 1.05}]} {
+        set filtered 0.0
+        set lagging {}
+        set across 0.0
+        set square 0.0
+        foreach change $rail value $reference {
+            set lag [expr {$change - $filtered}]
+            set across [expr {$across + ($value - $filtered) * $lag}]
+            set square [expr {$square + $lag * $lag}]
+            lappend lagging $filtered
+            set filtered [expr {$filtered + $step * $lag / $tau}]
+        }
+        if {$square <= 0.0} continue
+        set direct [expr {$across / $square}]
+        set residual 0.0
+        foreach change $rail value $reference filtered $lagging {
+            set residual [expr {$residual + ($value - $filtered - $direct * ($change - $filtered)) ** 2}]
+        }
+        if {$best eq {} || $residual < [lindex $best 0]} {
+            set best [list $residual $direct $tau]
+        }
+    }
+    lassign $best residual direct tau
+    if {$direct < 0.0 || $direct >= 0.5} {
+        error "detector: REF fits no filter ([format %.3g $direct] of the rail at once)"
+    }
+    set slow [expr {1.0 - $direct}]
+    return [list $direct $slow $tau [expr {$reference_settled / $tap_settled}] $rail_settled]
+}
+
+# ---------------------------------------------------------------------------
+# Threshold history
+# ---------------------------------------------------------------------------
+# Profile of the history run, as time and input difference referred to the
+# rail (negative below the settled difference), from the span of the trip
+# run. The input falls quickly to just above the span and slowly through it
+# (quiet history), on to below it and holds for a cycle (flagging history),
+# and then rises slowly through the span and on past it. Returns the
+# profile, the time at which the input turns and the time at which it
+# starts to rise.
+proc detector::history_profile {top low} {
+    variable history_start
+    variable history_fast
+    variable history_rate
+    variable history_lead
+    variable history_margin
+    variable history_dip
+    variable history_hold
+    variable history_reach
+    if {!($top > $low) || $top >= 0.0} {
+        error "detector: the trip run's span from [format %.4g $top] to [format %.4g $low] V places no threshold"
+    }
+    set high [expr {$top + $history_margin + $history_lead}]
+    set floor [expr {$low - $history_margin}]
+    set deep [expr {$floor - $history_dip}]
+    set peak [expr {$top + $history_reach}]
+    set time $history_start
+    set profile [list 0.0 0.0 $time 0.0]
+    lappend profile [set time [expr {$time - $high / $history_fast}]] $high
+    lappend profile [set time [expr {$time + ($high - $floor) / $history_rate}]] $floor
+    lappend profile [set time [expr {$time + ($floor - $deep) / $history_fast}]] $deep
+    set turn $time
+    lappend profile [set time [expr {$time + $history_hold}]] $deep
+    set rise $time
+    lappend profile [set time [expr {$time + ($peak - $deep) / $history_rate}]] $peak
+    return [list $profile $turn $rise]
+}
+
+# Rail depth that moves the input difference along profile, on a grid of
+# step, by the model of reference_model. Returns time and depth pairs for
+# rail_load, starting at the first change.
+proc detector::history_rail {profile model step} {
+    lassign $model direct slow tau beta
+    set times [lmap {time value} $profile {set time}]
+    set values [lmap {time value} $profile {set value}]
+    set end [lindex $times end]
+    set filtered 0.0
+    set rail {}
+    set started 0
+    for {set time 0.0} {$time <= $end + 0.5 * $step} {set time [expr {$time + $step}]} {
+        set difference [interpolate $times $values [expr {min($time, $end)}]]
+        set change [expr {($difference + $beta * $slow * $filtered) / (1.0 - $beta * $direct)}]
+        if {!$started && $difference != 0.0} {
+            set started 1
+            lappend rail [expr {$time - $step}] 0.0
+        }
+        if {$started} {
+            lappend rail $time [expr {-$change}]
+        }
+        set filtered [expr {$filtered + $step * ($change - $filtered) / $tau}]
+    }
+    return $rail
+}
+
+proc detector::interpolate {times values at} {
+    set index [lsearch -sorted -real -bisect $times $at]
+    if {$index < 0} {
+        return [lindex $values 0]
+    }
+    if {$index >= [llength $times] - 1} {
+        return [lindex $values end]
+    }
+    set t0 [lindex $times $index]
+    set t1 [lindex $times [expr {$index + 1}]]
+    set v0 [lindex $values $index]
+    set v1 [lindex $values [expr {$index + 1}]]
+    return [expr {$t1 > $t0 ? $v0 + ($v1 - $v0) * ($at - $t0) / ($t1 - $t0) : $v1}]
+}
+
+# Threshold after the flagging history less threshold after the quiet one,
+# for each comparator, referred to the rail in volts. Quiet edges are read
+# up to rise and flagging ones from turn on.
+proc detector::history_points {table turn rise} {
+    lassign [settled $table] difference ratio
+    set until [expr {[lindex [waveform::column $table 0] end] - 1e-9}]
+    set shifts {}
+    for {set comparator 0} {$comparator < 4} {incr comparator} {
+        if {[catch {
+            set quiet [threshold [edges $table $comparator 0.0 [expr {min($rise, $until)}]]]
+            set active [release [edges $table $comparator $turn $until]]
+        } message]} {
+            error "$message (comparator $comparator)"
+        }
+        lappend shifts [expr {[rail_trip $active $difference $ratio] - [rail_trip $quiet $difference $ratio]}]
+    }
+    return $shifts
+}
+
+# The value of largest magnitude, with its sign.
+proc detector::worst {values} {
+    if {[llength $values] == 0} {
+        error "detector: no values to take the worst of"
+    }
+    set worst [lindex $values 0]
+    foreach value $values {
+        if {![string is double -strict $value]} {
+            error "detector: '$value' is no number"
+        }
+        if {abs($value) > abs($worst)} {
+            set worst $value
+        }
+    }
+    return $worst
+}
+
+# One run on the same sample and codes as the trip run, from a settled rail.
+# It ends a cycle after every comparator has stopped flagging.
+proc detector::history_run {settings span model} {
+    lassign [history_profile {*}$span] profile turn rise
+    set depth [history_rail $profile $model 0.25e-9]
+    set settled [lindex $model 4]
+    dict set settings name history
+    dict set settings title "threshold history"
+    dict set settings load [rail_load $depth [dict get $settings decap]]
+    # The pwl of a B source runs on straight past its ends, so the target is
+    # held flat a second either side.
+    set target [concat {*}[lmap {time value} $depth {list $time [expr {$settled - $value}]}]]
+    dict set settings servo [concat -1.0 [lindex $target 1] $target 1.0 [lindex $target end]]
+    dict set settings stop [expr {[lindex $profile end-1] + 1.2e-9}]
+    dict set settings halt [list $rise released 3.2e-9]
+    simulate $settings
+    set table [waveform::read [file join $::env(SIGNOFF_DIR) history.dat]]
+    return [history_points $table $turn $rise]
 }
 
 # FAST_UV - REF over the 20 ps before the edge.
@@ -333,6 +613,12 @@ proc detector::input_difference {table at} {
 # Input difference and FAST_UV's fraction of the rail at the operating
 # point, before the first clock edge.
 proc detector::settled {table} {
+    lassign [levels $table] rail reference tap
+    return [list [expr {$tap - $reference}] [expr {$tap / $rail}]]
+}
+
+# Rail, REF and FAST_UV at the operating point.
+proc detector::levels {table} {
     set times [waveform::column $table 0]
     set rail [waveform::average $times [waveform::column $table 5] 0.0 0.3e-9]
     set reference [waveform::average $times [waveform::column $table 6] 0.0 0.3e-9]
@@ -340,7 +626,7 @@ proc detector::settled {table} {
     if {$rail <= 0.0} {
         error "detector: the rail stands at [format %.4g $rail] V before the ramp"
     }
-    return [list [expr {$tap - $reference}] [expr {$tap / $rail}]]
+    return [list $rail $reference $tap]
 }
 
 proc detector::main {} {
@@ -358,9 +644,17 @@ proc detector::main {} {
     # trip point at the corner, same sample
     dict set corner codes $codes
     dict set corner vref 0
-    foreach trip [trip_run $corner] {
-        puts [format "trip_mv = %.3f" [expr {1e3 * $trip}]]
+    set trip [trip_run $corner]
+    foreach value [dict get $trip trips] {
+        puts [format "trip_mv = %.3f" [expr {1e3 * $value}]]
     }
+
+    # threshold history, same sample and codes
+    set shifts [history_run $corner [dict get $trip span] [dict get $trip model]]
+    foreach shift $shifts index {0 1 2 3} {
+        puts [format "history%d_mv = %.3f" $index [expr {1e3 * $shift}]]
+    }
+    puts [format "history_mv = %.3f" [expr {1e3 * [worst $shifts]}]]
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "detector_bench.tcl"} {

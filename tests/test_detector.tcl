@@ -196,4 +196,180 @@ test trip-points-garbled "a table without the tap columns fails" -body {
     detector::trip_points $table 2e-9 48e-9
 } -returnCodes error -match glob -result {*no column*}
 
+# ---------------------------------------------------------------------------
+# Threshold history
+# ---------------------------------------------------------------------------
+# A history run in small, on a 0.1 ns grid: REF held at 0.7280 V and
+# FAST_UV at 0.607 of the rail, so the input difference referred to the
+# rail is the rail's own change. The rail falls to -19.6 mV by 6 ns, on at
+# 0.04 mV/ns to -21.2 mV, steps to -21.9 mV and holds for 4 ns, and rises
+# at 0.04 mV/ns to -19.1 mV, so each comparator's edges lie 0.08 mV apart.
+# Comparator c flags at an edge where the input lies below trips c, or
+# below trips c plus shifts c when its previous decision flagged, and its
+# output follows 0.3 ns after the edge.
+proc history_profile {} {
+    list 0.0 0.0 2e-9 0.0 6e-9 -19.6e-3 46e-9 -21.2e-3 46.5e-9 -21.9e-3 50.5e-9 -21.9e-3 120.5e-9 -19.1e-3
+}
+
+proc history_table {trips shifts {end 122e-9}} {
+    set profile [history_profile]
+    set times [lmap {time value} $profile {set time}]
+    set values [lmap {time value} $profile {set value}]
+    set count [expr {int(round($end / 1e-10))}]
+    set outputs {}
+    for {set c 0} {$c < 4} {incr c} {
+        set levels {}
+        set flag 0
+        for {set at [expr {0.5e-9 * (1 + $c)}]} {$at <= $end} {set at [expr {$at + 2e-9}]} {
+            set threshold [expr {-[lindex $trips $c] + ($flag ? [lindex $shifts $c] : 0.0)}]
+            set flag [expr {[detector::interpolate $times $values $at] < $threshold}]
+            lappend levels [expr {$at + 0.3e-9}] $flag
+        }
+        lappend outputs $levels
+    }
+    set columns [lrepeat 8 {}]
+    for {set i 0} {$i <= $count} {incr i} {
+        set time [expr {$i * 1e-10}]
+        set rail [expr {1.2 + [detector::interpolate $times $values $time]}]
+        set row [list $time]
+        foreach levels $outputs {
+            set output 0.0
+            foreach {from flag} $levels {
+                if {$from > $time} break
+                set output [expr {$flag ? $rail : 0.0}]
+            }
+            lappend row $output
+        }
+        lappend row $rail 0.7280 [expr {0.607 * $rail}]
+        for {set c 0} {$c < 8} {incr c} {
+            lset columns $c end+1 [lindex $row $c]
+        }
+    }
+    dict create names {} columns $columns
+}
+
+# Shifts found, in mV, against the expected ones, within 0.1 mV.
+proc shifts_near {trips shifts} {
+    set found [detector::history_points [history_table $trips $shifts] 46.5e-9 50.5e-9]
+    lmap shift $shifts value $found {
+        expr {abs($value - $shift) < 0.1e-3 ? "ok" : [format %.3f [expr {$value * 1e3}]]}
+    }
+}
+
+test history-known "known shifts are recovered within 0.1 mV" -body {
+    shifts_near {20.0e-3 20.3e-3 20.6e-3 20.9e-3} {0.3e-3 -0.2e-3 0.5e-3 0.0}
+} -result {ok ok ok ok}
+
+test history-sign "a shift up reads positive and a shift down negative" -body {
+    set up [detector::history_points [history_table {20.2e-3 20.4e-3 20.6e-3 20.8e-3} {0.4e-3 0.4e-3 0.4e-3 0.4e-3}] 46.5e-9 50.5e-9]
+    set down [detector::history_points [history_table {20.2e-3 20.4e-3 20.6e-3 20.8e-3} {-0.4e-3 -0.4e-3 -0.4e-3 -0.4e-3}] 46.5e-9 50.5e-9]
+    list [lmap value $up {expr {$value > 0.3e-3}}] [lmap value $down {expr {$value < -0.3e-3}}]
+} -result {{1 1 1 1} {1 1 1 1}}
+
+test history-worst "the worst shift is picked with its sign from a run" -body {
+    set trips {20.0e-3 20.3e-3 20.6e-3 20.9e-3}
+    set first [detector::worst [detector::history_points [history_table $trips {0.1e-3 0.6e-3 -0.3e-3 0.0}] 46.5e-9 50.5e-9]]
+    set second [detector::worst [detector::history_points [history_table $trips {0.0 -0.6e-3 0.3e-3 0.1e-3}] 46.5e-9 50.5e-9]]
+    list [expr {abs($first - 0.6e-3) < 0.1e-3}] [expr {abs($second + 0.6e-3) < 0.1e-3}]
+} -result {1 1}
+
+test history-stuck "a rising side that never releases fails and names the comparator" -body {
+    detector::history_points [history_table {20.0e-3 20.3e-3 20.6e-3 20.9e-3} {0.0 0.0 5e-3 0.0}] 46.5e-9 50.5e-9
+} -returnCodes error -match glob -result {*never stops flagging*comparator 2*}
+
+test history-missing "a run that ends before the rising side fails" -body {
+    detector::history_points [history_table {20.0e-3 20.3e-3 20.6e-3 20.9e-3} {0.0 0.0 0.0 0.0} 48e-9] 46.5e-9 50.5e-9
+} -returnCodes error -match glob -result {*too few sampling edges*comparator 0*}
+
+test history-unflagged "a comparator still quiet when the input turns fails" -body {
+    detector::history_points [history_table {20.0e-3 20.3e-3 20.6e-3 23.0e-3} {0.0 0.0 0.0 0.0}] 46.5e-9 50.5e-9
+} -returnCodes error -match glob -result {*never flags*comparator 3*}
+
+test history-garbled "a table without the tap columns fails" -body {
+    set table [history_table {20.0e-3 20.3e-3 20.6e-3 20.9e-3} {0.0 0.0 0.0 0.0} 30e-9]
+    dict set table columns [lrange [dict get $table columns] 0 5]
+    detector::history_points $table 46.5e-9 50.5e-9
+} -returnCodes error -match glob -result {*no column*}
+
+test release-known "the rising threshold lies halfway between the last flagging and first quiet edge" -body {
+    detector::release {{1 -3e-3} {1 -2e-3} {0 -1e-3} {1 -0.5e-3}}
+} -result -0.0015
+
+test release-quiet-start "a rising side that opens quiet fails" -body {
+    detector::release {{0 -3e-3} {1 -2e-3} {0 -1e-3}}
+} -returnCodes error -match glob -result {*does not flag undershoot at the start*}
+
+test worst-orders "the worst value keeps its sign in either order" -body {
+    lmap values {{0.2e-3 -0.7e-3 0.5e-3 0.1e-3} {0.1e-3 0.5e-3 -0.7e-3 0.2e-3} {0.7e-3 -0.5e-3} {-0.5e-3 0.7e-3}} {
+        format %.1f [expr {1e3 * [detector::worst $values]}]
+    }
+} -result {-0.7 -0.7 0.7 0.7}
+
+test worst-empty "no values fail" -body {
+    detector::worst {}
+} -returnCodes error -match glob -result {*no values*}
+
+test worst-garbled "a value that is no number fails" -body {
+    detector::worst {0.1e-3 nan-ish}
+} -returnCodes error -match glob -result {*no number*}
+
+# ---------------------------------------------------------------------------
+# History run design
+# ---------------------------------------------------------------------------
+# REF referred to the rail takes 8% of a rail ramp at once and the rest
+# through an 80 ns filter.
+proc reference_table {direct tau} {
+    set columns [lrepeat 8 {}]
+    set filtered 0.0
+    for {set i 0} {$i <= 2500} {incr i} {
+        set time [expr {$i * 1e-11}]
+        set change [expr {-1.5e6 * max(0.0, $time - 2e-9)}]
+        set reference [expr {0.7280 * (1.0 + ($direct * $change + (1.0 - $direct) * $filtered) / 1.2)}]
+        set row [list $time 0.0 0.0 0.0 0.0 [expr {1.2 + $change}] $reference [expr {0.607 * (1.2 + $change)}]]
+        for {set c 0} {$c < 8} {incr c} {
+            lset columns $c end+1 [lindex $row $c]
+        }
+        set filtered [expr {$filtered + 1e-11 * ($change - $filtered) / $tau}]
+    }
+    dict create names {} columns $columns
+}
+
+test reference-model "REF's share at once and its filter are recovered" -body {
+    lassign [detector::reference_model [reference_table 0.08 80e-9]] direct slow tau beta rail
+    list [expr {abs($direct - 0.08) < 0.01}] [expr {abs($tau / 80e-9 - 1.0) < 0.1}] \
+        [expr {abs($beta - 0.7280 / 0.7284) < 1e-6}] [expr {abs($rail - 1.2) < 1e-9}]
+} -result {1 1 1 1}
+
+test reference-model-flat "a rail that never moves fails" -body {
+    set table [reference_table 0.08 80e-9]
+    set columns [dict get $table columns]
+    lset columns 5 [lrepeat [llength [lindex $columns 5]] 1.2]
+    lset columns 6 [lrepeat [llength [lindex $columns 6]] 0.7280]
+    detector::reference_model [dict replace $table columns $columns]
+} -returnCodes error -match glob -result {*did not move enough*}
+
+# The designed rail, put back through the model, gives back the input
+# profile.
+test history-rail "the rail of the history run moves the modelled input along its profile" -body {
+    set model {0.08 0.92 80e-9 0.98 1.2}
+    lassign [detector::history_profile -19.5e-3 -22.0e-3] profile turn rise
+    set rail [detector::history_rail $profile $model 0.25e-9]
+    set filtered 0.0
+    set worst 0.0
+    set times [lmap {time value} $profile {set time}]
+    set values [lmap {time value} $profile {set value}]
+    set previous 0.0
+    foreach {time depth} $rail {
+        set change [expr {-$depth}]
+        set input [expr {$change - 0.98 * (0.08 * $change + 0.92 * $filtered)}]
+        set worst [expr {max($worst, abs($input - [detector::interpolate $times $values $time]))}]
+        set filtered [expr {$filtered + 0.25e-9 * ($change - $filtered) / 80e-9}]
+    }
+    list [expr {$worst < 0.05e-3}] [expr {$turn < $rise}]
+} -result {1 1}
+
+test history-profile-span "a span whose ends are out of order fails" -body {
+    detector::history_profile -22.0e-3 -19.5e-3
+} -returnCodes error -match glob -result {*places no threshold*}
+
 cleanupTests
