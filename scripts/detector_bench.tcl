@@ -37,6 +37,11 @@ namespace eval detector {
     variable history_hold   2.0e-9
     variable history_reach  3.0e-3
 
+    # Near its threshold at ss_cold a comparator's output crosses half the
+    # rail up to 1.5 ns after the edge, so the history run reads it 2.4 ns
+    # after, before the next decision can reach it.
+    variable history_read   2.4e-9
+
     # package loop of package.inc, rail and return together
     variable loop_inductance 4e-9
     variable loop_resistance 0.2
@@ -127,12 +132,12 @@ proc detector::rail_trip {threshold settled ratio} {
 # Reading the bench
 # ---------------------------------------------------------------------------
 # Decision of a comparator at the sampling edge at time edge: its latched
-# output one nanosecond later, against half the rail.
-proc detector::decision {table comparator edge} {
+# output read later (one nanosecond unless given), against half the rail.
+proc detector::decision {table comparator edge {read 1e-9}} {
     set times [waveform::column $table 0]
     set output [waveform::column $table [expr {1 + $comparator}]]
     set rail [waveform::column $table 5]
-    set at [expr {$edge + 1e-9}]
+    set at [expr {$edge + $read}]
     set level [waveform::average $times $output [expr {$at - 20e-12}] $at]
     set supply [waveform::average $times $rail [expr {$at - 20e-12}] $at]
     return [expr {$level > 0.5 * $supply}]
@@ -403,13 +408,13 @@ proc detector::trip_crossings {table from until} {
 }
 
 # Decision and input difference at each sampling edge of one comparator
-# from the time from to the time until.
-proc detector::edges {table comparator from until} {
+# from the time from to the time until, the decision read as decision does.
+proc detector::edges {table comparator from until {read 1e-9}} {
     set pairs {}
     for {set cycle 0} {[edge $comparator $cycle] <= $until} {incr cycle} {
         set at [edge $comparator $cycle]
         if {$at < $from} continue
-        lappend pairs [list [decision $table $comparator $at] [input_difference $table $at]]
+        lappend pairs [list [decision $table $comparator $at $read] [input_difference $table $at]]
     }
     return $pairs
 }
@@ -549,13 +554,14 @@ proc detector::interpolate {times values at} {
 # for each comparator, referred to the rail in volts. Quiet edges are read
 # up to rise and flagging ones from turn on.
 proc detector::history_points {table turn rise} {
+    variable history_read
     lassign [settled $table] difference ratio
-    set until [expr {[lindex [waveform::column $table 0] end] - 1e-9}]
+    set until [expr {[lindex [waveform::column $table 0] end] - $history_read}]
     set shifts {}
     for {set comparator 0} {$comparator < 4} {incr comparator} {
         if {[catch {
-            set quiet [threshold [edges $table $comparator 0.0 [expr {min($rise, $until)}]]]
-            set active [release [edges $table $comparator $turn $until]]
+            set quiet [threshold [edges $table $comparator 0.0 [expr {min($rise, $until)}] $history_read]]
+            set active [release [edges $table $comparator $turn $until $history_read]]
         } message]} {
             error "$message (comparator $comparator)"
         }

@@ -206,12 +206,12 @@ test trip-points-garbled "a table without the tap columns fails" -body {
 # at 0.04 mV/ns to -19.1 mV, so each comparator's edges lie 0.08 mV apart.
 # Comparator c flags at an edge where the input lies below trips c, or
 # below trips c plus shifts c when its previous decision flagged, and its
-# output follows 0.3 ns after the edge.
+# output follows delay after the edge.
 proc history_profile {} {
     list 0.0 0.0 2e-9 0.0 6e-9 -19.6e-3 46e-9 -21.2e-3 46.5e-9 -21.9e-3 50.5e-9 -21.9e-3 120.5e-9 -19.1e-3
 }
 
-proc history_table {trips shifts {end 122e-9}} {
+proc history_table {trips shifts {end 122e-9} {delay 0.8e-9}} {
     set profile [history_profile]
     set times [lmap {time value} $profile {set time}]
     set values [lmap {time value} $profile {set value}]
@@ -223,7 +223,7 @@ proc history_table {trips shifts {end 122e-9}} {
         for {set at [expr {0.5e-9 * (1 + $c)}]} {$at <= $end} {set at [expr {$at + 2e-9}]} {
             set threshold [expr {-[lindex $trips $c] + ($flag ? [lindex $shifts $c] : 0.0)}]
             set flag [expr {[detector::interpolate $times $values $at] < $threshold}]
-            lappend levels [expr {$at + 0.3e-9}] $flag
+            lappend levels [expr {$at + $delay}] $flag
         }
         lappend outputs $levels
     }
@@ -259,6 +259,14 @@ proc shifts_near {trips shifts} {
 test history-known "known shifts are recovered within 0.1 mV" -body {
     shifts_near {20.0e-3 20.3e-3 20.6e-3 20.9e-3} {0.3e-3 -0.2e-3 0.5e-3 0.0}
 } -result {ok ok ok ok}
+
+# A decision that reaches the output 1.4 ns after its edge, as near the
+# threshold at ss_cold, is still read at its own edge.
+test history-slow-output "late outputs are read at their own edges" -body {
+    set trips {20.0e-3 20.3e-3 20.6e-3 20.9e-3}
+    set found [detector::history_points [history_table $trips {0.3e-3 -0.2e-3 0.5e-3 0.0} 122e-9 1.4e-9] 46.5e-9 50.5e-9]
+    lmap shift {0.3e-3 -0.2e-3 0.5e-3 0.0} value $found {expr {abs($value - $shift) < 0.1e-3}}
+} -result {1 1 1 1}
 
 test history-sign "a shift up reads positive and a shift down negative" -body {
     set up [detector::history_points [history_table {20.2e-3 20.4e-3 20.6e-3 20.8e-3} {0.4e-3 0.4e-3 0.4e-3 0.4e-3}] 46.5e-9 50.5e-9]
