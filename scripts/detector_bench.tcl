@@ -31,7 +31,7 @@ namespace eval detector {
     variable history_start  1.0e-9
     variable history_fast   2e6
     variable history_rate   0.3e6
-    variable history_lead   1.0e-3
+    variable history_lead   1.5e-3
     variable history_margin 0.4e-3
     variable history_dip    1.0e-3
     variable history_hold   2.0e-9
@@ -39,7 +39,8 @@ namespace eval detector {
 
     # Near its threshold at ss_cold a comparator's output crosses half the
     # rail up to 1.5 ns after the edge, so the history run reads it 2.4 ns
-    # after, before the next decision can reach it.
+    # after, before the next decision can reach it. The trip run keeps its
+    # read at 1 ns, so its figures stand as they were.
     variable history_read   2.4e-9
 
     # package loop of package.inc, rail and return together
@@ -352,6 +353,7 @@ proc detector::trim_run {settings reference codes shift} {
 # points, the span of rail-referred input differences that brackets them
 # (highest quiet edge, lowest flagging edge) and the model of REF.
 proc detector::trip_run {settings} {
+    variable history_read
     variable ramp_start
     variable approach
     variable fast_slope
@@ -367,15 +369,19 @@ proc detector::trip_run {settings} {
     dict set settings halt [list $ramp_start flagged 3.2e-9]
     simulate $settings
     set table [waveform::read [file join $::env(SIGNOFF_DIR) trip.dat]]
-    set until [expr {min($bottom, [lindex [waveform::column $table 0] end] - 1e-9)}]
-    set crossings [trip_crossings $table $ramp_start $until]
+    set end [lindex [waveform::column $table 0] end]
     lassign [settled $table] difference ratio
     set trips {}
-    set quiet {}
-    set flagged {}
-    foreach pair $crossings {
+    foreach pair [trip_crossings $table $ramp_start [expr {min($bottom, $end - 1e-9)}]] {
         lassign $pair before after
         lappend trips [rail_trip [expr {0.5 * ($before + $after)}] $difference $ratio]
+    }
+
+    # span for the history run, from decisions read as that run reads them
+    set quiet {}
+    set flagged {}
+    foreach pair [trip_crossings $table $ramp_start [expr {min($bottom, $end - $history_read)}] $history_read] {
+        lassign $pair before after
         lappend quiet [rail_trip $before $difference $ratio]
         lappend flagged [rail_trip $after $difference $ratio]
     }
@@ -395,11 +401,11 @@ proc detector::trip_points {table from until} {
 }
 
 # Input differences at the last quiet and the first flagging edge of each
-# comparator.
-proc detector::trip_crossings {table from until} {
+# comparator, with decisions read as decision does.
+proc detector::trip_crossings {table from until {read 1e-9}} {
     set crossings {}
     for {set comparator 0} {$comparator < 4} {incr comparator} {
-        if {[catch {crossing [edges $table $comparator $from $until] 0} pair]} {
+        if {[catch {crossing [edges $table $comparator $from $until $read] 0} pair]} {
             error "$pair (comparator $comparator)"
         }
         lappend crossings $pair
