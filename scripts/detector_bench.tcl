@@ -558,20 +558,28 @@ proc detector::interpolate {times values at} {
 
 # Threshold after the flagging history less threshold after the quiet one,
 # for each comparator, referred to the rail in volts. Quiet edges are read
-# up to rise and flagging ones from turn on.
-proc detector::history_points {table turn rise} {
+# up to rise and flagging ones from turn on. Where steps names a variable,
+# it is set to each shift's resolution: half the input step across the two
+# crossings, referred to the rail.
+proc detector::history_points {table turn rise {steps ""}} {
     variable history_read
+    if {$steps ne ""} {
+        upvar 1 $steps resolution
+    }
     lassign [settled $table] difference ratio
     set until [expr {[lindex [waveform::column $table 0] end] - $history_read}]
     set shifts {}
+    set resolution {}
     for {set comparator 0} {$comparator < 4} {incr comparator} {
         if {[catch {
-            set quiet [threshold [edges $table $comparator 0.0 [expr {min($rise, $until)}] $history_read]]
-            set active [release [edges $table $comparator $turn $until $history_read]]
+            lassign [crossing [edges $table $comparator 0.0 [expr {min($rise, $until)}] $history_read] 0] quiet flagged
+            lassign [crossing [edges $table $comparator $turn $until $history_read] 1] held released
         } message]} {
             error "$message (comparator $comparator)"
         }
-        lappend shifts [expr {[rail_trip $active $difference $ratio] - [rail_trip $quiet $difference $ratio]}]
+        set shift [expr {0.5 * ($held + $released - $quiet - $flagged)}]
+        lappend shifts [expr {[rail_trip $shift 0.0 $ratio]}]
+        lappend resolution [expr {0.5 * ($quiet - $flagged + $released - $held) / $ratio}]
     }
     return $shifts
 }
@@ -594,7 +602,8 @@ proc detector::worst {values} {
 }
 
 # One run on the same sample and codes as the trip run, from a settled rail.
-# It ends a cycle after every comparator has stopped flagging.
+# It ends a cycle after every comparator has stopped flagging. Returns the
+# shifts and their resolutions, as history_points gives them.
 proc detector::history_run {settings span model} {
     lassign [history_profile {*}$span] profile turn rise
     set depth [history_rail $profile $model 0.25e-9]
@@ -610,7 +619,8 @@ proc detector::history_run {settings span model} {
     dict set settings halt [list $rise released 3.2e-9]
     simulate $settings
     set table [waveform::read [file join $::env(SIGNOFF_DIR) history.dat]]
-    return [history_points $table $turn $rise]
+    set shifts [history_points $table $turn $rise steps]
+    return [list $shifts $steps]
 }
 
 # FAST_UV - REF over the 20 ps before the edge.
@@ -662,11 +672,12 @@ proc detector::main {} {
     }
 
     # threshold history, same sample and codes
-    set shifts [history_run $corner [dict get $trip span] [dict get $trip model]]
+    lassign [history_run $corner [dict get $trip span] [dict get $trip model]] shifts steps
     foreach shift $shifts index {0 1 2 3} {
         puts [format "history%d_mv = %.3f" $index [expr {1e3 * $shift}]]
     }
     puts [format "history_mv = %.3f" [expr {1e3 * [worst $shifts]}]]
+    puts [format "history_step_mv = %.3f" [expr {1e3 * [tcl::mathfunc::max {*}$steps]}]]
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "detector_bench.tcl"} {

@@ -268,6 +268,13 @@ test history-slow-output "late outputs are read at their own edges" -body {
     lmap shift {0.3e-3 -0.2e-3 0.5e-3 0.0} value $found {expr {abs($value - $shift) < 0.1e-3}}
 } -result {1 1 1 1}
 
+# The comparators' edges lie 0.08 mV apart on both sides, so each shift is
+# known to half of 0.16 mV.
+test history-resolution "each shift's resolution is half its two input steps" -body {
+    detector::history_points [history_table {20.0e-3 20.3e-3 20.6e-3 20.9e-3} {0.3e-3 -0.2e-3 0.5e-3 0.0}] 46.5e-9 50.5e-9 steps
+    lmap step $steps {format %.3f [expr {1e3 * $step}]}
+} -result {0.080 0.080 0.080 0.080}
+
 test history-sign "a shift up reads positive and a shift down negative" -body {
     set up [detector::history_points [history_table {20.2e-3 20.4e-3 20.6e-3 20.8e-3} {0.4e-3 0.4e-3 0.4e-3 0.4e-3}] 46.5e-9 50.5e-9]
     set down [detector::history_points [history_table {20.2e-3 20.4e-3 20.6e-3 20.8e-3} {-0.4e-3 -0.4e-3 -0.4e-3 -0.4e-3}] 46.5e-9 50.5e-9]
