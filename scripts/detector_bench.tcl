@@ -39,9 +39,14 @@ namespace eval detector {
 
     # Near its threshold at ss_cold a comparator's output crosses half the
     # rail up to 1.5 ns after the edge, so the history run reads it 2.4 ns
-    # after, before the next decision can reach it. The trip run keeps its
-    # read at 1 ns, so its figures stand as they were.
+    # after, before the next decision can reach it.
     variable history_read   2.4e-9
+
+    # Decisions are read just before the comparator's next edge on the same
+    # phase, because near its threshold the drawn latch at ss_cold and
+    # ss_hot takes more than 1 ns to bring its output to half the rail, and
+    # a read at 1 ns took such a decision for the one before.
+    variable read_delay 1.9e-9
 
     # package loop of package.inc, rail and return together
     variable loop_inductance 4e-9
@@ -133,8 +138,12 @@ proc detector::rail_trip {threshold settled ratio} {
 # Reading the bench
 # ---------------------------------------------------------------------------
 # Decision of a comparator at the sampling edge at time edge: its latched
-# output read later (one nanosecond unless given), against half the rail.
-proc detector::decision {table comparator edge {read 1e-9}} {
+# output read later (read_delay unless given), against half the rail.
+proc detector::decision {table comparator edge {read {}}} {
+    variable read_delay
+    if {$read eq {}} {
+        set read $read_delay
+    }
     set times [waveform::column $table 0]
     set output [waveform::column $table [expr {1 + $comparator}]]
     set rail [waveform::column $table 5]
@@ -321,12 +330,13 @@ proc detector::read_reference {settings} {
 
 proc detector::trim_run {settings reference codes shift} {
     variable majority
+    variable read_delay
     variable runs
     dict set settings name "trim$runs"
     dict set settings title "trim search, codes $codes"
     dict set settings codes $codes
     dict set settings vref [expr {$reference + $shift}]
-    dict set settings stop [expr {[edge 3 [expr {$majority + 1}]] + 1.2e-9}]
+    dict set settings stop [expr {[edge 3 [expr {$majority + 1}]] + $read_delay + 0.2e-9}]
     # Only the latched decisions are read, so the time step may be long
     # between clock edges; the trip run keeps 10 ps for its input reads.
     dict set settings step 50e-12
@@ -354,6 +364,7 @@ proc detector::trim_run {settings reference codes shift} {
 # (highest quiet edge, lowest flagging edge) and the model of REF.
 proc detector::trip_run {settings} {
     variable history_read
+    variable read_delay
     variable ramp_start
     variable approach
     variable fast_slope
@@ -372,7 +383,7 @@ proc detector::trip_run {settings} {
     set end [lindex [waveform::column $table 0] end]
     lassign [settled $table] difference ratio
     set trips {}
-    foreach pair [trip_crossings $table $ramp_start [expr {min($bottom, $end - 1e-9)}]] {
+    foreach pair [trip_crossings $table $ramp_start [expr {min($bottom, $end - $read_delay)}]] {
         lassign $pair before after
         lappend trips [rail_trip [expr {0.5 * ($before + $after)}] $difference $ratio]
     }
@@ -402,7 +413,7 @@ proc detector::trip_points {table from until} {
 
 # Input differences at the last quiet and the first flagging edge of each
 # comparator, with decisions read as decision does.
-proc detector::trip_crossings {table from until {read 1e-9}} {
+proc detector::trip_crossings {table from until {read {}}} {
     set crossings {}
     for {set comparator 0} {$comparator < 4} {incr comparator} {
         if {[catch {crossing [edges $table $comparator $from $until $read] 0} pair]} {
@@ -415,7 +426,7 @@ proc detector::trip_crossings {table from until {read 1e-9}} {
 
 # Decision and input difference at each sampling edge of one comparator
 # from the time from to the time until, the decision read as decision does.
-proc detector::edges {table comparator from until {read 1e-9}} {
+proc detector::edges {table comparator from until {read {}}} {
     set pairs {}
     for {set cycle 0} {[edge $comparator $cycle] <= $until} {incr cycle} {
         set at [edge $comparator $cycle]

@@ -86,7 +86,7 @@ proc offset::trip_points {table from until} {
         for {set cycle 0} {[detector::edge $comparator $cycle] <= $until} {incr cycle} {
             set at [detector::edge $comparator $cycle]
             if {$at < $from} continue
-            set near [window $table [expr {$at - 0.1e-9}] [expr {$at + 1.1e-9}]]
+            set near [window $table [expr {$at - 0.1e-9}] [expr {$at + $detector::read_delay + 0.1e-9}]]
             lappend edges [list [detector::decision $near $comparator $at] [detector::input_difference $near $at]]
         }
         set start [expr {[lindex $edges end 1] < [lindex $edges 0 1] ? 0 : 1}]
@@ -161,14 +161,14 @@ proc offset::main {} {
     puts [format "vref_read_mv = %.4f" [expr {$reference * 1e3}]]
 
     # one ramp past every trip point
-    set stop [expr {$hold + $duration + 1.2e-9}]
+    set stop [expr {$hold + $duration + $detector::read_delay + 0.2e-9}]
     dict set settings name offset
     dict set settings title "VREF_TRIM ramp at code 8"
     dict set settings vref [ramp $reference [dict get $settings rail]]
     dict set settings stop $stop
     simulate $settings
 
-    set trips [read_trips [file join $::env(SIGNOFF_DIR) offset.dat] 0.0 [expr {$stop - 1.1e-9}]]
+    set trips [read_trips [file join $::env(SIGNOFF_DIR) offset.dat] 0.0 [expr {$stop - $detector::read_delay - 0.1e-9}]]
     foreach trip $trips index {0 1 2 3} {
         puts [format "trip%d_mv = %.3f" $index [expr {1e3 * $trip}]]
     }

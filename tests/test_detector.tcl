@@ -124,7 +124,7 @@ test rail-load-short "a profile of one point fails" -body {
 } -returnCodes error -match glob -result {*two or more*}
 
 # A latched output that is high after the edges of comparator 1 only.
-test decision-read "decisions are read one nanosecond after the edge" -body {
+test decision-read "decisions are read after the edge" -body {
     set times {}
     set columns [lrepeat 6 {}]
     for {set i 0} {$i <= 600} {incr i} {
@@ -139,6 +139,28 @@ test decision-read "decisions are read one nanosecond after the edge" -body {
     set table [dict create names {time a b c d rail} columns $columns]
     list [detector::decision $table 0 [detector::edge 0 1]] [detector::decision $table 1 [detector::edge 1 1]]
 } -result {0 1}
+
+# Comparator 0's output reaches half the rail 1.5 ns after its edge, as a
+# decision near the threshold does at ss_cold, and comparator 1's only 2.1 ns
+# after, past its next edge.
+test decision-slow "a slow decision is read before the next edge and not after it" -body {
+    set edge0 [detector::edge 0 1]
+    set edge1 [detector::edge 1 1]
+    set times {}
+    set columns [lrepeat 6 {}]
+    for {set i 0} {$i <= 800} {incr i} {
+        set time [expr {$i * 1e-11}]
+        lappend times $time
+        set first [expr {$time > $edge0 + 1.5e-9 ? 1.2 : 0.0}]
+        set second [expr {$time > $edge1 + 2.1e-9 ? 1.2 : 0.0}]
+        set values [list $time $first $second 0.0 0.0 1.2]
+        for {set c 0} {$c < 6} {incr c} {
+            lset columns $c end+1 [lindex $values $c]
+        }
+    }
+    set table [dict create names {time a b c d rail} columns $columns]
+    list [detector::decision $table 0 $edge0] [detector::decision $table 1 $edge1]
+} -result {1 0}
 
 # A ramp run in small: rail 1.2 V falling 0.5 mV/ns from 2 ns, FAST_UV at
 # 0.607 of it and REF drifting up from 0.7280 V at 0.02 mV/ns. Comparator c

@@ -147,17 +147,20 @@ Two commands do all the set-up and checking:
 | Command | What it does |
 |---|---|
 | `make droop` | installs gnuplot where it is missing, runs the droop bench at the typical corner (`OFFSET=` picks the step offset in ps), prints the ratio and the slices' firing times and writes `doc/droop_tt.png` |
-| `make check` | runs the project tests (`tclsh tests/run.tcl`) and the whole sign-off (`signoff run signoff/cuadecap.toml`) |
+| `make check` | runs the project tests (`tclsh tests/run.tcl`), draws and extracts detector_core, and runs the whole sign-off of both configurations (`signoff run signoff/detector_core.toml`, then `signoff run signoff/cuadecap.toml`) |
 
 `.ci/run` installs what the image lacks and calls `make droop` and
 `make check`. `make sweep` runs the droop bench at the crossed supplies and
 each block's shortest bench at four crossed corners, outside the sign-off,
 and appends what they print to runs/crossed_supplies.txt and
 runs/crossed_corners.txt. `make layout` draws detector_core from the kit's
-PCells into build/layout, `make picture` renders it as
-doc/detector_core_layout.png, and `signoff run signoff/detector_core.toml`
-checks its DRC, LVS and extraction (sections 1.34 and 1.36 of the design
-notes give its state). `make flow` places and routes trim_search with the
+PCells into build/layout, and `make picture` renders it as
+doc/detector_core_layout.png. `make extraction` extracts it with
+`signoff extract` and merges the fingers that Magic gives one by one back
+into the schematic's devices (scripts/merge_fingers.tcl), which is the
+netlist that the macro's benches simulate. signoff/detector_core.toml
+checks the drawn core's DRC, LVS and extraction and holds its own row,
+core_delay, on Magic's netlist. `make flow` places and routes trim_search with the
 stock OpenROAD flow in build/trim_flow and prints its slack at both corners
 and its violations.
 
