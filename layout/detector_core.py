@@ -228,28 +228,78 @@ def tap(kind, net, label):
 # wiring as its partner. Pairs run from the axis outward, left half first.
 # Devices shared by the halves are split into two equal halves, which LVS
 # merges again.
-PAIRED_LOWER = [("XLATNS", "XLATNR"), ("XLATMN", "XLATPN"), ("XLATMNC", "XLATPNC"),
-                ("XHOLDS", "XHOLDR"), ("XSAP", "XSAM"), ("XTAIL", "XTAIL"), ("XCLKBN", "XCLKBN"),
-                ("XTRIMM3", "XTRIMP3"), ("XTRIMM2", "XTRIMP2"), ("XTRIMM1", "XTRIMP1"),
-                ("XTRIMM0", "XTRIMP0"), ("XSETHN", "XRESETHN"), ("XSETN", "XRESETN"),
-                ("XSENSEN", "XSENSEBN"), ("XKEEPN", "XKEEPBN"), ("XCASP", "XCASM"),
-                ("XRLOADP", "XRLOADM"), ("XPREM", "XPREP"), ("XPTAIL", "XPTAIL")]
-PAIRED_UPPER = [("XLATPS", "XLATPR"), ("XLATMP", "XLATPP"), ("XLATMPC", "XLATPPC"),
-                ("XRSTM", "XRSTP"), ("XTOP", "XTOP"), ("XCLKBP", "XCLKBP"), ("XSETP", "XRESETP"),
-                ("XSETHP", "XRESETHP"), ("XSENSEP", "XSENSEBP"), ("XKEEPP", "XKEEPBP")]
+#
+# The halves are stacked in two tiers, each a lower and an upper row about
+# its own channel, which keeps the latch within a few microns of the axis.
+# The lower tier holds the integrating and regenerating stages, the trim
+# capacitors and the preamplifier, the upper tier the output latch.
+TIERS = [
+    # integrating and regenerating stages, trim, preamplifier
+    ([("XLATNS", "XLATNR"), ("XHOLDS", "XHOLDR"), ("XTRIMM3", "XTRIMP3"), ("XTRIMM2", "XTRIMP2"),
+      ("XTRIMM1", "XTRIMP1"), ("XTRIMM0", "XTRIMP0"), ("XSAP", "XSAM"), ("XTAIL", "XTAIL"),
+      ("XCLKBN", "XCLKBN"), ("XCASP", "XCASM"), ("XPREM", "XPREP"), ("XPTAIL", "XPTAIL")],
+     [("XLATPS", "XLATPR"), ("XTOP", "XTOP"), ("XRSTM", "XRSTP"), ("XCLKBP", "XCLKBP")]),
+
+    # output latch and loads
+    ([("XLATMN", "XLATPN"), ("XLATMNC", "XLATPNC"), ("XSETHN", "XRESETHN"), ("XRESETN", "XSETN"),
+      ("XSENSEN", "XSENSEBN"), ("XKEEPN", "XKEEPBN"), ("XRLOADP", "XRLOADM")],
+     [("XLATMP", "XLATPP"), ("XLATMPC", "XLATPPC"), ("XSETHP", "XRESETHP"), ("XSETP", "XRESETP"),
+      ("XSENSEP", "XSENSEBP"), ("XKEEPP", "XKEEPBP")]),
+]
 PAIRED_SPLIT = {"XTAIL", "XTOP", "XPTAIL", "XCLKBN", "XCLKBP"}
+
+# The tails take no line in the channel. They are joined in Metal3 under
+# the lower row instead, so that they do not cross the latch.
+BRIDGED = {"PTAIL", "TAIL"}
 AXIS_GAP     = 0.80    # axis to the first device of a half
 LINE_WIDTH   = 0.26    # Metal1 lines, wide enough to enclose Via1
 LINE_PITCH   = 0.60
 LINE_EDGE    = 0.80    # row edge to the first and last line
 RAIL_WIDTH   = 0.50
 RAIL_GAP     = 0.40    # row edge to its supply rail
+TIER_GAP     = 0.60    # between the rails of two tiers
 COLUMN       = 0.42    # least distance of two Metal2 risers
 
 
+def via2(cell, x, y):
+    box(cell, "Via2", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+
+# A net that a tier above needs leaves its tier by a Metal2 exit and climbs
+# in Metal3 over the rows above, either to a Metal2 stub at the foot of the
+# channel where it is used or to the top of the block.
 def paired(devices, outside):
     named = {device["name"]: device for device in devices}
     cell = layout.create_cell("comparator_pairs")
+    climbing, base = [], 0.0
+    for index, (lower, upper) in enumerate(TIERS):
+        above = [name for rows in TIERS[index + 1:] for pair in rows[0] + rows[1] for name in pair]
+        later = {net for name in above for net in named[name]["nets"]} - SUPPLIES
+        leftward = {net for rows in TIERS[index + 1:] for left, _ in rows[0] + rows[1]
+                    for net in named[left]["nets"]}
+        used = {net for pair in lower + upper for name in pair for net in named[name]["nets"]} - SUPPLIES
+        joins = [(x, key) for x, _, key, net in climbing if net in used]
+        floor, exits, bottom, top = tier(named, lower, upper, outside | later, leftward, joins,
+                                         [x for x, _, _, _ in climbing], "comparator_pairs_%d" % index)
+        offset = 0.0 if index == 0 else snap(base + TIER_GAP - bottom)
+        cell.insert(pya.DCellInstArray(floor.cell_index(), pya.DTrans(0, offset)))
+
+        # climbs over this tier, to its channel or past it
+        for x, start, key, net in climbing:
+            end = offset if net in used else offset + top
+            box(cell, "Metal3", x - 0.1, start - 0.145, x + 0.1, end + 0.145)
+            via2(cell, x, start)
+            via2(cell, x, end)
+            if net not in used:
+                box(cell, "Metal2", x - 0.1, end - 0.145, x + 0.1, end + 0.145)
+        climbing = [(x, offset + top, key, net) for x, _, key, net in climbing if net not in used]
+        climbing += [(x, offset + top, key, net) for x, key, net in exits]
+        base = offset + top
+    return Part(cell, [(x, base, net) for x, _, _, net in climbing], "pairs")
+
+
+def tier(named, lower_pairs, upper_pairs, outside, leftward, joins, blocked, label):
+    cell = layout.create_cell(label)
     risers = []
     sinks = []
     rows = {"lower": [], "upper": []}
@@ -322,7 +372,7 @@ def paired(devices, outside):
             elif left != right and left in SUPPLIES:
                 pairs.append(("~" + right, right))
                 net_of["~" + right] = left
-            elif left == right and left in outside and left not in SUPPLIES:
+            elif left == right and (left in outside or left in BRIDGED) and left not in SUPPLIES:
                 pairs.append((left + "/left", right + "/right"))
             else:
                 pairs.append((left, right))
@@ -365,10 +415,15 @@ def paired(devices, outside):
             rows[row].append((instance, piece.bbox.transformed(placed)))
         return part.bbox.transformed(trans).left
 
+    # columns that arrive from the tier below, at the foot of the channel
+    for x, key in joins:
+        risers.append([x, 0.0, key, "lower"])
+        net_of[key] = key
+
     # rows, each with a tap on the axis and more within reach of every device
-    for pairs, row, kind, net in [(PAIRED_LOWER, "lower", "ptap1", "VSS"),
-                                  (PAIRED_UPPER, "upper", "ntap1", "VDD")]:
-        middle = tap(kind, net, "comparator_pairs_%s" % kind)
+    for pairs, row, kind, net in [(lower_pairs, "lower", "ptap1", "VSS"),
+                                  (upper_pairs, "upper", "ntap1", "VDD")]:
+        middle = tap(kind, net, "%s_%s" % (label, kind))
         cursor = put(middle, middle, snap(-(middle.bbox.left + middle.bbox.right) / 2), row, True) - AXIS_GAP
         reach = cursor - TAP_REACH
         for left_name, right_name in pairs:
@@ -392,14 +447,17 @@ def paired(devices, outside):
         for attempt in range(800):
             x = snap(start + (attempt // 2 + 1) * step * (1 if attempt % 2 else -1))
             orders = fits([(x, key, kind), (-x, partner, kind)])
-            if edge < x < -COLUMN and orders is not None:
+            free = not any(abs(abs(x) - abs(other)) < COLUMN for other in blocked)
+            if edge < x < -COLUMN and orders is not None and free:
                 order(orders)
                 break
         for column, column_key in [(x, key), (-x, partner)]:
             exits.append([column, None, column_key, kind])
             risers.append(exits[-1])
 
-    for key in sorted({key for _, _, key, _ in risers if net_of.get(key, key) in outside}):
+    # a net that the tier above uses on the left leaves on the left
+    for key in sorted({key for _, _, key, _ in risers if net_of.get(key, key) in outside},
+                      key=lambda key: (key not in leftward, key)):
         lefts = [x for x, _, other, kind in risers if other == key and x < 0 and kind != "through"]
         if lefts and not any(other == key for _, _, other, _ in exits):
             leave(snap(sum(lefts) / len(lefts)), key, "upper")
@@ -414,7 +472,7 @@ def paired(devices, outside):
     # kept clear over its span, so that both nets have the same neighbours.
     extent = {}
     for x, _, key, kind in risers:
-        if kind in ["lower", "upper"]:
+        if kind in ["lower", "upper"] and net_of.get(key, key) not in BRIDGED:
             left, right = extent.get(key, (x, x))
             extent[key] = (min(left, x - 0.15), max(right, x + 0.15))
     for key, (left, right) in extent.items():
@@ -486,9 +544,17 @@ def paired(devices, outside):
     for y in [ground, supply]:
         box(cell, "Metal1", edge, y - RAIL_WIDTH / 2, -edge, y + RAIL_WIDTH / 2)
 
+    # Bridged nets take no line. Each riser drops to a Metal3 bus under the
+    # lower row, one level a net.
+    floor = min(y for _, y, _, kind in risers if kind == "lower") - 0.6
+    depth = {net: floor - 0.5 * index for index, net in enumerate(sorted(BRIDGED))}
+
     # risers, sinks, vias and lines
     for x, y, key, kind in risers + sinks:
-        if y is None and "sink" in kind:
+        if net_of.get(key, key) in BRIDGED:
+            low, high = depth[net_of[key]], y
+            via2(cell, x, low)
+        elif y is None and "sink" in kind:
             low, high = supply, top
             via1(cell, x, supply)
         elif kind == "through":
@@ -507,8 +573,12 @@ def paired(devices, outside):
     for key, (left, right) in extent.items():
         y = track[key]
         box(cell, "Metal1", left, y - LINE_WIDTH / 2, right, y + LINE_WIDTH / 2)
+    for net, y in depth.items():
+        xs = [x for x, _, key, _ in risers if net_of.get(key, key) == net]
+        if xs:
+            box(cell, "Metal3", min(xs) - 0.145, y - 0.1, max(xs) + 0.145, y + 0.1)
 
-    return Part(cell, [(x, top, net_of.get(key, key)) for x, _, key, _ in exits], "pairs")
+    return cell, [(x, key, net_of.get(key, key)) for x, _, key, _ in exits], ground - RAIL_WIDTH / 2, top
 
 
 # ---------------------------------------------------------------------------
@@ -669,7 +739,7 @@ def draw(path, subckt, order=(), segment=SEGMENT, paired_core=False):
     devices.sort(key=lambda d: rank.get(d["name"], len(rank)))
     groups = {}
     if paired_core:
-        names = {name for pair in PAIRED_LOWER + PAIRED_UPPER for name in pair}
+        names = {name for rows in TIERS for pair in rows[0] + rows[1] for name in pair}
         inside = [device for device in devices if device["name"] in names]
         devices = [device for device in devices if device["name"] not in names]
         drawn = [device for device in devices if device["model"] != "cparasitic"]
