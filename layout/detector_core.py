@@ -241,9 +241,9 @@ TIERS = [
      [("XLATPS", "XLATPR"), ("XTOP", "XTOP"), ("XRSTM", "XRSTP"), ("XCLKBP", "XCLKBP")]),
 
     # output latch and loads
-    ([("XLATMN", "XLATPN"), ("XLATMNC", "XLATPNC"), ("XSETHN", "XRESETHN"), ("XRESETN", "XSETN"),
+    ([("XLATMN", "XLATPN"), ("XSETHN", "XRESETHN"), ("XLATMNC", "XLATPNC"), ("XRESETN", "XSETN"),
       ("XSENSEN", "XSENSEBN"), ("XKEEPN", "XKEEPBN"), ("XRLOADP", "XRLOADM")],
-     [("XLATMP", "XLATPP"), ("XLATMPC", "XLATPPC"), ("XSETHP", "XRESETHP"), ("XSETP", "XRESETP"),
+     [("XLATMP", "XLATPP"), ("XSETHP", "XRESETHP"), ("XLATMPC", "XLATPPC"), ("XSETP", "XRESETP"),
       ("XSENSEP", "XSENSEBP"), ("XKEEPP", "XKEEPBP")]),
 ]
 PAIRED_SPLIT = {"XTAIL", "XTOP", "XPTAIL", "XCLKBN", "XCLKBP"}
@@ -254,7 +254,7 @@ BRIDGED = {"PTAIL", "TAIL"}
 AXIS_GAP     = 0.80    # axis to the first device of a half
 LINE_WIDTH   = 0.26    # Metal1 lines, wide enough to enclose Via1
 LINE_PITCH   = 0.60
-LINE_EDGE    = 0.80    # row edge to the first and last line
+LINE_EDGE    = 0.45    # row edge to the first and last line
 RAIL_WIDTH   = 0.50
 RAIL_GAP     = 0.40    # row edge to its supply rail
 TIER_GAP     = 0.60    # between the rails of two tiers
