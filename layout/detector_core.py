@@ -265,8 +265,16 @@ def via2(cell, x, y):
     box(cell, "Via2", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
 
 
+# Landing pad of the least area for a via at (x, y) on a vertical wire,
+# drawn toward y_toward and no further the other way than a riser's end.
+def pad(cell, name, x, y, y_toward):
+    reach = 0.72 - 0.145
+    low, high = (y - 0.145, y + reach) if y_toward > y else (y - reach, y + 0.145)
+    box(cell, name, x - 0.1, low, x + 0.1, high)
+
+
 # A net that a tier above needs leaves its tier by a Metal2 exit and climbs
-# in Metal3 over the rows above, either to a Metal2 stub at the foot of the
+# in Metal4 over the rows above, either to a Metal2 stub at the foot of the
 # channel where it is used or to the top of the block.
 def paired(devices, outside):
     named = {device["name"]: device for device in devices}
@@ -287,9 +295,11 @@ def paired(devices, outside):
         # climbs over this tier, to its channel or past it
         for x, start, key, net in climbing:
             end = offset if net in used else offset + top
-            box(cell, "Metal3", x - 0.1, start - 0.145, x + 0.1, end + 0.145)
-            via2(cell, x, start)
-            via2(cell, x, end)
+            box(cell, "Metal4", x - 0.1, start - 0.145, x + 0.1, end + 0.145)
+            for y, toward in [(start, end), (end, start)]:
+                pad(cell, "Metal3", x, y, toward)
+                via2(cell, x, y)
+                box(cell, "Via3", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
             if net not in used:
                 box(cell, "Metal2", x - 0.1, end - 0.145, x + 0.1, end + 0.145)
         climbing = [(x, offset + top, key, net) for x, _, key, net in climbing if net not in used]
@@ -304,6 +314,7 @@ def tier(named, lower_pairs, upper_pairs, outside, leftward, joins, blocked, lab
     sinks = []
     rows = {"lower": [], "upper": []}
     raised = []
+    gates = []
     net_of = {}
     mirror = {}
 
@@ -405,11 +416,13 @@ def tier(named, lower_pairs, upper_pairs, outside, leftward, joins, blocked, lab
             sides.append((right_part, pya.DTrans(pya.DTrans.M90) * trans, 1))
         for piece, placed, side in sides:
             instance = cell.insert(pya.DCellInstArray(piece.cell.cell_index(), placed))
-            for (tx, ty, _), pair in zip(piece.terminals, pairs):
+            for index, ((tx, ty, _), pair) in enumerate(zip(piece.terminals, pairs)):
                 point = placed * pya.DPoint(tx, ty)
                 kind = role(pair[side], row)
                 column = [point.x, point.y, pair[side], kind]
                 (sinks if "sink" in kind else risers).append(column)
+                if index == 0 and piece.kind.endswith("mos"):
+                    gates.append(column)
                 if row == "upper":
                     raised.append(column)
             rows[row].append((instance, piece.bbox.transformed(placed)))
@@ -549,8 +562,10 @@ def tier(named, lower_pairs, upper_pairs, outside, leftward, joins, blocked, lab
     floor = min(y for _, y, _, kind in risers if kind == "lower") - 0.6
     depth = {net: floor - 0.5 * index for index, net in enumerate(sorted(BRIDGED))}
 
-    # risers, sinks, vias and lines
-    for x, y, key, kind in risers + sinks:
+    # Risers, sinks, vias and lines. A gate rises in Metal3, away from the
+    # Metal2 of the drain and source beside it.
+    for column in risers + sinks:
+        x, y, key, kind = column
         if net_of.get(key, key) in BRIDGED:
             low, high = depth[net_of[key]], y
             via2(cell, x, low)
@@ -569,7 +584,13 @@ def tier(named, lower_pairs, upper_pairs, outside, leftward, joins, blocked, lab
             end = max(track[key], far) if kind == "lower" else min(track[key], far)
             low, high = sorted((y if y is not None else top, end))
             via1(cell, x, track[key])
-        box(cell, "Metal2", x - 0.1, low - 0.145, x + 0.1, high + 0.145)
+        gate = kind in ["lower", "upper"] and any(column is other for other in gates)
+        box(cell, "Metal3" if gate else "Metal2", x - 0.1, low - 0.145, x + 0.1, high + 0.145)
+        if gate:
+            pad(cell, "Metal2", x, y, 2 * y - track[key])
+            pad(cell, "Metal2", x, track[key], y)
+            via2(cell, x, y)
+            via2(cell, x, track[key])
     for key, (left, right) in extent.items():
         y = track[key]
         box(cell, "Metal1", left, y - LINE_WIDTH / 2, right, y + LINE_WIDTH / 2)
