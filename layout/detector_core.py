@@ -258,6 +258,8 @@ LINE_EDGE    = 0.45    # row edge to the first and last line
 RAIL_WIDTH   = 0.50
 RAIL_GAP     = 0.40    # row edge to its supply rail
 TIER_GAP     = 0.60    # between the rails of two tiers
+LOAD_SEGMENT = 3.0     # short, to keep the climbs over the loads short
+PAIR_REACH   = 15.0    # tap spacing of the pair rows, clear of the trim group
 COLUMN       = 0.42    # least distance of two Metal2 risers
 
 
@@ -326,7 +328,7 @@ def tier(named, lower_pairs, upper_pairs, outside, leftward, joins, blocked, lab
                       "ng": str(max(1, int(params.get("ng", "1")) // 2))}
             device = dict(device, params=dict(params, **halves))
         if device["model"] == "rhigh":
-            return resistor(device, label, SEGMENT)[0]
+            return resistor(device, label, LOAD_SEGMENT)[0]
 
         # An odd finger count puts the drain away from the gate contact, so
         # that the risers of a cross-coupled gate and its own drain do not
@@ -438,7 +440,7 @@ def tier(named, lower_pairs, upper_pairs, outside, leftward, joins, blocked, lab
                                   (upper_pairs, "upper", "ntap1", "VDD")]:
         middle = tap(kind, net, "%s_%s" % (label, kind))
         cursor = put(middle, middle, snap(-(middle.bbox.left + middle.bbox.right) / 2), row, True) - AXIS_GAP
-        reach = cursor - TAP_REACH
+        reach = cursor - PAIR_REACH
         for left_name, right_name in pairs:
             if left_name in PAIRED_SPLIT:
                 part = right_part = build(left_name, "comparator_pairs_%s_half" % left_name)
@@ -447,7 +449,7 @@ def tier(named, lower_pairs, upper_pairs, outside, leftward, joins, blocked, lab
                 right_part = build(right_name, "comparator_pairs_" + right_name)
             if cursor - part.bbox.width() < reach:
                 cursor = put(middle, middle, snap(cursor - middle.bbox.right), row) - DEVICE_GAP
-                reach = cursor - TAP_REACH
+                reach = cursor - PAIR_REACH
             cursor = put(part, right_part, snap(cursor - part.bbox.right), row) - DEVICE_GAP
         put(middle, middle, snap(cursor - middle.bbox.right), row)
     edge = snap(min(area.left for _, area in rows["lower"] + rows["upper"]))
