@@ -232,7 +232,7 @@ def tap(kind, net, label):
 # The halves are stacked in two tiers, each a lower and an upper row about
 # its own channel, which keeps the latch within a few microns of the axis.
 # The lower tier holds the integrating and regenerating stages, the trim
-# capacitors and the preamplifier, the upper tier the output latch.
+# capacitors and the preamplifier, the upper tier the output latch and loads.
 TIERS = [
     # integrating and regenerating stages, trim, preamplifier
     ([("XLATNS", "XLATNR"), ("XHOLDS", "XHOLDR"), ("XTRIMM3", "XTRIMP3"), ("XTRIMM2", "XTRIMP2"),
@@ -289,10 +289,10 @@ def paired(devices, outside):
                     for net in named[left]["nets"]}
         used = {net for pair in lower + upper for name in pair for net in named[name]["nets"]} - SUPPLIES
         joins = [(x, key) for x, _, key, net in climbing if net in used]
-        floor, exits, bottom, top = tier(named, lower, upper, outside | later, leftward, joins,
+        drawn, exits, bottom, top = tier(named, lower, upper, outside | later, leftward, joins,
                                          [x for x, _, _, _ in climbing], "comparator_pairs_%d" % index)
         offset = 0.0 if index == 0 else snap(base + TIER_GAP - bottom)
-        cell.insert(pya.DCellInstArray(floor.cell_index(), pya.DTrans(0, offset)))
+        cell.insert(pya.DCellInstArray(drawn.cell_index(), pya.DTrans(0, offset)))
 
         # climbs over this tier, to its channel or past it
         for x, start, key, net in climbing:
