@@ -402,9 +402,10 @@ detector_core is drawn from the kit's PCells by layout/detector_core.py
 a row above the four level shifters, which lie beyond a substrate ring, and
 the cascode bias capacitors fill the right-hand end. Each comparator's
 preamplifier, latch, output latch and trim capacitors are drawn as two
-mirror-image halves. The core measures 124,060 um2 and passes DRC and LVS
-in ``signoff run signoff/detector_core.toml`` (commit d5ea9b8). Its wiring
-still loads the comparator's inner nodes with about 10 fF each, so the
+mirror-image halves in two tiers, the output latch above the rest. The core
+measures 132,440 um2 (1041 um by 127 um) and passes DRC and LVS in
+``signoff run signoff/detector_core.toml`` (commit 3c66003). Its wiring
+still loads the comparator's inner nodes with 3 to 8 fF each, so the
 figures in section 6 come from the schematic.
 
 .. image:: detector_core_layout.png
