@@ -65,14 +65,14 @@ XHOLDR   RESET   DIP     VSS     VSS  sg13_lv_nmos  w=1.5u   l=0.25u  ng=1  as=0
 * and DIM carries a fixed copy of code 8, so a higher code speeds the INM
 * side and raises the threshold.
 
-XTRIMP0  T0      DIP     T0      VSS  sg13_lv_nmos  w=0.15u  l=0.22u  ng=1  as=0.051p   ad=0.051p   ps=0.98u    pd=0.98u  $ 1 LSB
-XTRIMP1  T1      DIP     T1      VSS  sg13_lv_nmos  w=0.3u   l=0.22u  ng=1  as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u  $ 2 LSB
-XTRIMP2  T2      DIP     T2      VSS  sg13_lv_nmos  w=0.6u   l=0.22u  ng=1  as=0.204p   ad=0.204p   ps=1.88u    pd=1.88u  $ 4 LSB
-XTRIMP3  T3      DIP     T3      VSS  sg13_lv_nmos  w=1.2u   l=0.22u  ng=1  as=0.408p   ad=0.408p   ps=3.08u    pd=3.08u  $ 8 LSB
-XTRIMM0  VSS     DIM     VSS     VSS  sg13_lv_nmos  w=0.15u  l=0.22u  ng=1  as=0.051p   ad=0.051p   ps=0.98u    pd=0.98u
-XTRIMM1  VSS     DIM     VSS     VSS  sg13_lv_nmos  w=0.3u   l=0.22u  ng=1  as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u
-XTRIMM2  VSS     DIM     VSS     VSS  sg13_lv_nmos  w=0.6u   l=0.22u  ng=1  as=0.204p   ad=0.204p   ps=1.88u    pd=1.88u
-XTRIMM3  VDD     DIM     VDD     VSS  sg13_lv_nmos  w=1.2u   l=0.22u  ng=1  as=0.408p   ad=0.408p   ps=3.08u    pd=3.08u
+XTRIMP0  T0      DIP     T0      VSS  sg13_lv_nmos  w=0.24u  l=0.22u  ng=1  as=0.0816p  ad=0.0816p  ps=1.16u    pd=1.16u     $ 1 LSB
+XTRIMP1  T1      DIP     T1      VSS  sg13_lv_nmos  w=0.48u  l=0.22u  ng=1  as=0.1632p  ad=0.1632p  ps=1.64u    pd=1.64u     $ 2 LSB
+XTRIMP2  T2      DIP     T2      VSS  sg13_lv_nmos  w=0.96u  l=0.22u  ng=1  as=0.3264p  ad=0.3264p  ps=2.6u     pd=2.6u      $ 4 LSB
+XTRIMP3  T3      DIP     T3      VSS  sg13_lv_nmos  w=1.92u  l=0.22u  ng=1  as=0.6528p  ad=0.6528p  ps=4.52u    pd=4.52u     $ 8 LSB
+XTRIMM0  VSS     DIM     VSS     VSS  sg13_lv_nmos  w=0.24u  l=0.22u  ng=1  as=0.0816p  ad=0.0816p  ps=1.16u    pd=1.16u
+XTRIMM1  VSS     DIM     VSS     VSS  sg13_lv_nmos  w=0.48u  l=0.22u  ng=1  as=0.1632p  ad=0.1632p  ps=1.64u    pd=1.64u
+XTRIMM2  VSS     DIM     VSS     VSS  sg13_lv_nmos  w=0.96u  l=0.22u  ng=1  as=0.3264p  ad=0.3264p  ps=2.6u     pd=2.6u
+XTRIMM3  VDD     DIM     VDD     VSS  sg13_lv_nmos  w=1.92u  l=0.22u  ng=1  as=0.6528p  ad=0.6528p  ps=4.52u    pd=4.52u
 
 * ---------------------------------------------------------------------------
 * Output latch
@@ -124,8 +124,8 @@ XWPTAIL   PTAIL  VSS  cparasitic  c=1f
 XWCASP    CASP   VSS  cparasitic  c=1f
 XWCASM    CASM   VSS  cparasitic  c=1f
 XWTAIL    TAIL   VSS  cparasitic  c=1f
-XWDIP     DIP    VSS  cparasitic  c=1f
-XWDIM     DIM    VSS  cparasitic  c=1f
+XWDIP     DIP    VSS  cparasitic  c=6.4f  $ as drawn
+XWDIM     DIM    VSS  cparasitic  c=6.4f  $ as drawn
 XWCLKB    CLKB   VSS  cparasitic  c=1f
 XWTOP     TOP    VSS  cparasitic  c=1f
 XWSET     SET    VSS  cparasitic  c=1f

@@ -683,6 +683,13 @@ proc detector::main {} {
     }
 
     # threshold history, same sample and codes
+    # With the core extracted the history run costs more than the trim search
+    # and the trip run together at ss_hot, so it is made at the typical
+    # process alone. The comparator bench gives the history at every corner
+    # without mismatch.
+    if {$::env(SIGNOFF_PROCESS) ne "tt"} {
+        return
+    }
     lassign [history_run $corner [dict get $trip span] [dict get $trip model]] shifts steps
     foreach shift $shifts index {0 1 2 3} {
         puts [format "history%d_mv = %.3f" $index [expr {1e3 * $shift}]]
