@@ -404,8 +404,10 @@ the cascode bias capacitors fill the right-hand end. Each comparator's
 preamplifier, latch, output latch and trim capacitors are drawn as two
 mirror-image halves in two tiers, the output latch above the rest. The core
 measures 132,440 um2 (1041 um by 127 um) and passes DRC and LVS in
-``signoff run signoff/detector_core.toml`` (commit 3c66003). Its wiring
-still loads the comparator's inner nodes with 3 to 8 fF each, so the
-figures in section 6 come from the schematic.
+``signoff run signoff/detector_core.toml``. Its wiring loads the
+comparator's inner nodes with 3 to 8 fF each. Every whole-macro figure in
+section 6 is simulated with the core extracted and the other blocks as
+schematics with estimated wire loads, and the block benches of the
+comparator, shifter and driver simulate schematics.
 
 .. image:: detector_core_layout.png

@@ -875,3 +875,119 @@ whole-macro benches of section 1.37 would take about 60 CPU minutes more,
 about 260 in all, below the 320 budget and above the 250 aim. The
 whole-macro benches need the flat node names for their initial conditions
 before the extracted core can replace the schematic.
+
+1.38 Comparator drawn in two tiers
+----------------------------------
+
+The drawn comparator of section 1.36 placed the latch, the trim capacitors
+and the output latch along one pair of rows, 33 um to each side of the
+axis, and every inner net crossed a channel of 17 lines. Most of its wiring
+came from Metal2 risers 0.42 um apart that ran the depth of that channel
+beside the risers of other nets. The halves are now drawn in two tiers,
+each a lower and an upper row about its own channel. The lower tier holds
+the integrating and regenerating stages, the trim capacitors and the
+preamplifier, with the latch at the axis and the cascodes beside the input
+pair. The upper tier holds the output latch and the loads. SET, RESET and
+the preamplifier outputs climb to the upper channel in Metal4. The two
+tails take no channel line and are joined in Metal3 under the lower row,
+and gate risers run in Metal3, away from the Metal2 of the drain beside
+them.
+
+The extracted wiring of one comparator is given below (``signoff extract``
+of the comparator cell in a scratch configuration, totals of every
+capacitor on the net).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Nets
+     - Section 1.36 (fF)
+     - Two tiers (fF)
+   * - DIP, DIM
+     - 9.60, 9.60
+     - 6.39, 6.38
+   * - SET, RESET
+     - 10.49, 10.43
+     - 7.88, 7.83
+   * - LATP, LATM
+     - 10.50, 10.47
+     - 4.65, 4.64
+   * - PREP, PREM
+     - 7.49, 7.49
+     - 4.43, 4.43
+   * - CASP, CASM
+     - 8.41, 8.41
+     - 4.57, 4.57
+   * - Q, QB
+     - 4.70, 4.69
+     - 2.95, 2.95
+   * - OUT, OUTB
+     - 26.46, 27.47
+     - 12.28, 11.13
+
+The pairs match within 0.05 fF. OUT and OUTB differ by 1.15 fF, because
+OUT passes the clear devices in the comparator's channel. At tt the
+extracted comparator (with the trim capacitors of section 1.40 not yet
+resized) decides in 563 ps against 677 ps, its preamplifier time constant
+is 192 ps, and its trim LSB is 1.38 mV against 1.11 mV. The latency bench
+with the extracted core read 1.449 ns at ss_hot and 1.435 ns at ss_cold,
+against 1.688 and 1.682 ns before. Only Q and QB reach the 3 fF that was
+aimed at. Each DI and SET node joins six or seven terminals along rows of
+1.3 um devices, which needs lines of 6 to 13 um and risers across a channel
+of about ten lines, so a latch with shared diffusions and local Metal1 is
+needed to go further. The core grows to 132,440 um2, because the
+comparator is 42 um tall against 33 um.
+
+1.39 Extracted core in the macro
+--------------------------------
+
+The macro's benches now simulate detector_core as extracted from its
+layout, and the analog configuration holds the row core_delay on the drawn
+core alone: the sampling edge to FIREB at VDDH/2 with 10 mV of rail past
+the trip point, each channel timed in a run of its own, loaded by a gate
+driver and its slice, at ss_cold and ss_hot. Its limit is the 0.9 ns of
+the latency row less the output stage's 200 ps. The inner nets of the
+extraction carry flat names (xcomp0_q for xcomp0.q), so benches/armed.inc
+names them so. ngspice stops at an .ic on a node that is not there, so a
+start that names the wrong nets fails its run.
+
+Magic extracts each finger of a drawn transistor as a device of its own,
+768 devices where the schematic has 317. With that netlist the droop bench
+at tt took 134 CPU seconds against about 66 on the schematic, and the
+whole run would have gone above its 320 CPU minutes. ``make extraction``
+therefore writes the extraction with the fingers of each device merged
+back into one device of ng fingers, their total width and their summed
+diffusion areas and perimeters (scripts/merge_fingers.tcl), and
+cuadecap.toml names that netlist. The sign-off matches it against the
+schematic as it does Magic's, and it holds every wiring capacitor of
+Magic's netlist. The kit's PSP model gives one device of ng=8 4.4% less
+gate capacitance than eight devices of one finger with the same currents
+(AC and operating point of a 32 um input device at ss), so the merged
+netlist runs slightly fast. The table compares the two netlists of the
+core of section 1.36.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Magic's netlist
+     - Merged fingers
+   * - core_delay at ss_hot (ps)
+     - 1360
+     - 1309
+   * - core bench at ss_hot, four runs (CPU s)
+     - 94
+     - 49
+   * - latency at ss_hot (ns)
+     - 1.688
+     - 1.656
+   * - droop ratio at tt, step offset 0
+     - 0.6295
+     - 0.6242
+   * - droop bench at tt, one run (CPU s)
+     - 134
+     - 91
+
+The row core_delay itself is judged on Magic's netlist in
+signoff/detector_core.toml, so the drawn core's own figure is the slower
+one.
