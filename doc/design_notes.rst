@@ -1057,3 +1057,34 @@ history at every corner without mismatch. At tt over six samples
 history_mv lies between 0.37 and 0.84 mV (same runs as section 1.40),
 within 1 mV. At ss_hot two samples with the core of section 1.36 read
 -1.27 to -3.42 mV, so the row would miss there.
+
+1.42 Drawn core delay after three attempts
+------------------------------------------
+
+The row core_delay of the drawn core (sampling edge to FIREB at VDDH/2,
+700 ps) was missed by each of three drawn versions of detector_core, all
+measured on Magic's extraction. It stays on the pending list with its best
+figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Layout
+     - Result
+   * - 1
+     - Every comparator net in a channel of Metal3 lines (section 1.34)
+     - 10 to 17 fF on the inner nets, and the extracted comparator did
+       not trip within 12 mV of its inputs at tt
+   * - 2
+     - Mirror-image halves in Metal1 lines and Metal2 risers (section 1.36)
+     - 1360 ps at ss_hot, 1362 ps at ss_cold
+   * - 3
+     - Two tiers with the latch at the axis (section 1.38), trim
+       capacitors of section 1.40
+     - 1179 ps at ss_hot, 1133 ps at ss_cold
+
+The comparator alone misses its 250 ps on the schematic as well (586 ps at
+ss_cold and 709 ps at ss_hot), so the drawn wiring is not the whole of the
+gap. A latch with shared diffusions and local Metal1, or the StrongARM
+latch that the specification names, is the next step.

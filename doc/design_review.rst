@@ -153,7 +153,8 @@ outcome.
 The first transistor build was read at its netlists, its droop waveforms at
 every corner and inner nodes of the droop and latency benches at ss_hot.
 The seven cases below were found. Findings 13, 14, 18 and 19 come from the
-waveforms, the others from reading. Each row gives the fix as built and the
+waveforms, the others from reading. Findings 20 and 21 were found later,
+when the drawn detector_core entered the benches. Each row gives the fix as built and the
 bench, row or test that covers it.
 
 .. list-table::
@@ -249,3 +250,25 @@ bench, row or test that covers it.
      - The offset bench reads REF minus FAST_UV at the die, at the first
        sampling edge with a changed decision (design notes, section 1.32).
      - offset bench (untrimmed_trip0 to untrimmed_trip3), tests/test_offset.tcl
+   * - 20
+     - Trim bench at ss_cold: a comparator near its threshold brings its
+       output to half the rail up to 1.5 ns after the sampling edge, and
+       the bench read every decision 1 ns after it, so a trip point was
+       taken one edge late and read up to 2.3 mV deep.
+     - medium
+     - The detector and offset benches read each decision 1.9 ns after
+       its edge, just before the next edge of the same phase (design
+       notes, section 1.40).
+     - trim bench (trip_point, trim_history); tests/test_detector.tcl
+       (decision-slow)
+   * - 21
+     - Trim bench at ss_hot with the core extracted: trip points from
+       -25.3 to -8.9 mV with codes at 0 and 15, because the drawn DI nodes
+       carry 6.4 fF of wiring against the 1 fF estimated, which cut the
+       trim step to 1.38 mV.
+     - high
+     - The trim capacitors are 1.6 times as wide and the schematic carries
+       the drawn DI wiring, for a step of 2.09 mV on the schematic at tt
+       (design notes, section 1.40).
+     - trim bench (trip_point) with the core extracted; comparator bench
+       (comparator_trim_lsb)
