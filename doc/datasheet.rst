@@ -214,9 +214,12 @@ trip point in section 6 is the settled one.
 
 The table lists every row of the specification with its limit and the worst
 figure over the corners, step offsets and mismatch samples of one whole
-sign-off run by .ci/run on a clean clone of commit 3f8ef9f. The transistor
-rows come from the schematic with estimated wire loads, and the trim rows
-from the logic, its testbenches and its routed layout. Rows marked missed
+sign-off run by .ci/run on a clean clone of commit 1d050c4. The
+whole-macro rows (droop, recovery, trip point, untrimmed trip points,
+latency, idle and start-up) are simulated with detector_core extracted from
+its layout and the other blocks as schematics with estimated wire loads,
+which the sign-off labels "on the schematic". The trim rows come from the
+logic, its testbenches and its routed layout. Rows marked missed
 or not measured are on the pending list, and stretch rows gate nothing. The
 block budgets of the project's own rows are in the README's table of the
 same run. The table is written by scripts/spec_table.tcl from the run's
@@ -233,85 +236,85 @@ spec/table.md.
      - Status
    * - Worst droop, active over passive, typical corner
      - at most 0.7
-     - 0.63285
+     - 0.63572
      -
-     - tt step_offset_ps=125
+     - tt step_offset_ps=250
      - met on the schematic
    * - Worst droop, active over passive
      - at most 0.7
-     - 0.70465
+     - 0.72762
      -
-     - ss_hot step_offset_ps=312.5
+     - ss_hot step_offset_ps=375
      - missed on the schematic
    * - Peak overshoot after the step, active over passive
      - at most 1
-     - 0.1461
+     - 0.13545
      -
-     - ff_hot step_offset_ps=125
+     - ff_hot step_offset_ps=250
      - met on the schematic
    * - Switches open and bank recharged after the step
      - at most 1000
-     - 163.79
+     - 164.31
      - ns
      - ss_hot
      - met on the schematic
    * - Undershoot trip point after trim, each comparator
      - at least -26, at most -14
-     - -24.271
+     - -14.549
      - mV
-     - ff_hot sample 6
+     - ss_hot sample 2
      - met on the schematic
    * - Untrimmed trip point, comparator 0
      - at least -40, at most 0
-     - -6.7463
+     - -37.553
      - mV
      - tt, 3sigma of 20 samples
      - met on the schematic (stretch)
    * - Untrimmed trip point, comparator 1
      - at least -40, at most 0
-     - -42.565
+     - -7.6108
      - mV
      - tt, 3sigma of 20 samples
-     - missed on the schematic (stretch)
+     - met on the schematic (stretch)
    * - Untrimmed trip point, comparator 2
      - at least -40, at most 0
-     - -39.308
+     - -4.5481
      - mV
      - tt, 3sigma of 20 samples
      - met on the schematic (stretch)
    * - Untrimmed trip point, comparator 3
      - at least -40, at most 0
-     - -34.71
+     - -34.084
      - mV
      - tt, 3sigma of 20 samples
      - met on the schematic (stretch)
    * - Sampling edge to switch gate at half the high rail
      - at most 0.9
-     - 1.1524
+     - 1.4134
      - ns
      - ss_hot
      - missed on the schematic
    * - VDD power when idle
      - at most 1.8
-     - 1.4208
+     - 1.6131
      - mW
      - tt
      - met on the schematic
    * - High-rail leakage when idle
      - at most 2
-     - 1.0487
+     - 1.0136
      - uA
      - ff_hot
      - met on the schematic
    * - Peak switch or clamp gate while disarmed and just after re-arming
      - at most 0.3
-     - 0.27506
+     - 0.27493
      - V
      - ss_cold vdd_first=1
      - met on the schematic
    * - EN rising to bank charged and detectors armed
      - at most 1
-     - 0.14513
+     - 0.14535
      - us
      - ss_hot vdd_first=0
      - met on the schematic
@@ -387,8 +390,9 @@ the droop ratio over the eight step offsets.
 ===========
 
 The droop bench at tt with the load step at the start of a sampling slot is
-shown below (``make droop`` in the .ci/run of commit 3f8ef9f, from the
-schematic, droop ratio 0.625). The worst offset at tt, 125 ps, gave 0.633.
+shown below (``make droop`` in the .ci/run of commit 1d050c4, with
+detector_core extracted, droop ratio 0.604). The worst offset at tt,
+250 ps, gave 0.636.
 The four slices fire 0.5 ns apart, their top plates fall from 3.3 V towards
 VDD, and the recharge starts once the switches open.
 
@@ -408,6 +412,9 @@ measures 132,440 um2 (1041 um by 127 um) and passes DRC and LVS in
 comparator's inner nodes with 3 to 8 fF each. Every whole-macro figure in
 section 6 is simulated with the core extracted and the other blocks as
 schematics with estimated wire loads, and the block benches of the
-comparator, shifter and driver simulate schematics.
+comparator, shifter and driver simulate schematics. The drawn core's own
+row, from the sampling edge to FIREB at VDDH/2 with a gate driver and its
+slice as load, read 1179 ps at ss_hot and 1133 ps at ss_cold on Magic's
+extraction against 700 ps (signoff/detector_core.toml in the same run).
 
 .. image:: detector_core_layout.png

@@ -1088,3 +1088,78 @@ The comparator alone misses its 250 ps on the schematic as well (586 ps at
 ss_cold and 709 ps at ss_hot), so the drawn wiring is not the whole of the
 gap. A latch with shared diffusions and local Metal1, or the StrongARM
 latch that the specification names, is the next step.
+
+1.43 Run time with the drawn core
+---------------------------------
+
+A whole .ci/run on a clean clone of commit 1d050c4, with detector_core
+extracted in every whole-macro bench and in the trim and offset benches,
+took 32.9 minutes on 8 cores and 231 CPU minutes (user time), against 26.9
+minutes and 201 CPU minutes on commit 3f8ef9f with the schematic. The table
+gives each bench's share as in section 1.37. The drawn core's own
+configuration, with its DRC, LVS, extraction, fault and four core runs,
+took under two minutes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - CPU minutes
+     - Longest run, minutes
+     - Budget
+   * - startup
+     - 8
+     - 53.5
+     - 8.0
+     - 50
+   * - offset
+     - 20
+     - 43.0
+     - 2.4
+     - 20
+   * - trim
+     - 24
+     - 38.4
+     - 2.2
+     - 35
+   * - droop
+     - 32
+     - 36.6
+     - 1.3
+     - 80
+   * - recovery
+     - 4
+     - 27.5
+     - 7.9
+     - 25
+   * - latency, idle
+     - 4
+     - 9.7
+     - 2.7
+     - 15
+   * - phases
+     - 9
+     - 8.0
+     - 1.0
+     - own rows
+   * - comparator, comparator_offset
+     - 24
+     - 6.1
+     - 0.7
+     - own rows
+   * - trim_flow, trim_logic, trim_reset
+     - 3
+     - 2.1
+     - 2.0
+     - 10
+   * - chain, slice, divider
+     - 12
+     - 1.4
+     - 0.3
+     - own rows
+
+The extraction added about 30 CPU minutes, against the 25 set aside for it,
+and the history run of the trim bench at tt about 6 more. The merged
+netlist of section 1.39 keeps the whole-macro benches within 10 to 20% of
+their schematic cost.

@@ -190,7 +190,8 @@ bench, row or test that covers it.
        shifter's decision node drives a single output stage. The comparator
        is rebuilt with a fast preamplifier and a double-tail latch. Stage
        budgets of 250, 250 and 200 ps are rows of their own, still missed
-       (design notes, sections 1.19 and 1.24).
+       (design notes, sections 1.19 and 1.24). With the drawn core
+       extracted the latency is 1.41 ns at ss_hot (section 1.42).
      - latency row at ss_cold and ss_hot, with the decision, shifter and
        driver times printed beside it; chain bench (shifter_delay,
        driver_delay); comparator bench (comparator_decision)
@@ -227,9 +228,11 @@ bench, row or test that covers it.
        first and stops the clock. KLU replaces the default solver, quiet
        stretches take long time steps, and the droop and trim search runs
        cap their steps only where an edge needs it. The whole .ci/run on
-       commit 3f8ef9f took 26.9 minutes and 201 CPU minutes.
-     - CPU minutes of every bench in the design notes (sections 1.18 and
-       1.37)
+       commit 3f8ef9f took 26.9 minutes and 201 CPU minutes, and on commit
+       1d050c4, with the drawn core extracted and its fingers merged, 32.9
+       minutes and 231 CPU minutes.
+     - CPU minutes of every bench in the design notes (sections 1.18,
+       1.37 and 1.43)
    * - 18
      - Every droop run of the first build: OV stood at -16 to -25 V in the
        first time step, where the .ic values that start the macro armed

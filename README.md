@@ -40,35 +40,39 @@ table is doc/design_review.rst.
 ## Results
 
 The table below is spec/table.md of a whole `signoff run
-signoff/cuadecap.toml`, run by .ci/run on a clean clone of commit 3f8ef9f.
-The whole .ci/run took 26.9 minutes on 8 cores and 201 CPU minutes. Its
-verdict was SIGNOFF OPEN, so the macro is not signed off. Every figure of a
-transistor row comes from the schematic with estimated wire loads. The
-drawn detector_core is not yet in these figures (section 8 of the
-datasheet).
+signoff/cuadecap.toml`, run by .ci/run on a clean clone of commit 1d050c4.
+The whole .ci/run took 32.9 minutes on 8 cores and 231 CPU minutes. Its
+verdict was SIGNOFF OPEN, so the macro is not signed off. The whole-macro
+rows (droop, recovery, trip point, untrimmed trip points, latency, idle and
+start-up) are simulated with detector_core extracted from its layout and
+the other blocks as schematics with estimated wire loads. The sign-off
+labels them "on the schematic", because not every block is extracted. The
+block benches (slice, divider, chain, comparator, phases) simulate
+schematics.
 
-The main function is met at the typical corner (worst droop ratio 0.633)
-and at ss_cold and ff_hot, and missed by 0.005 at ss_hot. The detection
-chain, the trip point after trim, the untrimmed trip points, idle power,
-leakage, start-up and the trim search logic are listed below with the block
-budgets of the project's own rows.
+The main function is met at the typical corner (worst droop ratio 0.636)
+and at ss_cold and ff_hot, and missed at ss_hot (0.728), where the drawn
+comparator decides too slowly. The detection chain, the trip point after
+trim, the untrimmed trip points, idle power, leakage, start-up and the trim
+search logic are listed below with the block budgets of the project's own
+rows.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Worst droop, active over passive, typical corner | at most 0.7 | 0.63285 |  | tt step_offset_ps=125 | 0.60931 | 0.63285 | met on the schematic |
-| Worst droop, active over passive | at most 0.7 | 0.70465 |  | ss_hot step_offset_ps=312.5 | 0.60931 | 0.70465 | missed on the schematic |
-| Peak overshoot after the step, active over passive | at most 1 | 0.1461 |  | ff_hot step_offset_ps=125 | 0 | 0.1461 | met on the schematic |
-| Switches open and bank recharged after the step | at most 1000 | 163.79 | ns | ss_hot | 101.46 | 163.79 | met on the schematic |
-| Undershoot trip point after trim, each comparator | at least -26, at most -14 | -24.271 | mV | ff_hot sample 6 | -24.271 | -16.253 | met on the schematic |
-| Untrimmed trip point, comparator 0 | at least -40, at most 0 | -6.7463 | mV | tt, 3sigma of 20 samples | -32.059 | -6.7463 | met on the schematic (stretch) |
-| Untrimmed trip point, comparator 1 | at least -40, at most 0 | -42.565 | mV | tt, 3sigma of 20 samples | -42.565 | 1.5971 | missed on the schematic (stretch) |
-| Untrimmed trip point, comparator 2 | at least -40, at most 0 | -39.308 | mV | tt, 3sigma of 20 samples | -39.308 | -5.1468 | met on the schematic (stretch) |
-| Untrimmed trip point, comparator 3 | at least -40, at most 0 | -34.71 | mV | tt, 3sigma of 20 samples | -34.71 | -7.7257 | met on the schematic (stretch) |
-| Sampling edge to switch gate at half the high rail | at most 0.9 | 1.1524 | ns | ss_hot | 1.0119 | 1.1524 | missed on the schematic |
-| VDD power when idle | at most 1.8 | 1.4208 | mW | tt | 1.4208 | 1.4208 | met on the schematic |
-| High-rail leakage when idle | at most 2 | 1.0487 | uA | ff_hot | 1.0487 | 1.0487 | met on the schematic |
-| Peak switch or clamp gate while disarmed and just after re-arming | at most 0.3 | 0.27506 | V | ss_cold vdd_first=1 | 0.028979 | 0.27506 | met on the schematic |
-| EN rising to bank charged and detectors armed | at most 1 | 0.14513 | us | ss_hot vdd_first=0 | 0.14437 | 0.14513 | met on the schematic |
+| Worst droop, active over passive, typical corner | at most 0.7 | 0.63572 |  | tt step_offset_ps=250 | 0.60408 | 0.63572 | met on the schematic |
+| Worst droop, active over passive | at most 0.7 | 0.72762 |  | ss_hot step_offset_ps=375 | 0.60408 | 0.72762 | missed on the schematic |
+| Peak overshoot after the step, active over passive | at most 1 | 0.13545 |  | ff_hot step_offset_ps=250 | 0 | 0.13545 | met on the schematic |
+| Switches open and bank recharged after the step | at most 1000 | 164.31 | ns | ss_hot | 101.42 | 164.31 | met on the schematic |
+| Undershoot trip point after trim, each comparator | at least -26, at most -14 | -14.549 | mV | ss_hot sample 2 | -24.891 | -14.549 | met on the schematic |
+| Untrimmed trip point, comparator 0 | at least -40, at most 0 | -37.553 | mV | tt, 3sigma of 20 samples | -37.553 | -2.5598 | met on the schematic (stretch) |
+| Untrimmed trip point, comparator 1 | at least -40, at most 0 | -7.6108 | mV | tt, 3sigma of 20 samples | -29.765 | -7.6108 | met on the schematic (stretch) |
+| Untrimmed trip point, comparator 2 | at least -40, at most 0 | -4.5481 | mV | tt, 3sigma of 20 samples | -32.829 | -4.5481 | met on the schematic (stretch) |
+| Untrimmed trip point, comparator 3 | at least -40, at most 0 | -34.084 | mV | tt, 3sigma of 20 samples | -34.084 | -8.0091 | met on the schematic (stretch) |
+| Sampling edge to switch gate at half the high rail | at most 0.9 | 1.4134 | ns | ss_hot | 1.3319 | 1.4134 | missed on the schematic |
+| VDD power when idle | at most 1.8 | 1.6131 | mW | tt | 1.6131 | 1.6131 | met on the schematic |
+| High-rail leakage when idle | at most 2 | 1.0136 | uA | ff_hot | 1.0136 | 1.0136 | met on the schematic |
+| Peak switch or clamp gate while disarmed and just after re-arming | at most 0.3 | 0.27493 | V | ss_cold vdd_first=1 | 0.029732 | 0.27493 | met on the schematic |
+| EN rising to bank charged and detectors armed | at most 1 | 0.14535 | us | ss_hot vdd_first=0 | 0.1445 | 0.14535 | met on the schematic |
 | Worst droop, model against transistors | at most 5 |  | mV |  |  |  | not measured |
 | Trim search result against the best code | at most 1 | 1 | LSB | tt | 1 | 1 | met |
 | Failed checks of the self-checking trim bench | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -78,37 +82,38 @@ budgets of the project's own rows.
 | Routing and DRC violations of the trim logic | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Slice current at turn-on, Vgs = VDDH - VDD | at least 15, at most 25 | 15.287 | mA | ss_hot | 15.287 | 24.252 | met on the schematic |
 | Slice recharge time constant | at most 60 | 39.828 | ns | ss_hot | 21.905 | 39.828 | met on the schematic |
-| Comparator output at VDD/2 to HIGHB at VDDH/2, loaded by the gate driver | at most 250 | 306.01 | ps | ss_hot | 266.74 | 306.01 | missed on the schematic |
-| HIGHB at VDDH/2 to the switch gate at VDDH/2, one slice | at most 200 | 199.01 | ps | ss_hot | 154.44 | 199.01 | met on the schematic |
-| Comparator output at VDD/2 to HIGHB at VDDH/2, VDD at 1.00 V | at most 250 | 415.05 | ps | ss_hot | 405.26 | 415.05 | missed on the schematic (stretch) |
-| HIGHB at VDDH/2 to the switch gate at VDDH/2, VDD at 1.00 V | at most 200 | 227.26 | ps | ss_hot | 192.63 | 227.26 | missed on the schematic (stretch) |
-| Comparator output falling to the switch gate below VDD | at most 1000 | 747.76 | ps | ss_hot | 666.61 | 747.76 | met on the schematic |
-| Comparator output falling to the switch gate below VDD, VDD at 1.00 V | at most 1000 | 771.87 | ps | ff_hot | 668.49 | 771.87 | met on the schematic |
-| Recharge gate at 0.9 x VDDH ahead of the switch gate at VDD + 0.5 V | at least 0 | 10.259 | ps | tt | 10.259 | 39.221 | met on the schematic |
-| Recharge gate at 0.9 x VDDH ahead of the switch gate at VDD + 0.5 V, VDD at 1.00 V | at least 0 | 9.6839 | ps | ff_hot | 9.6839 | 42.576 | met on the schematic |
-| Switch gate below VDD + 0.5 V ahead of the recharge gate below 0.9 x VDDH | at least 0 | 205.36 | ps | tt | 205.36 | 346.19 | met on the schematic |
-| Switch gate below VDD + 0.5 V ahead of the recharge gate below 0.9 x VDDH, VDD at 1.00 V | at least 0 | 192.57 | ps | tt | 192.57 | 330.77 | met on the schematic |
-| Shifter load on each comparator output | at most 20 | 19.914 | fF | ff_hot | 17.949 | 19.914 | met on the schematic |
-| High-rail leakage of four idle shifters and drivers | at most 0.8 | 0.38016 | uA | ff_hot | 0.38016 | 0.38016 | met on the schematic |
-| Highest voltage on the thin-oxide pull-downs under the cascodes | at most 1.3 | 1.1918 | V | ff_hot | 1.0285 | 1.1918 | met on the schematic |
-| High-rail current of the shared cascode gate bias | at most 0.8 | 0.52147 | uA | ff_hot | 0.18146 | 0.52147 | met on the schematic |
-| Cascode gate bias droop while two shifters decide at once | at most 50 | 32.691 | mV | ff_hot | 15.959 | 32.691 | met on the schematic |
+| Comparator output at VDD/2 to HIGHB at VDDH/2, loaded by the gate driver | at most 250 | 305.94 | ps | ss_hot | 266.56 | 305.94 | missed on the schematic |
+| HIGHB at VDDH/2 to the switch gate at VDDH/2, one slice | at most 200 | 198.98 | ps | ss_hot | 154.67 | 198.98 | met on the schematic |
+| Comparator output at VDD/2 to HIGHB at VDDH/2, VDD at 1.00 V | at most 250 | 414.86 | ps | ss_hot | 404.63 | 414.86 | missed on the schematic (stretch) |
+| HIGHB at VDDH/2 to the switch gate at VDDH/2, VDD at 1.00 V | at most 200 | 227.17 | ps | ss_hot | 192.79 | 227.17 | missed on the schematic (stretch) |
+| Comparator output falling to the switch gate below VDD | at most 1000 | 748.21 | ps | ss_hot | 666.87 | 748.21 | met on the schematic |
+| Comparator output falling to the switch gate below VDD, VDD at 1.00 V | at most 1000 | 772.32 | ps | ff_hot | 682.03 | 772.32 | met on the schematic |
+| Recharge gate at 0.9 x VDDH ahead of the switch gate at VDD + 0.5 V | at least 0 | 10.172 | ps | tt | 10.172 | 39.437 | met on the schematic |
+| Recharge gate at 0.9 x VDDH ahead of the switch gate at VDD + 0.5 V, VDD at 1.00 V | at least 0 | 10.008 | ps | ff_hot | 10.008 | 42.332 | met on the schematic |
+| Switch gate below VDD + 0.5 V ahead of the recharge gate below 0.9 x VDDH | at least 0 | 205.46 | ps | tt | 205.46 | 346.57 | met on the schematic |
+| Switch gate below VDD + 0.5 V ahead of the recharge gate below 0.9 x VDDH, VDD at 1.00 V | at least 0 | 192.69 | ps | tt | 192.69 | 330.92 | met on the schematic |
+| Shifter load on each comparator output | at most 20 | 19.9 | fF | ff_hot | 17.996 | 19.9 | met on the schematic |
+| High-rail leakage of four idle shifters and drivers | at most 0.8 | 0.37974 | uA | ff_hot | 0.37974 | 0.37974 | met on the schematic |
+| Highest voltage on the thin-oxide pull-downs under the cascodes | at most 1.3 | 1.1916 | V | ff_hot | 1.0274 | 1.1916 | met on the schematic |
+| High-rail current of the shared cascode gate bias | at most 0.8 | 0.52145 | uA | ff_hot | 0.18148 | 0.52145 | met on the schematic |
+| Cascode gate bias droop while two shifters decide at once | at most 50 | 32.638 | mV | ff_hot | 16.917 | 32.638 | met on the schematic |
 | Peak switch gate with VDD absent during a 1 ns or 100 ns VDDH ramp, or disarmed | at most 0.3 | 0.078794 | V | ss_hot | 0.071294 | 0.078794 | met on the schematic |
 | Divider current from VDD | at most 100 | 68.204 | uA | ff_hot | 51.559 | 68.204 | met on the schematic |
 | FAST_UV over REF at a settled rail, as a share of the rail | at least 1.6, at most 1.75 | 1.6917 | % | ff_hot | 1.6736 | 1.6917 | met on the schematic |
 | REF over FAST_OV at a settled rail, as a share of the rail | at least 2.4, at most 2.6 | 2.4866 | % | ff_hot | 2.4866 | 2.5052 | met on the schematic |
 | Reference filter time constant | at least 50, at most 120 | 110.08 | ns | ss_cold | 65.383 | 110.08 | met on the schematic |
-| Comparator sampling edge to OUT at half the rail, 6 mV past the trip point | at most 250 | 645.08 | ps | ss_hot | 563.82 | 645.08 | missed on the schematic |
-| Comparator decision as above with the rail at 1.00 V | at most 1000 | 890.54 | ps | ss_hot | 882.61 | 890.54 | met on the schematic |
-| Comparator trip point while toggling, less the trip point from rest, referred to the rail | at least -1, at most 1 | -1.2351 | mV | ss_cold | -1.2351 | 0.25807 | missed on the schematic |
-| Comparator preamplifier output time constant | at most 200 | 80.641 | ps | ss_hot | 80.641 | 80.641 | met on the schematic |
-| Comparator trim step referred to the rail, positive when a higher code trips deeper | at least 1.6, at most 2.4 | 2.1011 | mV | tt | 2.1011 | 2.1011 | met on the schematic |
-| Comparator trip point at code 8 without mismatch, at the inputs | at least -1.2, at most 1.2 | 0.63425 | mV | ss_cold | 0.33755 | 0.63425 | met on the schematic |
-| Comparator trip point at code 8 with mismatch, at the inputs | at most 1.6 | 3.367 | mV | tt, sigma of 20 samples | 3.367 | 3.367 | missed on the schematic |
-| Comparator VDD power at 500 MHz with the decision steady | at most 65 | 97.508 | uW | tt | 97.508 | 97.508 | missed on the schematic |
-| Largest excursion of phases, OV and switch gates outside their rails | at most 0.3 | 0.057561 | V | ff_hot step_offset_ps=62.5 | 0.040001 | 0.057561 | met on the schematic |
+| Comparator sampling edge to OUT at half the rail, 6 mV past the trip point | at most 250 | 708.95 | ps | ss_hot | 585.85 | 708.95 | missed on the schematic |
+| Comparator decision as above with the rail at 1.00 V | at most 1000 | 952.12 | ps | ss_hot | 854.41 | 952.12 | met on the schematic |
+| Comparator trip point while toggling, less the trip point from rest, referred to the rail | at least -1, at most 1 | -1.3898 | mV | ss_cold | -1.3898 | 0.10354 | missed on the schematic |
+| Trip point after flagging less the trip point from rest, worst trimmed comparator, referred to the rail | at least -1, at most 1 | 0.835 | mV | tt sample 1 | 0.37 | 0.835 | met on the schematic |
+| Comparator preamplifier output time constant | at most 200 | 80.6 | ps | ss_hot | 80.6 | 80.6 | met on the schematic |
+| Comparator trim step referred to the rail, positive when a higher code trips deeper | at least 1.6, at most 2.4 | 2.0907 | mV | tt | 2.0907 | 2.0907 | met on the schematic |
+| Comparator trip point at code 8 without mismatch, at the inputs | at least -1.2, at most 1.2 | 0.7667 | mV | ff_hot | 0.33835 | 0.7667 | met on the schematic |
+| Comparator trip point at code 8 with mismatch, at the inputs | at most 1.6 | 3.2372 | mV | tt, sigma of 20 samples | 3.2372 | 3.2372 | missed on the schematic |
+| Comparator VDD power at 500 MHz with the decision steady | at most 65 | 115.14 | uW | tt | 115.14 | 115.14 | missed on the schematic |
+| Largest excursion of phases, OV and switch gates outside their rails | at most 0.3 | 0.052012 | V | ff_hot step_offset_ps=0 | 0.037749 | 0.052012 | met on the schematic |
 | Slices that fire after the load step | at least 4 | 4 |  | tt step_offset_ps=0 | 4 | 4 | met on the schematic |
-| CLK stopping to ARM low | at most 10 | 4.2914 | ns | ss_hot vdd_first=1 | 2.1314 | 4.2914 | met on the schematic |
+| CLK stopping to ARM low | at most 10 | 4.5219 | ns | ss_hot vdd_first=1 | 2.2758 | 4.5219 | met on the schematic |
 | Shortest phase period at 1.00 V, 2 GHz CLK of 45% and 55% duty | at least 1.95 | 2 | ns | tt duty=0.45 | 2 | 2 | met on the schematic |
 | Longest phase period at 1.00 V; a lost CLK edge adds 0.5 ns | at most 2.05 | 2.0001 | ns | ss_cold duty=0.55 | 2 | 2.0001 | met on the schematic |
 | Shortest low time of any phase at 1.00 V, the comparator reset | at least 0.8 | 0.80698 | ns | ss_cold duty=0.45 | 0.80698 | 0.95957 | met on the schematic |
@@ -119,13 +124,20 @@ budgets of the project's own rows.
 | CLK stopping high (45% run) or low (55% run) to ARM low, 1.00 V | at most 10 | 6.2295 | ns | ss_hot duty=0.45 | 3.4281 | 6.2295 | met on the schematic |
 | Phase generator power from VDD at 1.2 V, 2 GHz CLK | at most 0.5 | 0.69097 | mW | tt cycles=10 rail=1.2 | 0.69097 | 0.69097 | missed on the schematic |
 
+The drawn core's own row, from signoff/detector_core.toml in the same run
+on Magic's extraction:
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Sampling edge to FIREB at VDDH/2, 10 mV of rail past the trip point, gate driver and slice as load | at most 700 | 1178.8 | ps | ss_hot | 1132.7 | 1178.8 | missed |
+
 Rows that are missed or not measured stand in signoff/pending with their
-reasons, and so do the parts not built yet: the real-number model and its
-fault, and the drawn core's own row. Stretch rows are printed and gate
-nothing.
+reasons, and so does the real-number model with its fault, which is not
+built yet. Stretch rows are printed and gate nothing.
 
 The droop bench at tt with the step at the start of a sampling slot
-(`make droop` in the same .ci/run, droop ratio 0.625). The four slices fire
+(`make droop` in the same .ci/run, with detector_core extracted, droop
+ratio 0.604). The four slices fire
 0.5 ns apart, discharge into VDD, and recharge once the rail has recovered.
 
 ![droop at tt](doc/droop_tt.png)
