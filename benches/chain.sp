@@ -6,8 +6,10 @@
 .param vdd=1.2 vddh=3.3
 .param low_rail=1.0
 * Without a 1 Tohm shunt on every node the operating point found a singular
-* matrix at ss, -40 C with VDD at 1.26 V and VDDH at 3.0 V.
-.option reltol=1e-4 rshunt=1e12
+* matrix at ss, -40 C with VDD at 1.26 V and VDDH at 3.0 V. At ff, -40 C with
+* slow passives KLU still found one in the slice's resistor, where Sparse
+* converges; a 1 Gohm shunt instead slowed the driver at ss_hot by 3 ps.
+.option reltol=1e-4 rshunt=1e12 sparse
 
 * ---------------------------------------------------------------------------
 * One channel: comparator, level shifter, gate driver and slice

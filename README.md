@@ -146,8 +146,10 @@ ratio 0.604). The four slices fire
 
 The project needs these tools, which the `chip` machine image carries:
 ngspice 45 with the IHP SG13G2 kit under `PDK_ROOT`, Tcl 8.6 with tcllib,
-gnuplot (installed from Debian's packages by `make droop` where it is
-missing), and `signoff`, the sign-off command
+KLayout's Python module (in `PYTHON_EXE`) for the drawn core, Icarus
+Verilog and OpenROAD with its flow for the trim logic, gnuplot
+(installed from Debian's packages by `make droop` where it is missing), and
+`signoff`, the sign-off command
 installed on the machine. `signoff run` prints a verdict on its last line,
 and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every
 failing item is on the pending list in `signoff/pending`.
