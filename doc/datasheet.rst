@@ -363,8 +363,8 @@ spec/table.md.
 
 The corners move VDD and VDDH together. The droop bench was also run with
 the supplies crossed at the corners' process and temperature (``make
-sweep`` on commit 44a513a, from the schematic). The table gives the range of
-the droop ratio over the eight step offsets.
+sweep`` on commit 8bbe983, with detector_core extracted). The table gives
+the range of the droop ratio over the eight step offsets.
 
 .. list-table::
    :header-rows: 1
@@ -376,15 +376,15 @@ the droop ratio over the eight step offsets.
    * - ss, -40 C
      - 1.26 V
      - 3.0 V
-     - 0.641 to 0.663
+     - 0.645 to 0.688
    * - ss, 125 C
      - 1.26 V
      - 3.0 V
-     - 0.669 to 0.712
+     - 0.681 to 0.722
    * - ff, 125 C
      - 1.14 V
      - 3.3 V
-     - 0.611 to 0.636
+     - 0.608 to 0.636
 
 7 Waveforms
 ===========
