@@ -187,7 +187,7 @@ and its violations.
 | rtl/ | trim_search, the tester's trim search in SystemVerilog |
 | tb/ | its testbenches and the behavioural model of the comparators |
 | flow/ | its OpenROAD configuration, constraints and run script |
-| scripts/ | Tcl measurement and plotting code |
+| scripts/ | Tcl measurement, plotting and netlist code |
 | layout/ | KLayout scripts that draw detector_core from the kit's PCells and picture it |
 | runs/ | figures of the sweeps outside the sign-off, written by scripts/sweep.tcl |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
