@@ -1178,8 +1178,9 @@ At the four crossed corners every block works. The chain bench's operating
 point failed at ff, -40 C with slow passives (singular matrix in the
 slice's rppd resistor under KLU). A 1 Gohm shunt on every node let it
 converge but slowed the driver at ss_hot by 3 ps, past its 200 ps, so the
-chain deck now selects the Sparse solver, which converges there and gives
-the same figures as KLU at the four locked corners to the last digit. Its
+chain deck now selects the Sparse solver, which converges there. At the
+four locked corners its figures equal those of KLU within 0.01 ps (whole
+runs on commits 1d050c4 and 4b82a5d). Its
 run at that corner is appended to runs/crossed_corners.txt. Outside the
 windows of the project's own rows, and not at the locked corners, the
 comparator's trim step reads 1.33 to 2.63 mV against 1.6 to 2.4 mV at tt,
