@@ -381,14 +381,10 @@ proc detector::trip_run {settings} {
     simulate $settings
     set table [waveform::read [file join $::env(SIGNOFF_DIR) trip.dat]]
     set end [lindex [waveform::column $table 0] end]
-    lassign [settled $table] difference ratio
-    set trips {}
-    foreach pair [trip_crossings $table $ramp_start [expr {min($bottom, $end - $read_delay)}]] {
-        lassign $pair before after
-        lappend trips [rail_trip [expr {0.5 * ($before + $after)}] $difference $ratio]
-    }
+    set trips [trip_points $table $ramp_start [expr {min($bottom, $end - $read_delay)}]]
 
     # span for the history run, from decisions read as that run reads them
+    lassign [settled $table] difference ratio
     set quiet {}
     set flagged {}
     foreach pair [trip_crossings $table $ramp_start [expr {min($bottom, $end - $history_read)}] $history_read] {
