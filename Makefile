@@ -10,7 +10,7 @@ PYTHON_EXE ?= python3
 SHELL       := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: all tools droop check test signoff sweep layout extraction picture flow clean
+.PHONY: all tools droop check test signoff sweep layout extraction picture flow model clean
 
 all: check
 
@@ -26,12 +26,21 @@ droop: tools extraction
 	signoff sim $(CONFIG) droop --corner tt --at step_offset_ps=$(OFFSET) | tee build/droop_tt.log
 	tclsh scripts/plot_droop.tcl $$(ls -d $(DROOP_DIR)/tt*/ | head -n 1)droop.dat doc/droop_tt.png
 
-test:
+test: model
 	tclsh tests/run.tcl
+
+# real-number model of rail, bench and macro, built with Verilator for the
+# model benches and checked to build in Icarus
+model:
+	mkdir -p build/model
+	verilator --binary --timing --no-sched-zero-delay -Wall -Wno-DECLFILENAME -Wno-UNUSEDSIGNAL -Wno-BLKSEQ -j 1 \
+	    --top-module cuadecap_bench -Mdir build/model/obj -o ../Vcuadecap_bench \
+	    model/cuadecap_model.sv model/cuadecap_bench.sv >build/model/verilator.log
+	iverilog -g2012 -o build/model/cuadecap_bench.vvp model/cuadecap_model.sv model/cuadecap_bench.sv
 
 # the drawn core first: its run is short and the macro's simulates its
 # extraction
-signoff: extraction
+signoff: extraction model
 	signoff run signoff/detector_core.toml
 	signoff run $(CONFIG)
 
