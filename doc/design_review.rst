@@ -1,6 +1,6 @@
-=================================
+==================================
 cuadecap design review of the plan
-=================================
+==================================
 
 1 Findings
 ==========
@@ -275,3 +275,137 @@ bench, row or test that covers it.
        (design notes, section 1.40).
      - trim bench (trip_point) with the core extracted; comparator bench
        (comparator_trim_lsb)
+
+4 Review of the drawn core
+==========================
+
+The build with detector_core drawn and extracted was read at its netlists,
+the drawn core's sign-off report, the latency bench's stage times at ss_hot
+and the droop waveform at ss_cold with the step offset at 187.5 ps. The
+revised plan was then reviewed by reading against the specification, the
+earlier findings and the circuits. Findings 22, 26 and 27 come from the
+build, the others from that reading. Findings 22 to 26 wait for the
+redesign of the detection chain, a StrongARM comparator that drives the
+DCVS stage directly and a compact core drawn under the bank, so they are
+still open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 22
+     - Droop bench at ss_cold, step offset 187.5 ps, core extracted: the
+       rail crosses the trip point 1.38 ns after the step, the next
+       sampling edge decides "no" and the one after it "yes", 0.74 ns after
+       the crossing. GN reaches VDDH/2 1.33 ns after that edge and the
+       top plate starts to fall 0.41 ns later, so the active droop bottoms
+       out at 71 mV against 99.5 mV (0.713). The comparator holds six
+       stages from its sampling edge to OUT, and three sizings and three
+       drawn cores brought the extracted latency at ss_hot only from 1.69
+       to 1.41 ns (decision 749 ps, shifter 429 ps, driver 236 ps).
+     - high
+     - A StrongARM comparator whose decision goes straight into the DCVS
+       stage, which holds it through the comparator's reset. The UV pins
+       take their decisions from a side latch off the timed path.
+     - open, waits for the redesigned chain; then the latency row at
+       ss_cold and ss_hot with the core extracted and each stage's time
+       printed, and the droop rows with each slice's firing time
+   * - 23
+     - With the shifter and driver kept as they are, extracted at ss_hot
+       they take 429 and 236 ps, which leaves 235 ps for the comparator,
+       its output stage and their wiring. The fastest StrongARM decision
+       measured in the project at ss_hot took 290 ps, so even that chain
+       takes at least 955 ps against 0.9 ns.
+     - high
+     - Stage budgets of 250, 250 and 200 ps on the schematic and at most
+       0.15 ns of drawn wiring, which only a compact core can meet. The
+       comparator, shifter and driver benches must meet their budgets on
+       the schematic before the core is redrawn.
+     - open, waits for the redesigned chain; then comparator_decision,
+       shifter_delay and driver_delay on the schematic, core_delay and
+       latency extracted
+   * - 24
+     - A quiet rail after re-arming with the input at the threshold, at
+       ss_cold with VDD at 1.00 or 1.14 V: both StrongARM outputs fall
+       together to about 0.6 V for 100 to 200 ps before they part. Output
+       inverters that trip near mid-rail raise OUT and OUTB together, OUT's
+       pull-down moves HIGHB by about 1 V against its 1 um holder, and GN
+       rises on a "no undershoot" decision.
+     - high
+     - An output stage that makes OUT and OUTB exclusive, either
+       cross-coupled or with inverters whose threshold sits below the
+       common-mode stall.
+     - open, waits for the redesigned chain; then a row of the project's
+       own, the peak of GN over "no undershoot" decisions taken at the
+       threshold, at most 0.3 V at ss_cold with VDD at 1.00 and 1.14 V
+   * - 25
+     - Returning GN's pull-down to VDD instead of VSS: startup_quiet, which
+       reads the switch gate, would read 1.14 to 1.26 V against 0.3 V. At
+       ff_hot the driver's GN_LOW sense inverter would see 1.26 V on its
+       1 um thick-oxide NMOS and conduct from VDDH, tens of microamps a
+       driver against 2 uA for the macro, and GN would pass VDD + 0.5 V
+       about 100 ps sooner against a break-before-make margin of 10 ps.
+     - high
+     - The option is dropped, and the redesigned chain keeps GN's
+       pull-down on VSS.
+     - open, waits for the redesigned chain; then startup_quiet,
+       vddh_leakage, recharge_gate_lead and recharge_gate_lag as they
+       stand
+   * - 26
+     - The bench sets 280 pF of passive MIM plus the bank against 400 pF,
+       so the macro may take only the footprint of 120 pF. The drawn
+       detector_core alone measures 132,440 um2 (1041 um by 127 um) with
+       15,000 um2 of MIM for the cascode bias, and the divider's lead,
+       compensation and filter capacitors hold about 20,000 um2 more. No
+       layout showed the circuits under the bank, so the droop was not
+       compared at equal footprint.
+     - high
+     - The core is redrawn compact in Metal1 to Metal4, inside the bank's
+       outline, with the cascode bias decoupling as thick-oxide MOS
+       capacitance. The datasheet reports the macro's area as the bank's
+       outline plus whatever does not fit under it, with undrawn blocks
+       estimated from their device areas, against 266,667 um2.
+     - open, waits for the compact core; scripts/area.tcl (``make
+       plots``) prints the estimate, and a row of the project's own on the
+       drawn core's outline is not built yet
+   * - 27
+     - signoff/pending, the README and the datasheet said that droop_ratio
+       was met at tt, ss_cold and ff_hot, while the droop bench on the same
+       circuit gives 0.713 at ss_cold with the step offset at 187.5 ps and
+       0.706 at 250 ps. The tables held only the worst figure over all
+       corners (0.728 at ss_hot), so no run stood behind the claim for
+       each corner.
+     - medium
+     - The documents give the worst droop ratio of each corner from the CI
+       run that they name.
+     - the droop table for each corner in the README and the datasheet
+   * - 28
+     - At tt the worst step offset gives 0.636 and the best 0.604, so the
+       trip crossing falls within 62.5 ps after a sampling edge. The rail
+       falls about 25 mV/ns there, so a model threshold 1.6 mV shallower
+       than the transistors' catches the earlier edge and fires every
+       slice one slot sooner, about 3.3 mV of droop against the 5 mV
+       allowed. The preamplifier's lag of 0.08 to 0.22 ns, more than one
+       offset step, was not in the model.
+     - medium
+     - The model holds the preamplifier's lag, and its one transistor run
+       is taken at the locked offset whose model droop differs least from
+       that of its two neighbours.
+     - model bench (model_agreement at every corner)
+   * - 29
+     - trim_search is signed off with a 10 ns clock, and its five steps of
+       128 + 15 + 1 cycles take 7.2 us. At about 2 CPU minutes for 100 ns
+       of detector simulation, one search on the transistors far exceeds
+       what a CI bench can take, and a faster clock would run the
+       synchroniser at a rate that no tester uses.
+     - medium
+     - The search runs on the transistors outside CI, through d_cosim and
+       Icarus, with one mismatch sample at tt, the 10 ns clock and
+       SETTLE_CYCLES of 4, about 1 us of detector simulation. Its result
+       is recorded, failures too.
+     - ``make cosim`` and its record in runs/cosim.txt
