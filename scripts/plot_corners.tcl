@@ -85,7 +85,7 @@ proc corners::plot {folder image} {
     }
 
     set lines [list \
-        "set terminal pngcairo size 900,640 font 'sans,9'" \
+        "set terminal pngcairo noenhanced size 900,640 font 'sans,9'" \
         "set output '$image'" \
         "set multiplot layout 2,2" \
         "set xrange \[-2:30\]" \
