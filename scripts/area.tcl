@@ -279,13 +279,13 @@ proc area::layout_factor {drawn devices} {
 
 # Places the blocks, a list of dicts (name, count, mim, other, cells and,
 # where drawn, width and height), against a bank of width by height. The
-# bank's own MIM (block bank) is the outline. A drawn block goes under the
-# bank only if its outline fits inside the bank's and it holds no MIM. Of an
-# undrawn block, the MIM always stands beside the bank and the rest goes
-# under it. Each instance is one piece, and the pieces go under the bank
-# smallest first while their total fits the outline's area. Returns a dict
-# of the placed blocks (area, under and beside for all instances) and the
-# totals.
+# MIM of the block named bank is the outline and counts nowhere else. A
+# drawn block goes under the bank only if its outline fits inside the
+# bank's and it holds no MIM. Of an undrawn block, the MIM stands beside
+# the bank and the rest can go under it. Each instance is one piece, and
+# the pieces go under the bank smallest first while their total fits the
+# outline's area. Returns the placed blocks (area, under and beside of all
+# their instances) and the totals.
 proc area::place {blocks factor width height bank} {
     set outline [expr {$width * $height}]
     set rows {}
@@ -305,10 +305,10 @@ proc area::place {blocks factor width height bank} {
             }
         } else {
             set rest [expr {$factor * [dict get $block other] + [dict get $block cells]}]
-            set mim [dict get $block mim]
+            set mim [expr {$name eq $bank ? 0.0 : [dict get $block mim]}]
             set row [dict create name $name count $count drawn 0 \
                          area [expr {$count * ($rest + $mim)}] under 0.0 \
-                         beside [expr {$name eq $bank ? 0.0 : $count * $mim}]]
+                         beside [expr {$count * $mim}]]
             lappend pieces {*}[lrepeat $count [list $rest $name]]
         }
         dict set rows $name $row

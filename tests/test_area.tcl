@@ -129,6 +129,11 @@ test area-place-reversed "the order of the blocks changes nothing" -body {
     summary [area::place [lreverse $blocks] 10.0 100.0 100.0 bank]
 } -result {2520 11500 21500 0 8500 0 3000}
 
+test area-place-bank "the bank's own MIM is the outline and adds nowhere" -body {
+    set rows [dict get [area::place $blocks 10.0 100.0 100.0 bank] rows]
+    list [format %.6g [dict get $rows bank area]] [format %.6g [dict get $rows big area]]
+} -result {2000 8500}
+
 test area-place-drawn "a drawn block that fits goes under the bank unless it holds MIM" -body {
     set fitting [dict create name core count 1 mim 0.0 other 10.0 cells 0.0 width 80.0 height 50.0]
     set holding [dict replace $fitting mim 100.0]
