@@ -4,13 +4,14 @@
 CONFIG    := signoff/cuadecap.toml
 DROOP_DIR := build/signoff/cuadecap.sim.droop/spec/droop
 OFFSET    ?= 0
+SPEC      ?= build/signoff/cuadecap/spec
 PYTHON_EXE ?= python3
 
 # a failed bench must fail the target, also through tee
 SHELL       := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: all tools droop check test signoff sweep layout extraction picture flow clean
+.PHONY: all tools droop check test signoff sweep layout extraction picture plots flow clean
 
 all: check
 
@@ -54,6 +55,14 @@ extraction: layout
 # picture of the drawn core for the documents
 picture: layout
 	$(PYTHON_EXE) layout/snapshot.py
+
+# datasheet plots from a sign-off's results (SPEC=), and the macro's area
+# from the drawn core's outline
+plots: tools layout
+	mkdir -p build
+	tclsh scripts/plot_corners.tcl $(SPEC) doc/droop_corners.png
+	tclsh scripts/plot_trips.tcl $(SPEC)/values.csv doc/trip_points.png
+	PYTHON_EXE=$(PYTHON_EXE) tclsh scripts/area.tcl build/layout/detector_core.gds | tee build/area.txt
 
 # trim_search through the stock OpenROAD flow, in build/trim_flow
 flow:

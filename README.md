@@ -176,7 +176,11 @@ netlist that the macro's benches simulate. signoff/detector_core.toml
 checks the drawn core's DRC, LVS and extraction and holds its own row,
 core_delay, on Magic's netlist. `make flow` places and routes trim_search with the
 stock OpenROAD flow in build/trim_flow and prints its slack at both corners
-and its violations.
+and its violations. `make plots` draws doc/droop_corners.png and
+doc/trip_points.png from the results of a whole sign-off run of
+signoff/cuadecap.toml (build/signoff/cuadecap/spec, or another folder given
+as `SPEC=`), and prints the macro's area estimate of scripts/area.tcl into
+build/area.txt.
 
 ## Layout of the repository
 
