@@ -1190,3 +1190,63 @@ The trim step matters at tt, where the comparators are trimmed, and away
 from it only through the drift of the trimmed offset, which the trim bench
 holds within its row at the locked corners. These are listed as
 crossed_corners on the pending list.
+
+1.45 Area of the macro
+----------------------
+
+The bench compares the bank plus 280 pF of passive MIM with 400 pF, so the
+macro is meant to take the footprint of 120 pF. scripts/area.tcl (``make
+plots``) estimates its area from the bank's outline, the drawn core's
+outline and the device areas of cells/. The bank's 32 MIM squares of 50 um,
+at the kit's minimum MIM space of 0.60 um (rule MIM.b) in four rows of
+eight, take 404.2 um by 201.8 um (81,568 um2). The drawn detector_core
+(``make layout``) measures 1041.4 um by 127.2 um (132,438 um2). Its
+schematic holds 15,576 um2 of MIM, 36 um2 of standard cells and 4,880 um2
+of MOS and resistor area, so each um2 of those devices took 23.9 um2 of
+drawn core. The undrawn blocks are estimated with that factor, and their
+MIM and standard cells at their own area. MIM cannot sit under the bank.
+The other devices are placed under it one block instance at a time,
+smallest first, until the outline's area is used. The table gives the
+estimate for every instance of each block.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Instances
+     - Area, um2
+     - Beside the bank, um2
+   * - phase_gen
+     - 1
+     - 3,186
+     - 18
+   * - sense_divider
+     - 1
+     - 28,946
+     - 20,467
+   * - detector_core, drawn
+     - 1
+     - 132,438
+     - 132,438
+   * - gate_driver
+     - 4
+     - 8,031
+     - 0
+   * - bank_slice, without its MIM
+     - 4
+     - 112,911
+     - 56,456
+   * - overshoot_clamp
+     - 1
+     - 29,960
+     - 29,960
+
+The bank's outline and the 239,338 um2 beside it make 320,906 um2, 1.20
+times the 266,667 um2 of 400 pF at 1.5 fF/um2, where the bench assumes
+0.30. The drawn core fits under the bank in neither orientation and alone
+takes 0.50 of the reference. The divider's 20,467 um2 of MIM stands beside
+the bank in any layout. The factor comes from a long strip of small,
+separately wired devices and overstates large ones (the 840 um2 rppd of a
+slice counts as 20,000 um2), so the figures of the slices and the clamp
+are upper estimates. The fix is the compact core of finding 26 of the
+design review, which is not drawn yet.
