@@ -467,8 +467,8 @@ proc area::report {layouts} {
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "area.tcl"} {
-    if {$argc == 0} {
-        puts stderr "usage: area.tcl LAYOUT.gds ..."
+    if {$argc != 1} {
+        puts stderr "usage: area.tcl LAYOUT.gds (the one drawn block)"
         exit 2
     }
     if {![info exists ::env(PDK_ROOT)]} {
