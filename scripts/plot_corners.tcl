@@ -2,6 +2,7 @@
 # ---------------------------------------------------------------------------
 # plot_corners.tcl    droop waveforms at each corner's worst offset
 # ---------------------------------------------------------------------------
+package require csv
 source [file join [file dirname [info script]] waveform.tcl]
 
 namespace eval corners {
@@ -12,7 +13,8 @@ namespace eval corners {
 # Sign-off values
 # ---------------------------------------------------------------------------
 # Lines of a sign-off values.csv as a list of dicts (row, where, value).
-# Every line must hold one field a column of the header.
+# Every line must hold one field a column of the header. A where field
+# such as "tt, 3sigma of 20 samples" comes quoted.
 proc corners::values {path} {
     if {![file exists $path]} {
         error "corners: no file $path"
@@ -20,7 +22,7 @@ proc corners::values {path} {
     set handle [open $path r]
     set lines [split [string trim [read $handle]] "\n"]
     close $handle
-    set header [split [lindex $lines 0] ","]
+    set header [csv::split [lindex $lines 0]]
     foreach name {row where value} {
         set column($name) [lsearch -exact $header $name]
         if {$column($name) < 0} {
@@ -31,7 +33,7 @@ proc corners::values {path} {
     set number 1
     foreach line [lrange $lines 1 end] {
         incr number
-        set fields [split $line ","]
+        set fields [csv::split $line]
         if {[llength $fields] != [llength $header]} {
             error "corners: $path line $number has [llength $fields] fields, not [llength $header]"
         }
