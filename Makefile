@@ -48,7 +48,7 @@ signoff: extraction model
 check: test signoff
 
 # longer sweeps, results recorded under runs/
-sweep: extraction
+sweep: extraction model
 	tclsh scripts/sweep.tcl
 
 # detector_core from the kit's PCells, with unwired schematic copies for LVS

@@ -740,8 +740,7 @@ proc model::transistor_droop {offset} {
     set handle [open $root/benches/droop.sp r]
     set text [read $handle]
     close $handle
-    set lines [list "* droop of the whole macro at step offset $offset ps" \
-        ".include \"$::env(SIGNOFF_HEADER)\"" ".include \"$::env(SIGNOFF_NETLIST)\""]
+    set lines [lrange [head "droop of the whole macro at step offset $offset ps"] 0 3]
     set replaced 0
     foreach line [lrange [split $text "\n"] 1 end] {
         if {[regexp {^\.include\s+(\S+)} $line -> file]} {
