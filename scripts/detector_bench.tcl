@@ -435,8 +435,9 @@ proc detector::edges {table comparator from until {read {}}} {
 # Model of REF referred to the rail, fitted to a run that starts settled:
 # a share of the rail's change at once, through the divider, and the rest
 # through the filter of one time constant. Returns the two shares, the time
-# constant, REF over FAST_UV and the rail, both settled.
-proc detector::reference_model {table} {
+# constant, REF over FAST_UV and the rail, both settled. The share at once
+# must lie from lowest up to 0.5.
+proc detector::reference_model {table {lowest 0.0}} {
     set times [waveform::column $table 0]
     lassign [levels $table] rail_settled reference_settled tap_settled
     set scale [expr {$reference_settled / $rail_settled}]
@@ -477,7 +478,7 @@ proc detector::reference_model {table} {
         }
     }
     lassign $best residual direct tau
-    if {$direct < 0.0 || $direct >= 0.5} {
+    if {$direct < $lowest || $direct >= 0.5} {
         error "detector: REF fits no filter ([format %.3g $direct] of the rail at once)"
     }
     set slow [expr {1.0 - $direct}]

@@ -221,9 +221,11 @@ proc model::divider_fit {table} {
     lassign [lead_fit $times $rail [waveform::column $table 2] $uv] gain tau
 
     # REF through the detector bench's fit, which reads rail, REF and
-    # FAST_UV from columns 5 to 7 and takes the settled levels at the start
+    # FAST_UV from columns 5 to 7 and takes the settled levels at the start.
+    # A divider whose compensation is off puts a small share of a rail step
+    # on REF with the opposite sign, so the share may be negative here.
     set columns [list $times $times $times $times $times $rail [waveform::column $table 4] [waveform::column $table 2]]
-    lassign [detector::reference_model [dict create names {} columns $columns]] direct slow filter
+    lassign [detector::reference_model [dict create names {} columns $columns] -0.5] direct slow filter
     return [dict create uv_ratio $uv ov_ratio $ov ref_ratio $reference \
         lead_gain $gain lead_tau $tau ref_direct $direct filter_tau $filter]
 }
