@@ -159,6 +159,178 @@ test chain-tables-short {a channel with one decision cannot be tabled} -body {
 } -returnCodes error -match glob -result {*channel 3 decided*1 runs, not two*}
 
 # ---------------------------------------------------------------------------
+# Phase generator figures
+# ---------------------------------------------------------------------------
+# A clock source rising every 0.5 ns from 0.25 ns until 24 ns, its pin 70 ps
+# later, phases rising 370 ps after the pin at 1.2 V and 440 ps after it at
+# 1.1 V from 12.5 ns on, in Johnson order, and ARM falling 3.2 ns after the
+# pin's last fall.
+proc level {time edges width high} {
+    foreach edge $edges {
+        if {$time < $edge} {
+            return 0.0
+        }
+        if {$time < $edge + $width} {
+            return $high
+        }
+    }
+    return 0.0
+}
+
+proc ramp_level {time edge high} {
+    if {$time <= $edge} { return 0.0 }
+    if {$time >= $edge + 30e-12} { return $high }
+    return [expr {$high * ($time - $edge) / 30e-12}]
+}
+
+proc phase_case {path pin_delay nominal low} {
+    set sources {}
+    for {set k 0} {$k < 48} {incr k} {
+        lappend sources [expr {0.25e-9 + $k * 0.5e-9}]
+    }
+    set handle [open $path w]
+    puts $handle "time rail source clk ph0 ph1 ph2 ph3 arm"
+    set last [expr {[lindex $sources end] + $pin_delay + 0.25e-9}]
+    for {set i 0} {$i <= 6400} {incr i} {
+        set t [expr {$i * 5e-12}]
+        set rail [expr {$t < 12.5e-9 ? 1.2 : 1.1}]
+        set source 0.0
+        set pin 0.0
+        foreach edge $sources {
+            if {$t >= $edge && $t < $edge + 0.25e-9} {
+                set source [ramp_level $t $edge $rail]
+            }
+            if {$t >= $edge + $pin_delay && $t < $edge + $pin_delay + 0.25e-9} {
+                set pin [ramp_level $t [expr {$edge + $pin_delay}] $rail]
+            }
+        }
+        set phases {}
+        foreach k {0 1 2 3} {
+            set value 0.0
+            foreach edge $sources index [lsearch -all [lrepeat 48 x] x] {
+                if {$index % 4 != $k} continue
+                set start [expr {$edge + $pin_delay + ($edge + $pin_delay < 12.5e-9 ? $nominal : $low)}]
+                if {$t >= $start && $t < $start + 1e-9} {
+                    set value [ramp_level $t $start $rail]
+                }
+            }
+            lappend phases $value
+        }
+        set arm [expr {$t < $last + 3.2e-9 ? $rail : 0.0}]
+        puts $handle "$t $rail $source $pin [join $phases] $arm"
+    }
+    close $handle
+}
+
+test phase-figures {buffer, phase and clock-loss delays of a known run} -body {
+    phase_case [file join $folder phases.dat] 70e-12 370e-12 440e-12
+    set figures [model::phase_figures [waveform::read [file join $folder phases.dat]] 1.2]
+    lmap name {pin_delay phase_delay phase_delay_low clock_loss} {
+        format %.0f [expr {[dict get $figures $name] * 1e12}]
+    }
+} -result {70 370 440 3200}
+
+test phase-figures-slow {a phase that misses its CLK edge fails} -body {
+    phase_case [file join $folder late.dat] 70e-12 470e-12 440e-12
+    model::phase_figures [waveform::read [file join $folder late.dat]] 1.2
+} -returnCodes error -match glob -result {*no phase rises within 0.45 ns*}
+
+# ---------------------------------------------------------------------------
+# Chain figures
+# ---------------------------------------------------------------------------
+# FAST_UV falls from 12 mV above REF to level at fall and rises back at
+# restore. Phase k rises at 1.62 + 0.5 k ns and every 2 ns, as the chain
+# deck's phases do after their pin drivers. A channel fires
+# where it decides a settling time after the fall: its gate ramps from 0 to
+# 3.3 V in 0.4 ns, centred delay after the edge, and falls in 0.3 ns,
+# centred 1.2 ns after the first edge after the rise. GP falls 0.35 ns after
+# GN has fallen past 1.7 V.
+proc gate_level {t on off} {
+    if {$on eq {} || $t < $on - 0.2e-9} { return 0.0 }
+    if {$t < $on + 0.2e-9} { return [expr {3.3 * ($t - $on + 0.2e-9) / 0.4e-9}] }
+    if {$off eq {} || $t < $off - 0.15e-9} { return 3.3 }
+    if {$t < $off + 0.15e-9} { return [expr {3.3 * ($off + 0.15e-9 - $t) / 0.3e-9}] }
+    return 0.0
+}
+
+proc chain_case {path level fall restore delays} {
+    set ons {}
+    set offs {}
+    set opens {}
+    foreach k {0 1 2 3} delay $delays {
+        set on {}
+        set off {}
+        for {set n 0} {$n < 5} {incr n} {
+            set edge [expr {1.62e-9 + 0.5e-9 * $k + 2e-9 * $n}]
+            if {$on eq {} && $edge > $fall + 1.4e-9 && $edge < $restore} {
+                set on [expr {$edge + $delay}]
+            }
+            if {$on ne {} && $off eq {} && $edge > $restore} {
+                set off [expr {$edge + 1.2e-9}]
+            }
+        }
+        lappend ons $on
+        lappend offs $off
+        # GN passes 1.7 V falling at off + 0.15 ns - 0.3 ns * 1.7 / 3.3
+        lappend opens [expr {$off eq {} ? {} : $off + 0.15e-9 - 0.3e-9 * 1.7 / 3.3 + 0.35e-9}]
+    }
+    set handle [open $path w]
+    puts $handle "time rail high uv ref ph0 ph1 ph2 ph3 gn0 gn1 gn2 gn3 gp0 gp1 gp2 gp3"
+    for {set i 0} {$i <= 1900} {incr i} {
+        set t [expr {$i * 5e-12}]
+        set difference [expr {$t < $fall || $t >= $restore ? 0.012 : $level}]
+        set row [list $t 1.2 3.3 [expr {0.716 + $difference}] 0.716]
+        foreach k {0 1 2 3} {
+            set phase [expr {fmod($t - 1.62e-9 - 0.5e-9 * $k + 8e-9, 2e-9)}]
+            lappend row [expr {$t >= 1.62e-9 + 0.5e-9 * $k && $phase < 1e-9 ? 1.2 : 0.0}]
+        }
+        foreach on $ons off $offs {
+            lappend row [gate_level $t $on $off]
+        }
+        foreach on $ons open $opens {
+            lappend row [expr {$on ne {} && $t > $on - 0.3e-9 && ($open eq {} || $t < $open) ? 3.3 : 0.0}]
+        }
+        puts $handle [join $row]
+    }
+    close $handle
+}
+
+# decisions as overdrive in mV and delay in units of 10 ps
+proc decisions_of {run} {
+    lmap pair [dict get $run decisions] {
+        if {$pair eq {}} {
+            list
+        } else {
+            format "%.1f %.0f" [expr {[lindex $pair 0] * 1e3}] [expr {[lindex $pair 1] * 1e11}]
+        }
+    }
+}
+
+test chain-figures {overdrive, delay and gate timing of a known run} -body {
+    chain_case [file join $folder chain.dat] -0.004 2.2e-9 5.2e-9 {0.9e-9 0.8e-9 0.7e-9 0.6e-9}
+    set run [model::chain_figures [waveform::read [file join $folder chain.dat]] \
+        {0.001 0.002 0.001 0.001} 1e-13 2.2e-9 5.2e-9]
+    list [decisions_of $run] \
+        [format %.0f [expr {[lindex [dict get $run rises] 0] * 1e11}]] \
+        [format %.0f [expr {[lindex [dict get $run falls] 0] * 1e11}]] \
+        [format %.0f [expr {[lindex [dict get $run releases] 0] * 1e11}]] \
+        [format %.0f [expr {[lindex [dict get $run lags] 0] * 1e11}]]
+} -result {{{5.0 90} {6.0 80} {5.0 70} {5.0 60}} 40 30 120 35}
+
+test chain-figures-deeper {a deeper fall, later, gives the larger overdrives} -body {
+    chain_case [file join $folder chain_late.dat] -0.016 3.2e-9 6.2e-9 {0.9e-9 0.8e-9 0.7e-9 0.6e-9}
+    set run [model::chain_figures [waveform::read [file join $folder chain_late.dat]] \
+        {0.001 0.002 0.001 0.001} 1e-13 3.2e-9 6.2e-9]
+    decisions_of $run
+} -result {{17.0 90} {18.0 80} {17.0 70} {17.0 60}}
+
+test chain-figures-no-overdrive {a channel that fires with its input above its threshold} -body {
+    chain_case [file join $folder chain_none.dat] -0.004 2.2e-9 5.2e-9 {0.9e-9 0.8e-9 0.7e-9 0.6e-9}
+    model::chain_figures [waveform::read [file join $folder chain_none.dat]] \
+        {-0.005 0.002 0.001 0.001} 1e-13 2.2e-9 5.2e-9
+} -returnCodes error -match glob -result {*channel 0 fired with no overdrive*}
+
+# ---------------------------------------------------------------------------
 # Parameter file and the model
 # ---------------------------------------------------------------------------
 test parameters-garbled {a parameter that is no number is not written} -setup {
