@@ -303,7 +303,8 @@ module cuadecap_model #(
     real switch_now [4], recharge_now [4];
     real clamp_on_at, clamp_off_at;
     logic clamp_gate;
-    logic [3:0] count;         // phase flops
+    logic [3:0] state;         // phase counter
+    logic [3:0] count;         // phase flop outputs
     logic [3:0] phase;
     logic [3:0] over;
     logic armed, clock_ok, done;
@@ -319,6 +320,7 @@ module cuadecap_model #(
             $fatal(1, "cuadecap_model: give the parameter file as +cuadecap_params=FILE");
         load(path);
         prepare_slice();
+        state = 4'b0000;
         count = 4'b0000;
         over = 4'b0000;
         clamp_gate = 0;
@@ -362,6 +364,7 @@ module cuadecap_model #(
     // counter at PH2 and PH3 high, settling done and the clock present.
     task automatic start_armed();
         wait (loaded);
+        state = 4'b1100;
         count = 4'b1100;
         done = 1;
         clock_ok = 1;
@@ -384,13 +387,15 @@ module cuadecap_model #(
     assign hold = !(armed || TRIM_MODE);
     assign phase = hold ? 4'b0000 : count;
 
+    // The counter steps at the edge and its outputs follow a phase delay
+    // later, which can exceed a CLK cycle at the slow corner.
+
     always @(posedge CLK) begin : phases
-        logic [3:0] next;
         last_clock = $realtime * 1e-12;
         clock_ok = 1;
         if (counting) begin
-            next = {count[2], count[1], count[0], ~count[1]};
-            #(clock_delay() * 1e12) count = next;
+            state = {state[2], state[1], state[0], ~state[1]};
+            count <= #(clock_delay() * 1e12) state;
         end
     end
 
@@ -398,6 +403,7 @@ module cuadecap_model #(
     always #(STEP * 1e12 * 100) begin
         if (clock_ok && last_clock >= 0.0 && $realtime * 1e-12 - last_clock > clock_loss) begin
             clock_ok = 0;
+            state = 4'b0000;
             count = 4'b0000;
         end
     end

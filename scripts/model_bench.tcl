@@ -325,25 +325,25 @@ proc model::phase_figures {table vdd} {
         phase_rail $vdd clock_loss [expr {$lost - $last}]]
 }
 
-# Mean delay from a rising CLK edge to the phase that rises after it,
-# within a window, at the given level.
+# Mean delay from a rising CLK edge to the phase rise that it causes, for
+# the edges within a window, at the given level. From the armed start every
+# rising CLK edge raises one phase in turn, PH0 first, so the n-th phase rise
+# of the run belongs to the n-th CLK edge, however late it comes.
 proc model::phase_delay {table level from to} {
     set times [waveform::column $table 0]
-    set clock [waveform::column $table 3]
+    set clock [waveform::crossings $times [waveform::column $table 3] $level rise]
+    set rises {}
+    foreach index {4 5 6 7} {
+        lappend rises {*}[waveform::crossings $times [waveform::column $table $index] $level rise]
+    }
+    set rises [lsort -real $rises]
     set delays {}
-    foreach edge [waveform::crossings $times $clock $level rise] {
-        if {$edge < $from || $edge > $to} continue
-        set next {}
-        foreach index {4 5 6 7} {
-            set at [next_crossing $times [waveform::column $table $index] $level rise $edge {}]
-            if {$at ne {} && $at - $edge < 0.45e-9 && ($next eq {} || $at < $next)} {
-                set next $at
-            }
+    foreach edge $clock rise $rises {
+        if {$edge eq {} || $edge < $from || $edge > $to} continue
+        if {$rise eq {} || $rise <= $edge || $rise - $edge > 1e-9} {
+            error "model: the phase rise of the CLK edge at [format %.4g $edge] s is missing or out of order"
         }
-        if {$next eq {}} {
-            error "model: no phase rises within 0.45 ns of the CLK edge at [format %.4g $edge] s"
-        }
-        lappend delays [expr {$next - $edge}]
+        lappend delays [expr {$rise - $edge}]
     }
     return [mean $delays]
 }

@@ -230,10 +230,20 @@ test phase-figures {buffer, phase and clock-loss delays of a known run} -body {
     }
 } -result {70 370 440 3200}
 
-test phase-figures-slow {a phase that misses its CLK edge fails} -body {
-    phase_case [file join $folder late.dat] 70e-12 470e-12 440e-12
-    model::phase_figures [waveform::read [file join $folder late.dat]] 1.2
-} -returnCodes error -match glob -result {*no phase rises within 0.45 ns*}
+test phase-figures-late {phases later than a CLK cycle, as at the slow corner} -body {
+    phase_case [file join $folder late.dat] 90e-12 520e-12 640e-12
+    set figures [model::phase_figures [waveform::read [file join $folder late.dat]] 1.2]
+    lmap name {pin_delay phase_delay phase_delay_low} {
+        format %.0f [expr {[dict get $figures $name] * 1e12}]
+    }
+} -result {90 520 640}
+
+test phase-figures-lost {a phase rise that never comes} -body {
+    set table [waveform::read [file join $folder phases.dat]]
+    set columns [dict get $table columns]
+    lset columns 6 [lrepeat [llength [lindex $columns 6]] 0.0]
+    model::phase_figures [dict replace $table columns $columns] 1.2
+} -returnCodes error -match glob -result {*missing or out of order*}
 
 # ---------------------------------------------------------------------------
 # Chain figures
