@@ -24,18 +24,35 @@ Xbuffer OUT IN VDD VSS sg13g2_buf_4
 
 * trim code pins
 * Each bit is pulled to the die rail through 1 kohm, so the code follows
-* the rail as a tester's or fuse bank's drive would.
+* the rail as a tester's or fuse bank's drive would. A negative code leaves
+* every pin open, for a deck whose trim logic drives them through logic_pins.
 .subckt code_pins B0 B1 B2 B3 VDD VSS code=8
+.param drive={code < 0 ? 0 : 1}
 .param bit0={code - 2*floor(code/2)}
 .param bit1={floor(code/2) - 2*floor(code/4)}
 .param bit2={floor(code/4) - 2*floor(code/8)}
 .param bit3={floor(code/8) - 2*floor(code/16)}
-Rup0   B0 VDD {bit0 > 0.5 ? 1k : 1g}
-Rdown0 B0 VSS {bit0 > 0.5 ? 1g : 1k}
-Rup1   B1 VDD {bit1 > 0.5 ? 1k : 1g}
-Rdown1 B1 VSS {bit1 > 0.5 ? 1g : 1k}
-Rup2   B2 VDD {bit2 > 0.5 ? 1k : 1g}
-Rdown2 B2 VSS {bit2 > 0.5 ? 1g : 1k}
-Rup3   B3 VDD {bit3 > 0.5 ? 1k : 1g}
-Rdown3 B3 VSS {bit3 > 0.5 ? 1g : 1k}
+Rup0   B0 VDD {drive * bit0 > 0.5 ? 1k : 1g}
+Rdown0 B0 VSS {drive * (1 - bit0) > 0.5 ? 1k : 1g}
+Rup1   B1 VDD {drive * bit1 > 0.5 ? 1k : 1g}
+Rdown1 B1 VSS {drive * (1 - bit1) > 0.5 ? 1k : 1g}
+Rup2   B2 VDD {drive * bit2 > 0.5 ? 1k : 1g}
+Rdown2 B2 VSS {drive * (1 - bit2) > 0.5 ? 1k : 1g}
+Rup3   B3 VDD {drive * bit3 > 0.5 ? 1k : 1g}
+Rdown3 B3 VSS {drive * (1 - bit3) > 0.5 ? 1k : 1g}
 .ends code_pins
+
+* trim code pins driven by logic
+* L0 to L3 are logic levels of 0 to 1 V from dac_bridge outputs. Each is
+* scaled to the die rail and applied through 1 kohm, as code_pins does for
+* a fixed code.
+.subckt logic_pins B0 B1 B2 B3 L0 L1 L2 L3 VDD VSS
+Bdrive0 drive0 VSS V = v(L0) * v(VDD, VSS)
+Bdrive1 drive1 VSS V = v(L1) * v(VDD, VSS)
+Bdrive2 drive2 VSS V = v(L2) * v(VDD, VSS)
+Bdrive3 drive3 VSS V = v(L3) * v(VDD, VSS)
+Rpin0   drive0 B0 1k
+Rpin1   drive1 B1 1k
+Rpin2   drive2 B2 1k
+Rpin3   drive3 B3 1k
+.ends logic_pins
