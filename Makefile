@@ -10,7 +10,7 @@ PYTHON_EXE ?= python3
 SHELL       := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: all tools droop check test signoff sweep layout extraction picture flow clean
+.PHONY: all tools droop check test signoff sweep cosim layout extraction picture flow clean
 
 all: check
 
@@ -40,6 +40,11 @@ check: test signoff
 # longer sweeps, results recorded under runs/
 sweep: extraction
 	tclsh scripts/sweep.tcl
+
+# trim_search in Icarus through d_cosim against the transistor detectors,
+# one mismatch sample at tt, appended to runs/cosim.txt
+cosim: extraction
+	tclsh scripts/cosim.tcl runs/cosim.txt
 
 # detector_core from the kit's PCells, with unwired schematic copies for LVS
 layout:

@@ -156,11 +156,13 @@ failing item is on the pending list in `signoff/pending`.
 
 ## Use
 
-Two commands do all the set-up and checking:
+Two commands do all the set-up and checking, and a third runs the trim logic
+against the transistors:
 
 | Command | What it does |
 |---|---|
 | `make droop` | installs gnuplot where it is missing, runs the droop bench at the typical corner (`OFFSET=` picks the step offset in ps), prints the ratio and the slices' firing times and writes `doc/droop_tt.png` |
+| `make cosim` | runs trim_search (4 settling cycles a step) in Icarus through ngspice's d_cosim against sense_divider and the extracted detector_core, at tt on the trim bench's first mismatch sample, then the trip run with its codes, and appends codes, trip points and CPU time to runs/cosim.txt (about 45 CPU minutes, outside CI) |
 | `make check` | runs the project tests (`tclsh tests/run.tcl`), draws and extracts detector_core, and runs the whole sign-off of both configurations (`signoff run signoff/detector_core.toml`, then `signoff run signoff/cuadecap.toml`) |
 
 `.ci/run` installs what the image lacks and calls `make droop` and
@@ -185,11 +187,11 @@ and its violations.
 | cells/ | one SPICE subcircuit a file; cuadecap.sp only connects blocks |
 | benches/ | ngspice decks, one a bench, and their shared includes |
 | rtl/ | trim_search, the tester's trim search in SystemVerilog |
-| tb/ | its testbenches and the behavioural model of the comparators |
+| tb/ | its testbenches, the behavioural model of the comparators and the tester wrapper for the cosim |
 | flow/ | its OpenROAD configuration, constraints and run script |
 | scripts/ | Tcl measurement, plotting and netlist code |
 | layout/ | KLayout scripts that draw detector_core from the kit's PCells and picture it |
-| runs/ | figures of the sweeps outside the sign-off, written by scripts/sweep.tcl |
+| runs/ | figures of the runs outside the sign-off, written by scripts/sweep.tcl and scripts/cosim.tcl |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | project tests, their cases and the planted faults |
 | doc/ | datasheet, design review, design notes and plots |
