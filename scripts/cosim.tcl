@@ -163,9 +163,12 @@ proc cosim::deck {settings reference image} {
             trim${comparator}_0_l trim${comparator}_1_l trim${comparator}_2_l trim${comparator}_3_l vdd_a vss_a logic_pins"
     }
 
+    # With an A device in the circuit, XSPICE lowers trtol from 7 to 1 for
+    # every device, and the first run stopped at 297 ns with a time step too
+    # small. xtrtol keeps the 7 that the trim bench runs with.
     lappend lines "" ".tran [format %.3g $step] [format %.6g $stop]" \
         ".save [join [lmap name $levels {string cat v( $name )}]] v(uv0) v(uv1) v(uv2) v(uv3) v(vref) v(vdd_a) v(vss_a)" \
-        ".control" "set wr_singlescale" "set wr_vecnames" "run" \
+        ".control" "set xtrtol=7" "set wr_singlescale" "set wr_vecnames" "run" \
         "wrdata $::env(SIGNOFF_DIR)/cosim.dat [join [lmap name $levels {string cat v( $name )}]]\
             v(uv0,vss_a) v(uv1,vss_a) v(uv2,vss_a) v(uv3,vss_a) v(vref,vss_a)" \
         ".endc" ".end"

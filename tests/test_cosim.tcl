@@ -156,6 +156,10 @@ test deck-delays "every bridge and the cosim set their own delays, and the run s
         [regexp -line {^\.tran 5e-11 1\.055e-06$} $deck]
 } -result {1 1 1 1}
 
+test deck-trtol "the deck keeps the transient tolerance of the trim bench" -body {
+    regexp -line {^set xtrtol=7$} [cosim_deck]
+} -result 1
+
 # ---------------------------------------------------------------------------
 # CPU time
 # ---------------------------------------------------------------------------
