@@ -1190,3 +1190,83 @@ The trim step matters at tt, where the comparators are trimmed, and away
 from it only through the drift of the trimmed offset, which the trim bench
 holds within its row at the locked corners. These are listed as
 crossed_corners on the pending list.
+
+1.45 Trim search logic against the transistor detectors
+-------------------------------------------------------
+
+``make cosim`` (scripts/cosim.tcl) runs trim_search in Icarus through
+ngspice's d_cosim, in one deck with sense_divider as a schematic and
+detector_core as extracted, at tt and 27 C on the mismatch of the trim
+bench's first sample (seed 1). tb/trim_tester.sv gives the search the
+tester's 10 ns clock, reset and START, so the cosim has one input vector
+(UV0 to UV3) and one output vector (the sixteen code bits, VREF_SHIFT and
+DONE). The codes reach the trim pins through 1 kohm from the die rail, as
+fixed codes do (logic_pins in benches/package.inc), and VREF_SHIFT lowers
+the ideal VREF_TRIM source by 0.6 mV. The bridges and the cosim switch in
+10 to 50 ps. trim_search is compiled with 4 settling cycles a step in place
+of 128, so DONE rises 1.035 us into the run. The trim bench's trip run then
+measures each comparator with the codes found. A trip run with the Tcl
+search's codes under the cosim's own header and netlist gave the trim
+bench's four trip points to the last digit, so both use the same mismatch
+draw.
+
+The table gives the codes held in each step, the final codes and the trip
+points of both searches. The logic's figures are from ``make cosim`` on
+commit fcecb81 (runs/cosim.txt), which took 20.5 CPU minutes. The Tcl
+search's are from ``signoff sim signoff/cuadecap.toml trim --corner tt
+--samples 2`` on commit 94ef136, sample 1, which took about 4.3 CPU minutes
+a sample. Both read REF as 727.9141 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - trim_search in the cosim
+     - Tcl search of the trim bench
+   * - MSB trial
+     - 8 8 8 8
+     - 8 8 8 8
+   * - Bit 2 trial
+     - 4 12 12 12
+     - 4 12 12 12
+   * - Bit 1 trial
+     - 6 10 10 10
+     - 6 10 10 10
+   * - Bit 0 trial
+     - 7 9 11 11
+     - 7 9 11 11
+   * - Final comparison, VREF_TRIM 0.6 mV lower
+     - 6 8 11 10
+     - 6 9 11 10
+   * - Codes
+     - 6 9 11 10
+     - 7 9 12 11
+   * - Trip points after trim at tt, mV
+     - -19.214, -19.668, -18.220, -18.708
+     - -20.790, -19.610, -21.501, -21.872
+
+The searches agree on the first three bits. They part at the last bit of
+comparator 1 and in the final comparison of comparators 0, 2 and 3, each
+time with the Tcl search flagging where the logic does not. Both sets of
+trip points lie within the -26 to -14 mV of row trip_point. The Tcl search
+simulates each step as a run of its own from an operating point and reads
+three decisions 4.5 to 8.5 ns into it. Its decks for the last two steps,
+run to 100 ns on the same sample, show that these decisions fall in a
+start-up transient. With the codes and shift of the final comparison,
+comparators 0, 2 and 3 flag in the first four or five cycles and then stay
+quiet, apart from two flags of comparator 0 near 33 ns. At code 9 without
+the shift, comparator 1 flags in bursts of five or six decisions about
+every 13 cycles for the whole run, so it lies within its threshold
+history, and the three early reads fell in a burst. In the cosim the
+circuit runs on from step to step, the decisions settle within 20 ns of
+each change, and trim_search counts fifteen of them from 30 ns on.
+Comparator 1, coming from code 10, stayed quiet at code 9 in all 75 of its
+decisions of that step. The logic's codes are therefore the nearer to what
+the tester finds after its 1.28 us a step, and the trim bench's search can
+end one code high. The trim bench itself is not changed.
+
+The first cosim run stopped at 297 ns with a time step too small (commit
+47bcf66, runs/cosim.txt). With an XSPICE device in the circuit ngspice
+lowers trtol from 7 to 1 for every device, a setting under which the trim
+bench never runs. The deck now sets xtrtol=7, which also cut the cost from
+2.4 to 1.1 CPU seconds per ns of detector time.
