@@ -1260,9 +1260,9 @@ every 13 cycles for the whole run, so it lies within its threshold
 history, and the three early reads fell in a burst. In the cosim the
 circuit runs on from step to step, the decisions settle within 20 ns of
 each change, and trim_search counts fifteen of them from 30 ns on.
-Comparator 1, coming from code 10, stayed quiet at code 9 in all 75 of its
-decisions of that step. The logic's codes are therefore the nearer to what
-the tester finds after its 1.28 us a step, and the trim bench's search can
+Comparator 1, coming from code 10, stayed quiet at code 9 in all 100 of its
+decisions of that step. The logic's codes are therefore closer to what the
+tester would find after its 1.28 us a step, and the trim bench's search can
 end one code high. The trim bench itself is not changed.
 
 The first cosim run stopped at 297 ns with a time step too small (commit
