@@ -162,7 +162,7 @@ against the transistors:
 | Command | What it does |
 |---|---|
 | `make droop` | installs gnuplot where it is missing, runs the droop bench at the typical corner (`OFFSET=` picks the step offset in ps), prints the ratio and the slices' firing times and writes `doc/droop_tt.png` |
-| `make cosim` | runs trim_search (4 settling cycles a step) in Icarus through ngspice's d_cosim against sense_divider and the extracted detector_core, at tt on the trim bench's first mismatch sample, then the trip run with its codes, and appends codes, trip points and CPU time to runs/cosim.txt (about 45 CPU minutes, outside CI) |
+| `make cosim` | runs trim_search (4 settling cycles a step) in Icarus through ngspice's d_cosim against sense_divider and the extracted detector_core, at tt on the trim bench's first mismatch sample, then the trip run with its codes, and appends codes, trip points and CPU time to runs/cosim.txt (about 21 CPU minutes, outside CI) |
 | `make check` | runs the project tests (`tclsh tests/run.tcl`), draws and extracts detector_core, and runs the whole sign-off of both configurations (`signoff run signoff/detector_core.toml`, then `signoff run signoff/cuadecap.toml`) |
 
 `.ci/run` installs what the image lacks and calls `make droop` and
