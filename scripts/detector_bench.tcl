@@ -292,14 +292,18 @@ proc detector::run_deck {name text} {
     puts $handle $text
     close $handle
     set log [file join $folder $name.log]
-    if {[catch {exec ngspice -b $deck >$log 2>@1}] || ![file exists $log]} {
-        error "ngspice failed on $name; see $log"
+    set failed [catch {exec ngspice -b $deck >$log 2>@1}]
+    if {![file exists $log]} {
+        error "ngspice failed on $name and wrote no log"
     }
     set handle [open $log r]
     set text [read $handle]
     close $handle
     if {[regexp -line {^(Error|ERROR|Fatal).*|.*[Tt]imestep too small.*|.*simulation\(s\) aborted.*} $text line]} {
-        error "ngspice on $name: $line"
+        error "ngspice on $name: [string trim $line]"
+    }
+    if {$failed} {
+        error "ngspice failed on $name; see $log"
     }
     return $text
 }
