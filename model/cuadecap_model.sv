@@ -46,6 +46,8 @@ module cuadecap_model #(
     real threshold [4];        // FAST_UV - REF at the trip, code 8
     real trim_step;            // threshold change a code, at the inputs
     real overdrive0 [], overdrive1 [], overdrive2 [], overdrive3 [];
+    real decision_rail;        // rail of the decision tables
+    real decision_rail_slope;  // decision slowing a volt of rail lost
     real decision0 [], decision1 [], decision2 [], decision3 [];
     real clamp_threshold;      // FAST_OV - REF at the trip
 
@@ -138,6 +140,8 @@ module cuadecap_model #(
             else if (name == "decision1")         decision1 = values;
             else if (name == "decision2")         decision2 = values;
             else if (name == "decision3")         decision3 = values;
+            else if (name == "decision_rail")     decision_rail = scalar(values, name);
+            else if (name == "decision_rail_slope") decision_rail_slope = scalar(values, name);
             else if (name == "clamp_threshold")   clamp_threshold = scalar(values, name);
             else if (name == "gn_rise")           gn_rise = scalar(values, name);
             else if (name == "gn_fall")           gn_fall = scalar(values, name);
@@ -156,8 +160,8 @@ module cuadecap_model #(
             else seen--;
         end
         $fclose(file);
-        if (seen != 40)
-            $fatal(1, "cuadecap_model: %s gives %0d of the 40 macro parameters", path, seen);
+        if (seen != 42)
+            $fatal(1, "cuadecap_model: %s gives %0d of the 42 macro parameters", path, seen);
         if (slice_current.size() != slice_gate.size() * slice_top.size() * slice_rail.size())
             $fatal(1, "cuadecap_model: the slice table does not match its axes");
         if (decision0.size() != overdrive0.size() || decision1.size() != overdrive1.size()
@@ -304,6 +308,9 @@ module cuadecap_model #(
     real clamp_on_at, clamp_off_at;
     logic clamp_gate;
     logic [3:0] state;         // phase counter
+    real        due [4];       // steps waiting for their phase delay
+    logic [3:0] queued [4];
+    int         head, tail;
     logic [3:0] count;         // phase flop outputs
     logic [3:0] phase;
     logic [3:0] over;
@@ -322,6 +329,8 @@ module cuadecap_model #(
         prepare_slice();
         state = 4'b0000;
         count = 4'b0000;
+        head = 0;
+        tail = 0;
         over = 4'b0000;
         clamp_gate = 0;
         clamp_on_at = -1.0;
@@ -388,14 +397,18 @@ module cuadecap_model #(
     assign phase = hold ? 4'b0000 : count;
 
     // The counter steps at the edge and its outputs follow a phase delay
-    // later, which can exceed a CLK cycle at the slow corner.
+    // later, which can exceed a CLK cycle at the slow corner. Each step
+    // waits in a short queue until its delay has passed, and the continuous
+    // part below moves it to the flop outputs.
 
     always @(posedge CLK) begin : phases
         last_clock = $realtime * 1e-12;
         clock_ok = 1;
         if (counting) begin
             state = {state[2], state[1], state[0], ~state[1]};
-            count <= #(clock_delay() * 1e12) state;
+            due[tail] = last_clock + clock_delay();
+            queued[tail] = state;
+            tail = (tail + 1) % 4;
         end
     end
 
@@ -405,6 +418,7 @@ module cuadecap_model #(
             clock_ok = 0;
             state = 4'b0000;
             count = 4'b0000;
+            head = tail;
         end
     end
 
@@ -435,7 +449,12 @@ module cuadecap_model #(
         endcase
     endfunction
 
+    // decision delay at the overdrive and the rail of the moment
     function automatic real delay_of(input int k, input real excess);
+        return decision_delay_of(k, excess) + decision_rail_slope * (decision_rail - rail);
+    endfunction
+
+    function automatic real decision_delay_of(input int k, input real excess);
         case (k)
             0: return decision_delay(overdrive0, decision0, excess);
             1: return decision_delay(overdrive1, decision1, excess);
@@ -511,6 +530,10 @@ module cuadecap_model #(
         if (loaded && !settled) settle();
         if (settled) begin
             now = $realtime * 1e-12;
+            while (head != tail && now >= due[head]) begin
+                count = queued[head];
+                head = (head + 1) % 4;
+            end
             rail = VDD - VSS;
             high = VDDH - VSS;
             slope = (rail - rail_last) / STEP;

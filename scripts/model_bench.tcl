@@ -17,11 +17,16 @@ namespace eval model {
     variable gate_step 0.1
 
     # chain runs: input difference FAST_UV - REF after its fall, in volts at
-    # the taps (about 7 and 26 mV of rail past the trip point), and the
-    # times of the fall and of the rise once the last timed gate is high.
-    # The first fall times channels 0 and 1, and their release, the second
-    # channels 2 and 3.
-    variable levels {{-4e-3 2.2e-9 5.2e-9} {-16e-3 2.2e-9 5.2e-9} {-4e-3 3.2e-9 6.2e-9} {-16e-3 3.2e-9 6.2e-9}}
+    # the taps (about 7 and 26 mV of rail past the trip point), the times of
+    # the fall and of the rise once the last timed gate is high, and the
+    # rail below the corner's. The first fall times channels 0 and 1, and
+    # their release, the second channels 2 and 3. The last two runs give the
+    # chain's slowing on a rail 0.1 V down, as it stands during a droop.
+    variable levels {
+        {-4e-3  2.2e-9 5.2e-9 0.0} {-16e-3 2.2e-9 5.2e-9 0.0}
+        {-4e-3  3.2e-9 6.2e-9 0.0} {-16e-3 3.2e-9 6.2e-9 0.0}
+        {-16e-3 2.2e-9 5.2e-9 0.1} {-16e-3 3.2e-9 6.2e-9 0.1}
+    }
 
     # An edge this long after a step of the taps decides on a settled
     # preamplifier. Its outputs still carry 6% of the step 1.4 ns after it.
@@ -399,8 +404,8 @@ proc model::chain {thresholds} {
     lassign [lindex $levels 0] level fall restore
     set lines [head "detection chain"]
     lappend lines \
-        ".param level=$level fall=$fall restore=$restore" \
-        "Vboard_a board_a 0 $vdd" \
+        ".param level=$level fall=$fall restore=$restore rail=$vdd" \
+        "Vboard_a board_a 0 {rail}" \
         "Vboard_h board_h 0 $vddh" \
         "Xrail_a board_a vdd_a package_rail" \
         "Xreturn 0 vss_a package_rail" \
@@ -409,19 +414,19 @@ proc model::chain {thresholds} {
         "Xdecap_h vddh_a vss_a die_decap units=1000"
     foreach k {0 1 2 3} {
         set start [expr {1.5 + 0.5 * $k}]
-        lappend lines "Vph$k ph${k}_in vss_a pulse(0 $vdd ${start}n 30p 30p 0.97n 2n)" \
+        lappend lines "Vph$k ph${k}_in vss_a pulse(0 {rail} ${start}n 30p 30p 0.97n 2n)" \
             "Xph$k ph${k}_in ph$k vdd_a vss_a pin_driver" \
             "Cclamp$k ph$k vss_a 30f"
     }
     lappend lines \
-        "Vclear clear_in vss_a pwl(0 $vdd 0.8n $vdd 0.83n 0)" \
+        "Vclear clear_in vss_a pwl(0 {rail} 0.8n {rail} 0.83n 0)" \
         "Xclear clear_in clr vdd_a vss_a pin_driver" \
         "Xarm   vdd_a arm vdd_a vss_a pin_driver" \
         ".param settled=12m" \
-        "Vref   ref_tap vss_a {0.597*vdd}" \
+        "Vref   ref_tap vss_a {0.597*rail}" \
         "Rref   ref_tap ref 13k" \
         "Cref   ref vss_a 4p" \
-        "Vuv    uv_tap vss_a {0.597*vdd + settled}" \
+        "Vuv    uv_tap vss_a {0.597*rail + settled}" \
         "Ruv    uv_tap fast_uv 3k" \
         "Clead  fast_uv lead 14p" \
         "Vlead  lead vss_a pwl(0 0 {fall} 0 {fall + 50p} {level - settled} {restore} {level - settled} {restore + 50p} 0) ac 1" \
@@ -440,7 +445,7 @@ proc model::chain {thresholds} {
 
     # The slices discharge into a rail of their own, so that a slice that
     # fires does not lift the rail of the comparators that decide after it.
-    lappend lines "Vbank bank vss_a $vdd"
+    lappend lines "Vbank bank vss_a {rail}"
 
     # The preamplifier's loads are long rhigh resistors whose own
     # capacitance is spread along them, so its delay to a ramp is its group
@@ -452,26 +457,38 @@ proc model::chain {thresholds} {
         "meas ac phase_low find phase at=100e6" \
         "let preamp_tau = -phase_low/(2*pi*100e6)" \
         "echo \"preamp_tau = \$&preamp_tau\""
-    foreach run $levels index {0 1 2 3} {
-        lassign $run level fall restore
+    set index 0
+    foreach run $levels {
+        lassign $run level fall restore down
         lappend lines "alterparam level = $level" "alterparam fall = $fall" "alterparam restore = $restore" \
+            "alterparam rail = [expr {$vdd - $down}]" \
             "reset" "tran 10p 9.5n" \
             "wrdata [path chain$index.dat] v(vdd_a,vss_a) v(vddh_a,vss_a) v(fast_uv,vss_a) v(ref,vss_a)\
              v(ph0,vss_a) v(ph1,vss_a) v(ph2,vss_a) v(ph3,vss_a)\
              v(gn0,vss_a) v(gn1,vss_a) v(gn2,vss_a) v(gn3,vss_a)\
              v(gp0,vss_a) v(gp1,vss_a) v(gp2,vss_a) v(gp3,vss_a)" \
             "destroy all"
+        incr index
     }
     lappend lines ".endc"
     set log [simulate chain $lines]
 
     set tau [printed $log preamp_tau]
     set runs {}
-    foreach run $levels index {0 1 2 3} {
-        lassign $run level fall restore
-        lappend runs [chain_figures [table chain$index.dat] $thresholds $tau $fall $restore]
+    set lowered {}
+    set index 0
+    foreach run $levels {
+        lassign $run level fall restore down
+        set figures [chain_figures [table chain$index.dat] $thresholds $tau $fall $restore]
+        if {$down == 0.0} {
+            lappend runs $figures
+        } else {
+            lappend lowered [list $down $figures]
+        }
+        incr index
     }
-    return [dict merge [dict create preamp_tau $tau] [chain_tables $runs]]
+    set tables [chain_tables $runs]
+    return [dict merge [dict create preamp_tau $tau decision_rail $vdd] $tables [rail_slope $tables $lowered]]
 }
 
 # One chain run. Columns: time, rail, VDDH, FAST_UV, REF, PH0 to PH3, GN0 to
@@ -577,6 +594,27 @@ proc model::chain_tables {runs} {
         dict set figures $name [mean [concat {*}[lmap run $runs {dict get $run $key}]]]
     }
     return $figures
+}
+
+# Slowing of the decision on a lowered rail, in seconds per volt: each
+# decision of the lowered runs against the table's delay at the same
+# overdrive, averaged.
+proc model::rail_slope {tables lowered} {
+    set slopes {}
+    foreach entry $lowered {
+        lassign $entry down run
+        foreach k {0 1 2 3} pair [dict get $run decisions] {
+            if {$pair eq {}} continue
+            lassign $pair excess delay
+            set logs [lmap value [dict get $tables overdrive$k] {expr {log($value)}}]
+            set nominal [detector::interpolate $logs [dict get $tables decision$k] [expr {log($excess)}]]
+            lappend slopes [expr {($delay - $nominal) / $down}]
+        }
+    }
+    if {[llength $slopes] == 0} {
+        error "model: no channel decided on the lowered rail"
+    }
+    return [dict create decision_rail_slope [mean $slopes]]
 }
 
 # ---------------------------------------------------------------------------
@@ -723,7 +761,9 @@ proc model::compile {} {
 # One model run of a scenario; returns the figures of its table through the
 # droop bench's own measurement.
 proc model::run_model {binary name arguments} {
+    set settings [corner]
     set table [path $name.dat]
+    set arguments [concat [list +vdd=[dict get $settings vdd] +vddh=[dict get $settings vddh]] $arguments]
     if {[catch {exec $binary +cuadecap_params=[path parameters.txt] +table=$table +record_ps=20 {*}$arguments} message]} {
         error "model: the model run $name failed: $message"
     }

@@ -371,7 +371,7 @@ test model-missing {a parameter file without the clamp current} -body {
     close $handle
     set path [write_file short_params.txt [regsub -line {^clamp_current .*$} $text ""]]
     run_model $path [file join $folder short.dat]
-} -returnCodes error -match glob -result {*39 of the 40*}
+} -returnCodes error -match glob -result {*41 of the 42*}
 
 test model-garbled {a parameter record cut short} -body {
     set path [write_file cut_params.txt "cap_unit 1 1e-12\npin_delay 1 7e-11\nslice_top 3 0.8 1.0\n"]
