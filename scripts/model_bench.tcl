@@ -732,9 +732,11 @@ proc model::characterise {} {
     foreach value $thresholds k {0 1 2 3} {
         dict set parameters threshold$k $value
     }
-    set trimmed [thresholds {12 12 4 4}]
+    # Two codes either side of 8 keep every trip inside the trip run's ramp,
+    # which at ff_hot reaches 6 mV below a settled input difference.
+    set trimmed [thresholds {10 10 6 6}]
     set steps {}
-    foreach base $thresholds moved $trimmed code {12 12 4 4} {
+    foreach base $thresholds moved $trimmed code {10 10 6 6} {
         lappend steps [expr {($base - $moved) / ($code - 8)}]
     }
     dict set parameters trim_step [mean $steps]
