@@ -317,6 +317,7 @@ module cuadecap_model #(
     logic armed, clock_ok, done;
     real last_clock;
     logic loaded = 0;
+    logic trace;               // +cuadecap_trace prints every decision
 
     // -----------------------------------------------------------------------
     // Start
@@ -327,6 +328,7 @@ module cuadecap_model #(
             $fatal(1, "cuadecap_model: give the parameter file as +cuadecap_params=FILE");
         load(path);
         prepare_slice();
+        trace = $test$plusargs("cuadecap_trace");
         state = 4'b0000;
         count = 4'b0000;
         head = 0;
@@ -481,6 +483,9 @@ module cuadecap_model #(
             3: UV3 = flag;
         endcase
         over[k] = preamp_ov > clamp_threshold;
+        if (trace)
+            $display("decision %0d at %.4f ns: overdrive %.3f mV, rail %.4f V, %s",
+                     k, now * 1e9, excess * 1e3, rail, flag ? "undershoot" : "quiet");
 
         // The level shifter holds its state between decisions, so only a
         // change of decision moves the switch gate.

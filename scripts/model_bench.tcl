@@ -29,8 +29,10 @@ namespace eval model {
     }
 
     # An edge this long after a step of the taps decides on a settled
-    # preamplifier. Its outputs still carry 6% of the step 1.4 ns after it.
-    variable settle 1.4e-9
+    # preamplifier, whose outputs still carry about 7% of the step then.
+    # The deciding edges of the chain runs come 1.40 ns after the fall at
+    # ff_hot, where the phase buffers are fastest.
+    variable settle 1.3e-9
 
     # the eight locked step offsets, and the sweep's
     variable offsets {0 62.5 125 187.5 250 312.5 375 437.5}
@@ -286,6 +288,7 @@ proc model::phases {} {
     set settings [corner]
     dict with settings {}
     set low [expr {$vdd - 0.1}]
+    set load [phase_load]
     set lines [head "phase generator delays and clock loss"]
     lappend lines \
         ".option trtol=20" \
@@ -296,7 +299,7 @@ proc model::phases {} {
         "Xenable vdd_a en vdd_a 0 pin_driver" \
         "Rtrim  tm 0 1k" \
         "Xphase vdd_a 0 clk en tm ph0 ph1 ph2 ph3 arm clr phase_gen" \
-        "Cph0 ph0 0 60f" "Cph1 ph1 0 60f" "Cph2 ph2 0 60f" "Cph3 ph3 0 60f" \
+        "Cph0 ph0 0 $load" "Cph1 ph1 0 $load" "Cph2 ph2 0 $load" "Cph3 ph3 0 $load" \
         "Carm arm 0 40f" "Cclr clr 0 80f" \
         ".ic v(xphase.watch_hi)=0 v(xphase.watch_lo)=0 v(xphase.done)=$vdd v(xphase.done_bar)=0" \
         ".ic v(xphase.s0)=0 v(xphase.s1)=0 v(xphase.s2)=$vdd v(xphase.s3)=$vdd" \
@@ -306,6 +309,48 @@ proc model::phases {} {
         ".endc"
     simulate phases $lines
     return [phase_figures [table phases.dat] $vdd]
+}
+
+# Load on one phase: the clock pins of detector_core and of the clamp that
+# it drives, with their wiring, as the mean of the small-signal capacitance
+# with the phase low and high.
+proc model::phase_load {} {
+    set settings [corner]
+    dict with settings {}
+    set lines [head "phase load"]
+    lappend lines \
+        "Vrail vdd_a 0 $vdd" \
+        "Vhigh vddh_a 0 $vddh" \
+        "Vph0 ph0 0 dc 0 ac 1" \
+        "Vph1 ph1 0 0" "Vph2 ph2 0 0" "Vph3 ph3 0 0" \
+        "Vuv  fast_uv 0 [expr {0.607 * $vdd}]" \
+        "Vref ref 0 [expr {0.597 * $vdd}]" \
+        "Vov  fast_ov 0 [expr {0.582 * $vdd}]" \
+        "Vclr clr 0 0" \
+        "Varm arm 0 $vdd" \
+        "Xcode0 t00 t01 t02 t03 vdd_a 0 code_pins code=8" \
+        "Xcode1 t10 t11 t12 t13 vdd_a 0 code_pins code=8" \
+        "Xcode2 t20 t21 t22 t23 vdd_a 0 code_pins code=8" \
+        "Xcode3 t30 t31 t32 t33 vdd_a 0 code_pins code=8" \
+        "Xcore vdd_a 0 vddh_a ph0 ph1 ph2 ph3 fast_uv ref clr arm" \
+        "+ t00 t01 t02 t03 t10 t11 t12 t13 t20 t21 t22 t23 t30 t31 t32 t33" \
+        "+ uv0 uv1 uv2 uv3 fireb0 fireb1 fireb2 fireb3 detector_core" \
+        "Xclamp vdd_a 0 ph0 ph1 ph2 ph3 fast_ov ref clr arm ov overshoot_clamp" \
+        ".control" \
+        "ac lin 1 100e6 100e6" \
+        "let low = -imag(i(vph0))/(2*pi*100e6)" \
+        "set low_value = \"\$&low\"" \
+        "alter vph0 dc = $vdd" \
+        "ac lin 1 100e6 100e6" \
+        "let high = -imag(i(vph0))/(2*pi*100e6)" \
+        "let phase_load = (\$low_value + high)/2" \
+        "echo \"phase_load = \$&phase_load\"" \
+        ".endc"
+    set value [printed [simulate phase_load $lines] phase_load]
+    if {$value <= 0.0} {
+        error "model: the phase load reads [format %.3g $value] F"
+    }
+    return $value
 }
 
 # Columns: time, rail, clock source, CLK pin, PH0 to PH3 and ARM.
@@ -375,17 +420,72 @@ proc model::mean {values} {
 # ---------------------------------------------------------------------------
 # Thresholds
 # ---------------------------------------------------------------------------
-# The detector bench's trip run at codes given: each comparator's threshold
-# at its inputs, halfway between its last quiet and first flagging edge.
+# Each comparator's threshold at its inputs at the codes given, halfway
+# between its last quiet and first flagging edge along the trim bench's
+# trip run, which moves the inputs about 1.5 mV between one comparator's
+# edges.
 proc model::thresholds {codes} {
     set settings [detector::conditions]
     dict set settings codes $codes
     detector::trip_run $settings
-    set table [waveform::read [path trip.dat]]
+    return [input_thresholds [waveform::read [path trip.dat]]]
+}
+
+proc model::input_thresholds {table} {
     set end [lindex [waveform::column $table 0] end]
     set crossings [detector::trip_crossings $table $detector::ramp_start \
         [expr {$end - $detector::read_delay}]]
     return [lmap pair $crossings {expr {0.5 * ([lindex $pair 0] + [lindex $pair 1])}}]
+}
+
+# The same at code 8 from detector_core alone, REF driven through the
+# filter's 13 kohm and FAST_UV through the 200 ohm of the divider's step:
+# FAST_UV falls to 4 mV above REF and then at 0.16 mV/ns to 4 mV below it,
+# so a comparator's edges lie 0.3 mV apart. A threshold
+# 0.7 mV off moves a droop's first firing by a whole slot.
+proc model::fine_thresholds {} {
+    set settings [corner]
+    dict with settings {}
+    set lines [head "thresholds at code 8"]
+    set settled [expr {0.597 * $vdd}]
+    lappend lines \
+        "Vboard_a board_a 0 $vdd" \
+        "Vboard_h board_h 0 $vddh" \
+        "Xrail_a board_a vdd_a package_rail" \
+        "Xreturn 0 vss_a package_rail" \
+        "Xrail_h board_h vddh_a package_rail" \
+        "Xdecap_a vdd_a vss_a die_decap units=3880" \
+        "Xdecap_h vddh_a vss_a die_decap units=1000"
+    foreach k {0 1 2 3} {
+        set start [expr {0.5 * (1 + $k)}]
+        lappend lines "Vph$k ph${k}_in vss_a pulse(0 $vdd ${start}n 30p 30p 0.97n 2n)" \
+            "Xph$k ph${k}_in ph$k vdd_a vss_a pin_driver" \
+            "Cclamp$k ph$k vss_a 30f"
+    }
+    lappend lines \
+        "Rclear clr vss_a 1k" \
+        "Rarm   arm vss_a 1k" \
+        "Vref   ref_tap vss_a $settled" \
+        "Rref   ref_tap ref 13k" \
+        "Cref   ref vss_a 4p" \
+        "Vuv    uv_tap vss_a pwl(0 [expr {$settled + 0.012}] 2n [expr {$settled + 0.012}]\
+         3n [expr {$settled + 0.004}] 53n [expr {$settled - 0.004}])" \
+        "Ruv    uv_tap fast_uv 200" \
+        "Xcode0 t00 t01 t02 t03 vdd_a vss_a code_pins code=8" \
+        "Xcode1 t10 t11 t12 t13 vdd_a vss_a code_pins code=8" \
+        "Xcode2 t20 t21 t22 t23 vdd_a vss_a code_pins code=8" \
+        "Xcode3 t30 t31 t32 t33 vdd_a vss_a code_pins code=8" \
+        "Xcore vdd_a vss_a vddh_a ph0 ph1 ph2 ph3 fast_uv ref clr arm" \
+        "+ t00 t01 t02 t03 t10 t11 t12 t13 t20 t21 t22 t23 t30 t31 t32 t33" \
+        "+ uv0 uv1 uv2 uv3 fireb0 fireb1 fireb2 fireb3 detector_core" \
+        "Cuv0 uv0 vss_a 50f" "Cuv1 uv1 vss_a 50f" "Cuv2 uv2 vss_a 50f" "Cuv3 uv3 vss_a 50f" \
+        "Cfireb0 fireb0 vss_a 200f" "Cfireb1 fireb1 vss_a 200f" "Cfireb2 fireb2 vss_a 200f" "Cfireb3 fireb3 vss_a 200f" \
+        ".tran 20p 56n" \
+        ".control" "set wr_singlescale" "set wr_vecnames" "run" \
+        "wrdata [path fine.dat] v(uv0,vss_a) v(uv1,vss_a) v(uv2,vss_a) v(uv3,vss_a) v(vdd_a,vss_a) v(ref,vss_a) v(fast_uv,vss_a)" \
+        ".endc"
+    simulate fine $lines
+    return [input_thresholds [table fine.dat]]
 }
 
 # ---------------------------------------------------------------------------
@@ -728,7 +828,7 @@ proc model::characterise {} {
     set parameters [slice]
     set parameters [dict merge $parameters [divider]]
     set parameters [dict merge $parameters [phases]]
-    set thresholds [thresholds {8 8 8 8}]
+    set thresholds [fine_thresholds]
     foreach value $thresholds k {0 1 2 3} {
         dict set parameters threshold$k $value
     }

@@ -251,7 +251,7 @@ test phase-figures-lost {a phase rise that never comes} -body {
 # FAST_UV falls from 12 mV above REF to level at fall and rises back at
 # restore. Phase k rises at 1.62 + 0.5 k ns and every 2 ns, as the chain
 # deck's phases do after their pin drivers. A channel fires
-# where it decides a settling time after the fall: its gate ramps from 0 to
+# where it decides a settling time (1.3 ns) after the fall: its gate ramps from 0 to
 # 3.3 V in 0.4 ns, centred delay after the edge, and falls in 0.3 ns,
 # centred 1.2 ns after the first edge after the rise. GP falls 0.35 ns after
 # GN has fallen past 1.7 V.
@@ -272,7 +272,7 @@ proc chain_case {path level fall restore delays} {
         set off {}
         for {set n 0} {$n < 5} {incr n} {
             set edge [expr {1.62e-9 + 0.5e-9 * $k + 2e-9 * $n}]
-            if {$on eq {} && $edge > $fall + 1.4e-9 && $edge < $restore} {
+            if {$on eq {} && $edge > $fall + 1.3e-9 && $edge < $restore} {
                 set on [expr {$edge + $delay}]
             }
             if {$on ne {} && $off eq {} && $edge > $restore} {
