@@ -484,8 +484,9 @@ module cuadecap_model #(
         endcase
         over[k] = preamp_ov > clamp_threshold;
         if (trace)
-            $display("decision %0d at %.4f ns: overdrive %.3f mV, rail %.4f V, %s",
-                     k, now * 1e9, excess * 1e3, rail, flag ? "undershoot" : "quiet");
+            $display("decision %0d at %.4f ns: overdrive %.3f mV, input %.3f mV, rail %.4f V, %s",
+                     k, now * 1e9, excess * 1e3, (fast_uv - reference) * 1e3, rail,
+                     flag ? "undershoot" : "quiet");
 
         // The level shifter holds its state between decisions, so only a
         // change of decision moves the switch gate.

@@ -184,10 +184,16 @@ proc model::printed {log name} {
 # ---------------------------------------------------------------------------
 # Divider
 # ---------------------------------------------------------------------------
-# The rail is stepped down 40 mV at 25 mV/ns through the package, held, and
-# stepped back, with the comparator inputs as load and the filter in
-# circuit. FAST_UV is fitted as its ratio of the rail plus a first-order
-# lead, and REF as the detector bench's filter model.
+# Two runs. In the first the rail is stepped down 40 mV through the package,
+# held and stepped back, with the comparator inputs as plain capacitance,
+# which gives the settled ratios and the reference filter's time constant
+# over 160 ns. In the second the divider carries its real loads, the four
+# undershoot comparators of detector_core and the four of the clamp,
+# clocked, while a 100 mA load step droops the rail as in the droop bench.
+# Their inputs couple REF to nodes that follow the rail, so REF takes a
+# share of a fast rail change at once that the first run does not show
+# (about 0.1 against 0.01). The lead of FAST_UV and that share come from the
+# second run, with the first run's time constant.
 proc model::divider {} {
     set settings [corner]
     dict with settings {}
@@ -211,7 +217,78 @@ proc model::divider {} {
         "wrdata [path divider.dat] v(vdd_a,vss_a) v(fast_uv,vss_a) v(fast_ov,vss_a) v(ref,vss_a)" \
         ".endc"
     simulate divider $lines
-    return [divider_fit [table divider.dat]]
+    set figures [divider_fit [table divider.dat]]
+
+    set lines [head "divider taps with their comparators, rail drooping"]
+    lappend lines \
+        "Vboard_a board_a 0 $vdd" \
+        "Vboard_h board_h 0 $vddh" \
+        "Xrail_a board_a vdd_a package_rail" \
+        "Xreturn 0 vss_a package_rail" \
+        "Xrail_h board_h vddh_a package_rail" \
+        "Xdecap_a vdd_a vss_a die_decap units=3880" \
+        "Xdecap_h vddh_a vss_a die_decap units=1000"
+    foreach k {0 1 2 3} {
+        set start [expr {0.5 * (1 + $k)}]
+        lappend lines "Vph$k ph${k}_in vss_a pulse(0 $vdd ${start}n 30p 30p 0.97n 2n)" \
+            "Xph$k ph${k}_in ph$k vdd_a vss_a pin_driver"
+    }
+    lappend lines \
+        "Rclear clr vss_a 1k" \
+        "Renable vdd_a en 1k" \
+        "Rtrim  tm vss_a 1k" \
+        "Rarm   arm vss_a 1k" \
+        "Rvref  vref vss_a 100k" \
+        "Xdivider vdd_a vss_a clr en tm vref fast_uv fast_ov ref sense_divider" \
+        "Xcode0 t00 t01 t02 t03 vdd_a vss_a code_pins code=8" \
+        "Xcode1 t10 t11 t12 t13 vdd_a vss_a code_pins code=8" \
+        "Xcode2 t20 t21 t22 t23 vdd_a vss_a code_pins code=8" \
+        "Xcode3 t30 t31 t32 t33 vdd_a vss_a code_pins code=8" \
+        "Xcore vdd_a vss_a vddh_a ph0 ph1 ph2 ph3 fast_uv ref clr arm" \
+        "+ t00 t01 t02 t03 t10 t11 t12 t13 t20 t21 t22 t23 t30 t31 t32 t33" \
+        "+ uv0 uv1 uv2 uv3 fireb0 fireb1 fireb2 fireb3 detector_core" \
+        "Xclamp vdd_a vss_a ph0 ph1 ph2 ph3 fast_ov ref clr arm ov overshoot_clamp" \
+        "Cuv0 uv0 vss_a 50f" "Cuv1 uv1 vss_a 50f" "Cuv2 uv2 vss_a 50f" "Cuv3 uv3 vss_a 50f" "Cov ov vss_a 50f" \
+        "Cfireb0 fireb0 vss_a 200f" "Cfireb1 fireb1 vss_a 200f" "Cfireb2 fireb2 vss_a 200f" "Cfireb3 fireb3 vss_a 200f" \
+        "Iload vdd_a vss_a pwl(0 0 4n 0 5n 0.1)" \
+        ".tran 10p 18n" \
+        ".control" "set wr_singlescale" "set wr_vecnames" "run" \
+        "wrdata [path loaded.dat] v(vdd_a,vss_a) v(fast_uv,vss_a) v(ref,vss_a)" \
+        ".endc"
+    simulate loaded $lines
+    return [dict merge $figures [loaded_fit [table loaded.dat] [dict get $figures filter_tau]]]
+}
+
+# Columns: time, rail, FAST_UV and REF against VSS, settled before 3.5 ns.
+# Returns the lead of FAST_UV and REF's share at once, with the filter's
+# time constant given.
+proc model::loaded_fit {table tau} {
+    set times [waveform::column $table 0]
+    set rail [waveform::column $table 1]
+    set tap [waveform::column $table 2]
+    set reference [waveform::column $table 3]
+    set settled [waveform::average $times $rail 1e-9 3.5e-9]
+    set uv [expr {[waveform::average $times $tap 1e-9 3.5e-9] / $settled}]
+    set ratio [expr {[waveform::average $times $reference 1e-9 3.5e-9] / $settled}]
+    lassign [lead_fit $times $rail $tap $uv] gain lead_tau
+
+    # REF = share * ratio * v + (1 - share) * filtered, least squares
+    set step 5e-12
+    set filtered [expr {$ratio * $settled}]
+    set across 0.0
+    set square 0.0
+    set end [lindex $times end]
+    for {set t $step} {$t <= $end} {set t [expr {$t + $step}]} {
+        set v [detector::interpolate $times $rail $t]
+        set filtered [expr {$filtered + $step * ($ratio * $v - $filtered) / $tau}]
+        set moved [expr {$ratio * $v - $filtered}]
+        set across [expr {$across + ([detector::interpolate $times $reference $t] - $filtered) * $moved}]
+        set square [expr {$square + $moved * $moved}]
+    }
+    if {$square <= 0.0} {
+        error "model: the rail did not move enough to fit REF"
+    }
+    return [dict create lead_gain $gain lead_tau $lead_tau ref_direct [expr {$across / $square}]]
 }
 
 # Columns: time, rail, FAST_UV, FAST_OV and REF, all against VSS, from a
