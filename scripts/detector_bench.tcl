@@ -244,31 +244,41 @@ proc detector::deck {settings} {
         lappend lines "Vvref vref_source vss_a $vref" "Rvref vref_source vref 100" \
             ".tran [format %.3g $step] $stop" ".save v(uv0) v(uv1) v(uv2) v(uv3) v(vdd_a) v(vss_a) v(ref) v(fast_uv)" \
             ".control" "set wr_singlescale" "set wr_vecnames"
-        if {$halt eq ""} {
-            lappend lines "run"
-        } else {
-            # Stop once every comparator's output stands on the side given
-            # after the time given, and run on long enough for the decision
-            # at the next edge to be read.
-            lassign $halt after side delay
-            set level [format %.4g [expr {0.5 * $vdd}]]
-            set relation [dict get {flagged > released <} $side]
-            lappend lines "stop when time > [format %.6g $after][join [lmap node {uv0 uv1 uv2 uv3} {
-                    string cat " when v($node) $relation $level"
-                }] {}]" \
-                "run" \
-                "let last = time\[length(time) - 1\]" \
-                "if last < [format %.6g [expr {$stop - 1e-12}]]" \
-                "  let halt = last + [format %.3g $delay]" \
-                "  delete all" \
-                "  stop when time > \$&halt" \
-                "  resume" \
-                "end"
-        }
+        lappend lines {*}[run_lines $halt $vdd $stop]
         lappend lines "wrdata $::env(SIGNOFF_DIR)/$name.dat v(uv0,vss_a) v(uv1,vss_a) v(uv2,vss_a) v(uv3,vss_a) v(vdd_a,vss_a) v(ref,vss_a) v(fast_uv,vss_a)" ".endc"
     }
     lappend lines ".end"
     return [join $lines "\n"]
+}
+
+# Control lines that run the transient. halt is empty, or a time, a side
+# (flagged or released) and a delay: the run stops once every comparator's
+# output stands on that side after that time, and runs on by the delay so
+# that the decision at the next edge can be read.
+proc detector::run_lines {halt vdd stop} {
+    if {$halt eq ""} {
+        return [list run]
+    }
+    if {[llength $halt] != 3} {
+        error "detector: a halt needs a time, a side and a delay, not '$halt'"
+    }
+    lassign $halt after side delay
+    if {![dict exists {flagged > released <} $side]} {
+        error "detector: no halt on the side '$side'"
+    }
+    set level [format %.4g [expr {0.5 * $vdd}]]
+    set relation [dict get {flagged > released <} $side]
+    return [list "stop when time > [format %.6g $after][join [lmap node {uv0 uv1 uv2 uv3} {
+            string cat " when v($node) $relation $level"
+        }] {}]" \
+        "run" \
+        "let last = time\[length(time) - 1\]" \
+        "if last < [format %.6g [expr {$stop - 1e-12}]]" \
+        "  let halt = last + [format %.3g $delay]" \
+        "  delete all" \
+        "  stop when time > \$&halt" \
+        "  resume" \
+        "end"]
 }
 
 proc detector::simulate {settings} {

@@ -18,12 +18,13 @@ namespace eval offset {
     variable deepest    -50e-3
 
     # time step
-    # The solver's own error control sets the steps at the sampling edges,
-    # so the cap only bounds the quiet stretches. Capped at 10 ps, a run
-    # gave the same edges, with input differences within 2 uV, in twice the
-    # time. The table is written on a 5 ps grid.
-    variable grid 5e-12
-    variable step 0.2e-9
+    # A decision can sit within a few uV of a comparator's threshold. At
+    # 50 ps and at 0.2 ns the input at one such edge moved by 4 to 7 uV and
+    # the trip by one ramp step, so the cap is 20 ps, which read the trips
+    # of the 10 ps run within 6 uV. The settings carry the trim bench's own
+    # step, which must not reach this deck.
+    variable print_step   5e-12
+    variable largest_step 20e-12
 }
 
 # ---------------------------------------------------------------------------
@@ -98,8 +99,16 @@ proc offset::trip_points {table from until} {
     return $trips
 }
 
+# Edges are read up to until, or as far as a table that ends early lets a
+# decision be read.
 proc offset::read_trips {path from until} {
-    return [trip_points [waveform::read $path] $from $until]
+    set table [waveform::read $path]
+    return [trip_points $table $from [last_edge $table $until]]
+}
+
+proc offset::last_edge {table until} {
+    set end [lindex [waveform::column $table 0] end]
+    return [expr {min($until, $end - $detector::read_delay - 0.1e-9)}]
 }
 
 # ---------------------------------------------------------------------------
@@ -119,22 +128,21 @@ proc offset::ramp {reference rail} {
 }
 
 proc offset::deck {settings} {
-    variable grid
-    variable step
+    variable print_step
+    variable largest_step
     dict with settings {}
     set folder $::env(SIGNOFF_DIR)
     set lines [concat [detector::deck_head "untrimmed trip points, $title" $settings] [list \
         "Iload vdd_a vss_a 0" \
         "Vvref vref_source vss_a pwl([join [lmap value $vref {format %.9g $value}]])" \
         "Rvref vref_source vref 100" \
-        ".tran $grid [format %.6g $stop] 0 $step" \
+        ".tran $print_step [format %.6g $stop] 0 $largest_step" \
         ".save v(uv0) v(uv1) v(uv2) v(uv3) v(vdd_a) v(vss_a) v(ref) v(fast_uv) v(xdivider.ref_tap)" \
-        ".control" "set wr_singlescale" "set wr_vecnames" "run"]]
+        ".control" "set wr_singlescale" "set wr_vecnames"] [detector::run_lines $halt $vdd $stop]]
 
-    # The detector procs average over 20 ps windows of the saved samples,
-    # and the solver's steps are often wider than that, so the table is
-    # written on a uniform grid.
-    lappend lines "linearize" \
+    # The table holds the solver's own time points. A halted run ends
+    # early, and linearize would pad it with zeros up to the stop time.
+    lappend lines \
         "wrdata $folder/$name.dat v(uv0,vss_a) v(uv1,vss_a) v(uv2,vss_a) v(uv3,vss_a) v(vdd_a,vss_a) v(ref,vss_a) v(fast_uv,vss_a) v(xdivider.ref_tap,vss_a)" \
         ".endc" ".end"
     return [join $lines "\n"]
@@ -161,7 +169,10 @@ proc offset::main {} {
     puts [format "vref_read_mv = %.4f" [expr {$reference * 1e3}]]
 
     # one ramp past every trip point
+    # The run stops once every comparator flags, and runs on for the
+    # decision at the last flagging edge to be read.
     set stop [expr {$hold + $duration + $detector::read_delay + 0.2e-9}]
+    dict set settings halt [list $hold flagged 3.2e-9]
     dict set settings name offset
     dict set settings title "VREF_TRIM ramp at code 8"
     dict set settings vref [ramp $reference [dict get $settings rail]]

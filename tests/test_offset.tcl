@@ -156,4 +156,121 @@ test ramp-ends "the ramp holds and then rises between its two trips" -body {
     list [lmap {time volts} $points {format %.0f [expr {$time * 1e9}]}] $trips
 } -result {{0 4 104} {8.0 8.0 -50.0}}
 
+# ---------------------------------------------------------------------------
+# Deck
+# ---------------------------------------------------------------------------
+# The trim bench's conditions carry a 10 ps step for its trip run. The deck
+# is written with placeholder paths, and only its .tran line is read.
+proc tran_line {settings} {
+    set saved [array get ::env]
+    foreach key {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST PDK_ROOT} {
+        set ::env($key) /nowhere
+    }
+    set text [offset::deck $settings]
+    array unset ::env
+    array set ::env $saved
+    set found [regexp -inline -line {^\.tran .*$} $text]
+    if {[llength $found] != 1} {
+        error "no single .tran line in the deck"
+    }
+    return [lindex $found 0]
+}
+
+proc ramp_settings {step} {
+    dict create name offset title "ramp" vdd 1.2 vddh 3.3 temp 27 rail 1.2 \
+        codes {8 8 8 8} trim_mode 1 enable 0 step $step stop 106.1e-9 \
+        vref [offset::ramp 0.7272 1.2] halt [list 4e-9 flagged 3.2e-9]
+}
+
+test deck-step "the step of the settings does not reach the deck" -body {
+    set short [tran_line [ramp_settings 10e-12]]
+    set long [tran_line [ramp_settings 50e-12]]
+    list [expr {$short eq $long}] [lindex $short end]
+} -result [list 1 $offset::largest_step]
+
+test deck-step-kept "writing a deck leaves the bench's own step limit alone" -body {
+    set before $offset::largest_step
+    tran_line [ramp_settings 10e-12]
+    expr {$offset::largest_step == $before}
+} -result 1
+
+test deck-stop "the run stops at the time the settings give" -body {
+    lindex [tran_line [ramp_settings 10e-12]] 2
+} -result 1.061e-07
+
+test deck-halt "the run halts once every comparator flags, and its table is not padded" -body {
+    set saved [array get ::env]
+    foreach key {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST PDK_ROOT} {
+        set ::env($key) /nowhere
+    }
+    set text [offset::deck [ramp_settings 10e-12]]
+    array unset ::env
+    array set ::env $saved
+    list [regexp -line {^stop when time > 4e-09 when v\(uv0\) > 0\.6 when v\(uv1\) > 0\.6 when v\(uv2\) > 0\.6 when v\(uv3\) > 0\.6$} $text] \
+        [regexp -line {^  let halt = last \+ 3\.2e-09$} $text] \
+        [expr {[string first "resume" $text] < [string first "wrdata" $text]}] \
+        [expr {[string first "linearize" $text] < 0}]
+} -result {1 1 1 1}
+
+# ---------------------------------------------------------------------------
+# Halted runs
+# ---------------------------------------------------------------------------
+proc truncated {table end} {
+    set times [waveform::column $table 0]
+    set last [expr {[lsearch -sorted -real -bisect $times $end]}]
+    dict set table columns [lmap column [dict get $table columns] {lrange $column 0 $last}]
+    return $table
+}
+
+test last-edge-end "a table that ends early bounds the edges read" -body {
+    format %.3g [offset::last_edge [truncated [ramp_table {0 0 0 0} rise] 60e-9] 93e-9]
+} -result 5.8e-08
+
+test last-edge-until "a full table is read up to the time given" -body {
+    format %.3g [offset::last_edge [ramp_table {0 0 0 0} rise] 80e-9]
+} -result 8e-08
+
+# On the table above comparator c flags once REF has risen past 4 mV less
+# its offset, 2 ns plus 11.25 ns a mV into the ramp, so with offsets of +1.5
+# to -3.0 mV every comparator has flagged by 83 ns.
+test trips-halted "a run halted after the last flag reads the same trips" -body {
+    set table [truncated [ramp_table {1.5e-3 -2.0e-3 0.5e-3 -3.0e-3} rise] 86e-9]
+    set found [offset::trip_points $table 1e-9 [offset::last_edge $table 93e-9]]
+    lmap offset {1.5e-3 -2.0e-3 0.5e-3 -3.0e-3} value $found {
+        expr {abs($value - [expected $offset]) < 0.5e-3 ? "ok" : $value}
+    }
+} -result {ok ok ok ok}
+
+test trips-halted-order "the same in the other order" -body {
+    set table [truncated [ramp_table {-3.0e-3 0.5e-3 -2.0e-3 1.5e-3} rise] 86e-9]
+    set found [offset::trip_points $table 1e-9 [offset::last_edge $table 93e-9]]
+    lmap offset {-3.0e-3 0.5e-3 -2.0e-3 1.5e-3} value $found {
+        expr {abs($value - [expected $offset]) < 0.5e-3 ? "ok" : $value}
+    }
+} -result {ok ok ok ok}
+
+test trips-halted-short "a table that ends before a comparator flags fails" -body {
+    set table [truncated [ramp_table {1.5e-3 -2.0e-3 0.5e-3 -3.0e-3} rise] 60e-9]
+    offset::trip_points $table 1e-9 [offset::last_edge $table 93e-9]
+} -returnCodes error -match glob -result {*never changes*comparator 1*}
+
+# ---------------------------------------------------------------------------
+# Halt lines
+# ---------------------------------------------------------------------------
+test halt-none "no halt runs straight through" -body {
+    detector::run_lines "" 1.2 100e-9
+} -result run
+
+test halt-released "a halt on release waits for every output to fall" -body {
+    lindex [detector::run_lines [list 5e-9 released 3.2e-9] 1.0 100e-9] 0
+} -result {stop when time > 5e-09 when v(uv0) < 0.5 when v(uv1) < 0.5 when v(uv2) < 0.5 when v(uv3) < 0.5}
+
+test halt-garbled "a halt without its delay fails" -body {
+    detector::run_lines [list 5e-9 flagged] 1.2 100e-9
+} -returnCodes error -match glob -result {*a time, a side and a delay*}
+
+test halt-side "a halt on an unknown side fails" -body {
+    detector::run_lines [list 5e-9 sideways 3.2e-9] 1.2 100e-9
+} -returnCodes error -match glob -result {*sideways*}
+
 cleanupTests
