@@ -9,33 +9,46 @@
 * ---------------------------------------------------------------------------
 * Sequence
 * ---------------------------------------------------------------------------
-* Each supply ramps in 100 ns with the clock stopped and EN low, and the
-* clock starts at 230 ns. The supply order matters only at power-up, so the
-* trim-mode pass is made once a corner, in the runs with VDD first: trim mode
-* is passed from 235 to 255 ns with EN low, so VREF_TRIM (0 V) drives REF, and
-* EN rises at 260 ns, so the macro must arm with REF reloaded from 0 V, which
-* is the case after every trim. With VDDH first, EN rises at 235 ns. The
-* clock stops 160 ns after EN, once the macro is armed, and stays stopped for
-* the last 100 ns.
-.param first_on=20n second_on=120n
+* Each supply ramps in 100 ns with the clock stopped and EN low, in the
+* order that vdd_first sets, and the clock starts 10 ns after the second
+* ramp. The ramps are not shortened, because with VDD up and VDDH still low
+* GN rises by about 2 mV/ns until the driver takes hold, so a slower
+* sequence is the harder case for a quiet start.
+*
+* The supply order matters only at power-up, so the trim-mode pass is made
+* once a corner, in the runs with VDD first. Trim mode is entered 2 ns after
+* the clock starts and held for 20 ns with EN low, so VREF_TRIM (0 V) drives
+* REF. EN rises 1 ns after trim mode ends, so the macro must arm with REF
+* reloaded from 0 V, which is the case after every trim. With VDDH first, EN
+* rises 2 ns after the clock starts.
+*
+* The clock stops 160 ns after EN, about 15 ns after the macro arms, and the
+* run ends 20 ns later, twice the clock-loss limit.
+.param first_on=5n second_on=105n
 .param vdd_on={vdd_first > 0.5 ? first_on : second_on}
 .param vddh_on={vdd_first > 0.5 ? second_on : first_on}
 .param trim_pass={vdd_first > 0.5 ? 1 : 0}
-.param tclock=230n tenter=235n tleave=255n
-.param ten={trim_pass > 0.5 ? 260n : 235n}
+.param tclock=215n tenter=217n tleave=237n
+.param ten={trim_pass > 0.5 ? 238n : 217n}
 .param tstop_clock={ten + 160n}
-.param clock_cycles={floor((tstop_clock - tclock)/0.5n + 0.5)}
-.param tend={tstop_clock + 100n}
+.param tend={tstop_clock + 20n}
 
+* The clock is a 2 GHz sine squared up by tanh, with 60 ps edges (10 to 90%)
+* and the mid-rail crossings of a 30 ps pulse starting at tclock. A pulse
+* source sets four breakpoints a cycle and the solver restarts with short
+* steps at each, which cost about a third more iterations. The window opens
+* and closes at the sine's low point, so the clock starts and stops low.
+.param clock_lead=110p
 Vboard_a board_a  0       pwl(0 0 {vdd_on} 0 {vdd_on+100n} {vdd})
 Vboard_h board_h  0       pwl(0 0 {vddh_on} 0 {vddh_on+100n} {vddh})
-Vclock   clock_in vss_a   pulse(0 {vdd} {tclock} 30p 30p 0.22n 0.5n {clock_cycles})
+Bclock   clock_in vss_a   V = {vdd} * ((time > {tclock - clock_lead}) * (time < {tstop_clock - clock_lead})
++                          * (0.5 - 0.5 * tanh(3 * cos(2 * pi * 2e9 * (time - {tclock - clock_lead})))))
 Vtm      tm_in    vss_a   pwl(0 0 {tenter} 0 {tenter+0.1n} {trim_pass*vdd} {tleave} {trim_pass*vdd} {tleave+0.1n} 0)
 Ven      en_in    vss_a   pwl(0 0 {ten} 0 {ten+0.1n} {vdd})
 Rvref    vref     vss_a   100
 
-* The running clock sets its own steps. The 0.2 ns limit lets the ramps and
-* the stopped clock go by in long steps.
+* The running clock sets its own steps. The 0.2 ns limit holds the ramps
+* and the stopped clock to the resolution of the gate peak.
 .tran 0.2n {tend}
 .save v(vss_a) v(vddh_a) v(xmacro.arm) v(ov)
 + v(xmacro.gn0) v(xmacro.gn1) v(xmacro.gn2) v(xmacro.gn3)
