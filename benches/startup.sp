@@ -11,9 +11,8 @@
 * ---------------------------------------------------------------------------
 * Each supply ramps in 100 ns with the clock stopped and EN low, in the
 * order that vdd_first sets, and the clock starts 10 ns after the second
-* ramp. The ramps are not shortened, because with VDD up and VDDH still low
-* GN rises by about 2 mV/ns until the driver takes hold, so a slower
-* sequence is the harder case for a quiet start.
+* ramp. The ramps stay at 100 ns, because the gate peak does not move
+* steadily with the ramp time (design notes, section 1.46).
 *
 * The supply order matters only at power-up, so the trim-mode pass is made
 * once a corner, in the runs with VDD first. Trim mode is entered 2 ns after
