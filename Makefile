@@ -11,7 +11,7 @@ PYTHON_EXE ?= python3
 SHELL       := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: all tools droop check test signoff sweep cosim layout extraction picture plots flow model clean
+.PHONY: all tools droop check test signoff sweep records cosim layout extraction picture plots flow model clean
 
 all: check
 
@@ -50,6 +50,10 @@ check: test signoff
 # longer sweeps, results recorded under runs/
 sweep: extraction model
 	tclsh scripts/sweep.tcl
+
+# the model's long records alone, at the four locked corners
+records: extraction model
+	tclsh scripts/sweep.tcl model
 
 # trim_search in Icarus through d_cosim against the transistor detectors,
 # one mismatch sample at tt, appended to runs/cosim.txt

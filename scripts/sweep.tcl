@@ -6,8 +6,11 @@
 # transistors. These runs cross them, outside the sign-off, and append what
 # each bench prints to runs/, failures included. A run that prints no
 # figures is a failure and fails the sweep; a missed row is recorded.
+# The model part records the real-number model's long load records at the
+# locked corners, from the parameters that model_sweep writes there.
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
+source [file join $root scripts model_records.tcl]
 
 namespace eval sweep {
     variable config signoff/cuadecap.toml
@@ -39,6 +42,14 @@ namespace eval sweep {
         phases     {--at duty=0.45,0.55}
         idle       {}
     }
+
+    # model records
+    variable model_corners {tt ss_cold ss_hot ff_hot}
+    variable scenarios     {train release resonance recovery}
+    variable records       runs/model_records.txt
+    variable model_folder  build/sweep/model
+    variable binary        build/model/Vcuadecap_bench
+    variable at_once       2
 }
 
 # ---------------------------------------------------------------------------
@@ -48,6 +59,13 @@ namespace eval sweep {
 # the count of runs that printed no figures.
 proc sweep::run {command bench expected} {
     catch {exec {*}$command 2>@1} output
+    lassign [printed $output $bench] lines figures
+    return [list $lines [expr {max(0, $expected - $figures)}]]
+}
+
+# Figure, row and error lines of a bench's output, and the count of figure
+# lines among them.
+proc sweep::printed {output bench} {
     set lines {}
     set figures 0
     foreach line [split $output "\n"] {
@@ -58,7 +76,7 @@ proc sweep::run {command bench expected} {
             lappend lines $line
         }
     }
-    return [list $lines [expr {max(0, $expected - $figures)}]]
+    return [list $lines $figures]
 }
 
 proc sweep::record {path lines} {
@@ -156,17 +174,184 @@ proc sweep::corners {} {
     return $failed
 }
 
+# ---------------------------------------------------------------------------
+# Model records
+# ---------------------------------------------------------------------------
+# VDD and VDDH of a locked corner, from the limits file.
+proc sweep::corner_supplies {corner {path signoff/cuadecap.limits.toml}} {
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    set blocks {}
+    set block {}
+    set inside 0
+    foreach line [split $text "\n"] {
+        if {[regexp {^\s*\[} $line]} {
+            if {$inside} {
+                lappend blocks $block
+            }
+            set inside [expr {[string trim $line] eq {[[corner]]}}]
+            set block {}
+        } elseif {$inside} {
+            append block $line "\n"
+        }
+    }
+    if {$inside} {
+        lappend blocks $block
+    }
+    foreach block $blocks {
+        if {![regexp -line {^\s*name\s*=\s*"([^"]*)"} $block -> name] || $name ne $corner} continue
+        if {![regexp -line {^\s*vdd\s*=\s*([0-9.]+)\s*$} $block -> vdd]
+            || ![regexp -line {^\s*params\s*=\s*\{.*\mvddh\s*=\s*([0-9.]+)} $block -> vddh]} {
+            error "sweep: corner $corner has no vdd or no vddh in $path"
+        }
+        return [list $vdd $vddh]
+    }
+    error "sweep: no corner $corner in $path"
+}
+
+proc sweep::commit {} {
+    set commit [string trim [exec git rev-parse --short HEAD]]
+    if {[string trim [exec git status --porcelain]] ne ""} {
+        append commit " (dirty)"
+    }
+    return $commit
+}
+
+# Runs model_sweep at every corner, at_once at a time, each in its own out
+# folder, and returns each corner's output and exit status.
+proc sweep::characterise {corners} {
+    variable config
+    variable model_folder
+    variable at_once
+    variable finished
+    variable outputs
+    array unset outputs
+    set queue $corners
+    set running 0
+    set results [dict create]
+    while {[llength $queue] || $running} {
+        while {$running < $at_once && [llength $queue]} {
+            set queue [lassign $queue corner]
+            set out [file join $model_folder $corner signoff]
+            set outputs($corner) ""
+            set pipe [open [list |signoff sim $config model_sweep --corner $corner --out $out 2>@1] r]
+            fconfigure $pipe -blocking 0
+            fileevent $pipe readable [list sweep::collect $corner $pipe]
+            incr running
+        }
+        vwait ::sweep::finished
+        lassign $finished corner status
+        dict set results $corner [list $outputs($corner) $status]
+        incr running -1
+    }
+    return $results
+}
+
+proc sweep::collect {corner pipe} {
+    variable outputs
+    variable finished
+    append outputs($corner) [read $pipe]
+    if {![eof $pipe]} return
+    fconfigure $pipe -blocking 1
+    set status [catch {close $pipe} message]
+    if {$status} {
+        append outputs($corner) "\n$message"
+    }
+    set finished [list $corner $status]
+}
+
+# One scenario of the model at a corner's supplies, measured; returns its
+# figures as name=value pairs.
+proc sweep::scenario {corner scenario parameters vdd vddh} {
+    variable model_folder
+    variable binary
+    set table [file join $model_folder $corner $scenario.dat]
+    file delete $table
+    exec $binary +cuadecap_params=$parameters +table=$table +scenario=$scenario \
+        +step_offset_ps=0 +vdd=$vdd +vddh=$vddh +record_ps=20
+    set figures [records::$scenario [waveform::read $table]]
+    set pairs {}
+    dict for {name value} $figures {
+        lappend pairs [format "%s=%.5g" $name $value]
+    }
+    return [join $pairs ", "]
+}
+
+proc sweep::model {} {
+    variable model_corners
+    variable scenarios
+    variable records
+    variable model_folder
+    variable binary
+    if {![file executable $binary]} {
+        error "sweep: no model binary $binary; run make model"
+    }
+    if {![file exists $records]} {
+        record $records [list \
+            "# Long load records of the real-number model at the locked corners, appended by" \
+            "# make records (scripts/sweep.tcl model). At each corner model_sweep characterises" \
+            "# the blocks (detector_core extracted) and writes the model's parameters, and the" \
+            "# model runs its train, release, resonance and recovery scenarios at the corner's" \
+            "# supplies, measured by scripts/model_records.tcl. Every figure here is the model's."]
+    }
+    set stamp [clock format [clock seconds] -gmt 1 -format {%Y-%m-%d %H:%M}]
+    record $records [list "# written by scripts/sweep.tcl on commit [commit], $stamp UTC"]
+
+    file mkdir $model_folder
+    set results [characterise $model_corners]
+    set failed 0
+    foreach corner $model_corners {
+        lassign [dict get $results $corner] output status
+        set out [file join $model_folder $corner signoff]
+        set parameters [file join $out spec model_sweep $corner parameters.txt]
+        lassign [printed $output model_sweep] lines figures
+        set lines [linsert $lines 0 "corner $corner, model_sweep run in $out"]
+        if {$figures == 0 || ![file exists $parameters]} {
+            set last [lrange [split [string trim $output] "\n"] end-4 end]
+            lappend lines "model_sweep $corner failed with status $status: [join $last { / }]" \
+                "model $corner: no records, for want of the model_sweep run's parameters"
+            record $records $lines
+            incr failed [expr {1 + [llength $scenarios]}]
+            continue
+        }
+        if {[catch {corner_supplies $corner} supplies]} {
+            lappend lines "model $corner failed: $supplies"
+            record $records $lines
+            incr failed [llength $scenarios]
+            continue
+        }
+        lassign $supplies vdd vddh
+        foreach scenario $scenarios {
+            set settings "vdd=$vdd vddh=$vddh step_offset_ps=0"
+            if {[catch {scenario $corner $scenario $parameters $vdd $vddh} figures]} {
+                lappend lines "model $scenario $corner $settings failed: [string map {\n { / }} $figures]"
+                incr failed
+            } else {
+                lappend lines "model $scenario $corner $settings: $figures"
+            }
+        }
+        record $records $lines
+    }
+    return $failed
+}
+
 if {[info exists argv0] && [file tail $argv0] eq "sweep.tcl"} {
-    set parts [expr {$argc ? $argv : {supplies corners}}]
+    set parts [expr {$argc ? $argv : {supplies corners model}}]
     file mkdir runs
     set failed 0
     foreach part $parts {
-        if {$part ni {supplies corners}} {
-            puts stderr "usage: sweep.tcl ?supplies? ?corners?"
+        if {$part ni {supplies corners model}} {
+            puts stderr "usage: sweep.tcl ?supplies? ?corners? ?model?"
             exit 2
         }
-        incr failed [sweep::$part]
+        if {[catch {sweep::$part} count]} {
+            puts stderr "sweep: $part: $count"
+            incr failed
+            continue
+        }
+        incr failed $count
     }
-    puts "sweep: $failed runs printed no figures; recorded under runs/"
+    puts "sweep: $failed runs failed or printed no figures; recorded under runs/"
     exit [expr {$failed > 0}]
 }
