@@ -169,7 +169,12 @@ against the transistors:
 `make check`. `make sweep` runs the droop bench at the crossed supplies and
 each block's shortest bench at four crossed corners, outside the sign-off,
 and appends what they print to runs/crossed_supplies.txt and
-runs/crossed_corners.txt. `make layout` draws detector_core from the kit's
+runs/crossed_corners.txt. It then runs model_sweep at each of the four
+locked corners, two at a time, and the real-number model's step train, load
+release, resonance and recovery runs at that corner's supplies with the
+parameters that model_sweep wrote, and appends their figures to
+runs/model_records.txt (scripts/model_records.tcl measures them).
+`make records` runs that model part alone. `make layout` draws detector_core from the kit's
 PCells into build/layout, and `make picture` renders it as
 doc/detector_core_layout.png. `make extraction` extracts it with
 `signoff extract` and merges the fingers that Magic gives one by one back
