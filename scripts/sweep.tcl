@@ -287,6 +287,8 @@ proc sweep::model {} {
     if {![file executable $binary]} {
         error "sweep: no model binary $binary; run make model"
     }
+    # the tree's state before the records file is touched
+    set commit [commit]
     if {![file exists $records]} {
         record $records [list \
             "# Long load records of the real-number model at the locked corners, appended by" \
@@ -296,7 +298,7 @@ proc sweep::model {} {
             "# supplies, measured by scripts/model_records.tcl. Every figure here is the model's."]
     }
     set stamp [clock format [clock seconds] -gmt 1 -format {%Y-%m-%d %H:%M}]
-    record $records [list "# written by scripts/sweep.tcl on commit [commit], $stamp UTC"]
+    record $records [list "# written by scripts/sweep.tcl on commit $commit, $stamp UTC"]
 
     file mkdir $model_folder
     set results [characterise $model_corners]
@@ -308,8 +310,11 @@ proc sweep::model {} {
         lassign [printed $output model_sweep] lines figures
         set lines [linsert $lines 0 "corner $corner, model_sweep run in $out"]
         if {$figures == 0 || ![file exists $parameters]} {
-            set last [lrange [split [string trim $output] "\n"] end-4 end]
-            lappend lines "model_sweep $corner failed with status $status: [join $last { / }]" \
+            if {[llength $lines] == 1} {
+                set last [lrange [split [string trim $output] "\n"] end-4 end]
+                lappend lines "model_sweep $corner output ends: [join $last { / }]"
+            }
+            lappend lines "model_sweep $corner failed with status $status" \
                 "model $corner: no records, for want of the model_sweep run's parameters"
             record $records $lines
             incr failed [expr {1 + [llength $scenarios]}]
