@@ -942,7 +942,9 @@ proc model::compile {} {
 proc model::run_model {binary name arguments} {
     set settings [corner]
     set table [path $name.dat]
-    set arguments [concat [list +vdd=[dict get $settings vdd] +vddh=[dict get $settings vddh]] $arguments]
+    # The model takes the first of repeated plusargs, so the corner's
+    # supplies come after those of the run.
+    set arguments [concat $arguments [list +vdd=[dict get $settings vdd] +vddh=[dict get $settings vddh]]]
     if {[catch {exec $binary +cuadecap_params=[path parameters.txt] +table=$table +record_ps=20 {*}$arguments} message]} {
         error "model: the model run $name failed: $message"
     }
