@@ -197,11 +197,21 @@ off during power-up, in trim mode and while CLK is stopped, and EN may rise
 once both rails are within their ranges. The macro arms 144 ns after EN
 rises with CLK running and TRIM_MODE low (section 3.1).
 
-The macro's footprint is that of its bank, about 80,000 um2 of cap_cmim at
-1.5 fF/um2, with the circuits placed under it. That is 0.30 of the
-footprint of the 400 pF of passive cap_cmim against which the droop is
-compared. Only detector_core is drawn so far (section 1.34 of the design
-notes).
+The droop is compared with 400 pF of passive cap_cmim (266,667 um2 at
+1.5 fF/um2), and the bench gives the macro the footprint of its 120 pF bank.
+That holds only with the circuits under the bank, in Metal1 to Metal4. The
+bank's outline, 32 squares of 50 um at the kit's 0.6 um MIM spacing in four
+rows of eight, is 404.2 um by 201.8 um (81,568 um2). The drawn
+detector_core measures 1041.4 um by 127.2 um (132,438 um2) and fits under
+the bank in neither orientation, and the divider's 20,467 um2 of MIM can
+never sit there. The macro's area is therefore the bank's outline plus what
+does not fit under it, with the undrawn blocks estimated from their device
+areas times the drawn core's ratio of drawn to device area (23.9): 320,906
+um2, 1.20 times the 400 pF reference, where the bench assumes 0.30. The
+estimate comes from scripts/area.tcl (``make plots``) on the layout of the
+run in section 6, and its slice and clamp figures are upper estimates
+(section 1.45 of the design notes). The compact core that fits under the
+bank is not drawn yet.
 
 The FAST_UV tap carries a 14 pF lead capacitor from VDD, so during a fast
 droop the detectors act about 1 ns earlier than the rail alone would make

@@ -1330,3 +1330,70 @@ The first cosim run stopped at 297 ns with a time step too small (commit
 lowers trtol from 7 to 1 for every device, a setting under which the trim
 bench never runs. The deck now sets xtrtol=7, which also cut the cost from
 2.4 to 1.1 CPU seconds per ns of detector time.
+
+1.48 Real-number model
+----------------------
+
+model/cuadecap_model.sv holds the macro and model/cuadecap_bench.sv the
+bench of the specification (2 nH and 0.1 ohm in VDD, VSS and VDDH, 3.6 nF
+and 280 pF on the core rail, 1 nF on VDDH, and the passive network with
+400 pF beside it). The bench integrates its three loop currents and two
+decap voltages in 5 ps steps, and the VSS pad voltage follows from the
+loops. The macro takes every parameter from a file that the model benches
+write from their own block simulations at the corner (scripts/model_bench.tcl).
+The model runs in Icarus and, thirty times faster, in Verilator, which the
+benches use (0.07 s a 34 ns run). During development the same parameters
+gave the same droop on both within 0.04 mV at tt, and the same phase edges
+and gate times within 5 ps at ss_hot.
+
+The failures met while building it, each with its cause and fix:
+
+- The chain runs first timed all four channels in one run, and later
+  channels decided up to 0.1 ns faster than earlier ones. Each slice that
+  fired dumped about 60 pC into the 280 pF of the comparators' rail. The
+  slices now discharge into a rail of their own.
+- A channel whose sampling edge came 0.42 ns after a 26 mV step of the taps
+  did not fire at a raw overdrive of 4.7 mV. The preamplifier's 3 dB time
+  constant is 185 ps at tt, but its rhigh loads spread their capacitance,
+  and its group delay near DC is 460 ps. The model's lag is that group
+  delay, and the delay table takes only edges 1.3 ns or more after a step.
+- The first model put the phases 0.5 ns early at ss_hot. The phase delay
+  there is 523 ps, more than a CLK cycle, so the measurement took the
+  following edge's phase (22 ps), and the model's blocking delay lost edges
+  (Verilator stopped on it). Phase rises are now paired with CLK edges in
+  order, and the model queues each counter step until its delay has passed.
+- An intra-assignment delay and then a forked delay each gave different
+  phase orders in Icarus and Verilator. The queue, emptied by the
+  continuous part, gives the same order in both.
+- The model fired slices at an armed start, because the two phases that
+  stand high at t = 0 were taken for sampling edges of an unset
+  preamplifier. Edges before the first continuous step are ignored, as the
+  transistor benches start those comparators precharged.
+- The model bench ran the model at 1.2 V and 3.3 V at every corner until
+  the corner's supplies were passed to each run.
+- At ss_cold the model's comparators decided 0.15 to 0.17 ns faster than
+  the transistors in the droop. The decision slows as the rail droops
+  (3.2 ns/V at ss_cold), so the chain is also timed on a rail 0.1 V down.
+- The phase generator was characterised with 60 fF on each phase, and its
+  phases came 60 ps late against the macro's. An AC run of detector_core
+  and the clamp gives 29.6 fF at ss_cold, which the phase run now carries.
+- FAST_UV - REF of the model fell up to 4.4 mV too far during a droop at
+  ss_cold against the same rail in a transistor droop run. With the eight
+  comparators on the taps, REF takes about 0.09 of a fast rail change at
+  once, against 0.012 with plain capacitors as loads. The lead and that
+  share now come from a droop run of the divider with its comparators, and
+  the error is within 0.8 mV.
+- The thresholds from the trip run are bracketed 1.5 mV apart, and the
+  droop's first firing sits on a 0.5 ns sampling slot, so a threshold
+  0.7 mV off moves it by a slot. A run of detector_core alone with its taps
+  ramped at 0.16 mV/ns now brackets them 0.3 mV apart.
+- At ff_hot the trim step's trip run at codes 12 and 4 never flagged,
+  because the rail ramp there takes the inputs only 6 mV past settled. The
+  trim step is taken at codes 10 and 6.
+- Icarus stops on a case statement over strings at run time, so the
+  parameter reader compares names with if and else.
+
+The model does not arm through the 72 cycles of the settling counter: it
+arms on the first cycle of stage 0 after EN, and the start-up time is a
+figure of the transistor start-up bench. It draws no idle supply current
+and models no leakage or noise.
