@@ -1330,3 +1330,132 @@ The first cosim run stopped at 297 ns with a time step too small (commit
 lowers trtol from 7 to 1 for every device, a setting under which the trim
 bench never runs. The deck now sets xtrtol=7, which also cut the cost from
 2.4 to 1.1 CPU seconds per ns of detector time.
+
+1.47 Long load records from the model
+-------------------------------------
+
+Load records too long for the transistor benches come from the
+real-number model. ``make records`` (the model part of scripts/sweep.tcl,
+also run by ``make sweep``) runs model_sweep at each locked corner, two
+corners at a time, and takes the parameters that it wrote from its block
+simulations, with detector_core extracted and the other blocks as
+schematics. The model then runs four scenarios at the corner's supplies
+with a step offset of 0, and scripts/model_records.tcl measures them as
+follows:
+
+- Step train: ten 100 mA steps 200 ns apart, each held for 100 ns. The
+  droop of a step is the mean rail over the 2 ns before it less the lowest
+  rail in the 100 ns after it.
+- Load release: the rail settled at 100 mA, then released. The overshoot
+  is the highest rail after the release less the mean rail over the 2 ns
+  before it.
+- Resonance: ten cycles of a 100 mA square wave at the resonance of the
+  passive network, measured peak to peak over the last five cycles.
+- Recovery: one step, and the time from it after which every switch gate
+  stays below 0.3 V and every top plate within 1% of VDDH.
+
+The table gives the figures of ``make records`` on commit b30edd7
+(runs/model_records.txt). The run took 37.5 CPU minutes and 20.4 minutes,
+with extraction and the model's build. Every figure is the model's. The
+ratio of a train step is its active droop over its passive droop.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - VDD, VDDH (V)
+     - 1.20, 3.3
+     - 1.14, 3.0
+     - 1.14, 3.0
+     - 1.26, 3.3
+   * - Train, first step, active and passive droop (mV)
+     - 62.0, 104.1
+     - 65.3, 99.5
+     - 69.7, 99.5
+     - 67.3, 109.4
+   * - Train, steps 2 to 10, active droop (mV)
+     - 65.7 to 65.8
+     - 62.6 to 63.8
+     - 67.8
+     - 70.6 to 75.0
+   * - Train, steps 2 to 10, passive droop (mV)
+     - 92.3
+     - 91.8 to 91.9
+     - 91.9
+     - 108.2 to 108.3
+   * - Train, worst ratio of one step
+     - 0.713
+     - 0.695
+     - 0.738
+     - 0.693
+   * - Release, active and passive overshoot (mV)
+     - 68.4, 104.1
+     - 72.2, 99.5
+     - 70.7, 99.5
+     - 70.0, 109.4
+   * - Release, overshoot ratio
+     - 0.657
+     - 0.725
+     - 0.711
+     - 0.640
+   * - Resonance, period (ns)
+     - 25.2
+     - 26.4
+     - 26.4
+     - 23.9
+   * - Resonance, active and passive peak to peak (mV)
+     - 140, 638
+     - 226, 582
+     - 270, 581
+     - 126, 707
+   * - Resonance, ratio
+     - 0.219
+     - 0.388
+     - 0.464
+     - 0.179
+   * - Recovery (ns)
+     - 109
+     - 130
+     - 165
+     - 103
+   * - model_sweep, worst droop ratio at the corner's supplies
+     - 0.631
+     - 0.685
+     - 0.713
+     - 0.635
+
+The first step of the train is the droop bench's step at offset 0, and a
+single step run of the model with the same parameters gives the same
+droops. Each later step comes 100 ns after a release, whose ring in the
+passive network decays with 2L/R = 40 ns and still measures about 8 mV.
+At tt and the slow corners it stands against the step, so the passive rail
+droops about 92 mV, not 99.5 to 104 mV. With the 23.9 ns ring of ff_hot it
+takes only 1 mV off. The active rail keeps less of the ring, so the ratio
+of one step reaches 0.69 to 0.74. This is not the specification's droop
+ratio, which is taken on a single step from a settled rail.
+
+The active droop of the later steps lies within 3.8 mV of the first at tt,
+ss_cold and ss_hot. At ff_hot it reaches 75.0 mV against 67.3 mV. There the
+release is followed by the clamp and the slices acting in turn, with the
+slices firing 17, 25, 35 and 45 ns after it, so their top plates stand
+about 70 mV below VDDH at the next step and the active rail still rings
+6.8 mV above its settled level. No transistor bench runs a release or a
+train, so this sequence is seen in the model only.
+
+At the release the overshoot clamp acts, and the active overshoot is 0.64
+to 0.73 of the passive one. At the resonance the slices fire in every
+cycle and the active rail swings 0.18 to 0.46 of the passive rail. The bank
+recovers in 103 to 165 ns, against the 1000 ns of the transistors'
+recovery row.
+
+The model_sweep figure of the table holds for the corner's own supplies
+only. The bench passes those supplies to every model run ahead of the
+crossed ones, and the model takes the first +vdd and +vddh that it is
+given. Model runs with the same parameters at the crossed supplies give a
+worst ratio of 0.661 at tt (1.26 V, 3.0 V, 1656 ps) and 0.664 at ff_hot
+(1.26 V, 3.0 V, 1750 ps). At ss_cold and ss_hot the corner's own supplies
+give the worst ratio.
