@@ -1190,3 +1190,229 @@ The trim step matters at tt, where the comparators are trimmed, and away
 from it only through the drift of the trimmed offset, which the trim bench
 holds within its row at the locked corners. These are listed as
 crossed_corners on the pending list.
+
+1.45 Run time of the start-up and offset benches
+------------------------------------------------
+
+In the run of section 1.43 the start-up bench took 53.5 CPU minutes against
+its budget of 50 and the offset bench 43.0 against 25. Both were cut on a
+machine about 1.7 times slower than that run's. Every figure below comes
+from the extracted detector_core (``make extraction``) with the other
+blocks as schematics, and every CPU time is the user time that
+/usr/bin/time gave. Other simulations shared the machine throughout, and
+the same deck took 11 to 14 ms a Newton iteration depending on the load, so
+each cut is also given as a count of iterations (ngspice's acct option, in
+copies of the sign-off decks).
+
+The start-up bench spent its time in the running clock. In a copy of the
+ss_cold run with VDD first, the 190 ns of running clock held 12,144 of the
+13,839 accepted time points (64 a nanosecond), and the 330 ns of ramps,
+flat supplies and stopped clock held the rest at the 0.2 ns cap. Cutting
+every unclocked stretch would have saved at most 12%. The CLK pulse set
+four breakpoints a cycle, after each of which the solver restarts with
+short steps. CLK is now a 2 GHz sine squared up by tanh, with the pulse's
+mid-rail crossings, 60 ps edges and no breakpoints. Over 20 ns of running
+clock it took 4568 iterations against 6279 with the pulse (5127 with 24 ps
+edges). Besides the clock, the bench lost 15 ns of flat supply before the
+first ramp, 3 ns between the clock starting and trim mode (or EN with VDDH
+first), 4 ns between trim mode ending and EN, which leaves REF less time to
+reload, and 80 of the 100 ns of stopped clock at the end. The ramps were
+kept (section 1.46), and so was the 0.2 ns cap. At 0.3 and 0.5 ns the ramps
+took 27% and 49% fewer iterations, but the gate peak read 0.11 and 0.26 mV
+lower than at 0.2 ns.
+
+The table gives the ss_cold runs (``signoff sim signoff/cuadecap.toml
+startup --corner ss_cold --at vdd_first=1``, and ``vdd_first=0``), before
+on commit 94ef136 and after on this change, with the iterations that a copy
+of each deck took.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - gate_peak_v, V
+     - ready_us, us
+     - clock_loss_ns, ns
+     - CPU s
+     - Iterations
+   * - VDD first, before
+     - 0.27493
+     - 0.14531
+     - 3.2019
+     - 702.8
+     - 61,561
+   * - VDD first, after
+     - 0.27493
+     - 0.14555
+     - 3.2997
+     - 581.8
+     - 43,257
+   * - VDDH first, before
+     - 0.041779
+     - 0.14531
+     - 3.1901
+     - 674.1
+     - 53,596
+   * - VDDH first, after
+     - 0.041779
+     - 0.14556
+     - 3.2949
+     - 553.4
+     - 39,237
+
+The sign-off runs were made at different loads. Run side by side, copies
+of the old and new decks took 790.9 and 571.3 s with VDD first (28% less),
+and the old VDDH-first copy took 729.1 s beside the new sign-off run's
+553.4 s (24% less). The iteration counts fell by 30% and 27%.
+
+Each figure still holds for these reasons. The gate peaks come from the
+ramps (at 137 and 38 ns), whose length and cap are unchanged, and they
+read the same to five digits. In the copies that kept their waveforms the
+gates stayed below 0.2 mV after EN, and the clock still stops about 15 ns
+after the macro arms. ARM fell 3.2 to 3.3 ns after the clock stopped, so
+the 20 ns left reads a disarm of twice the limit, and a slower one fails
+the run on a missing measure. ready_us reads 0.24 ns
+longer and clock_loss_ns 0.1 ns longer, the harder side in both.
+
+The new deck was run at the other corners too (``signoff sim
+signoff/cuadecap.toml startup --corner CORNER --at vdd_first=0,1``, two
+runs at once). The table compares its figures with the range of the whole
+run of section 1.43.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - gate_peak_v, V
+     - ready_us, us
+     - clock_loss_ns, ns
+     - CPU s, both runs
+   * - tt
+     - 0.036332, 0.27431
+     - 0.14505, 0.14505
+     - 2.6745, 2.6774
+     - 1212.6
+   * - ss_hot
+     - 0.034359, 0.23611
+     - 0.14561, 0.14560
+     - 4.6170, 4.5937
+     - 893.5
+   * - ff_hot
+     - 0.029732, 0.22469
+     - 0.14423, 0.14423
+     - 2.4198, 2.4099
+     - 1298.6
+   * - section 1.43, all corners
+     - 0.029732 to 0.27493
+     - 0.14450 to 0.14535
+     - 2.2758 to 4.5219
+     -
+
+The first value of each pair is with VDDH first. ready_us moved by less than
+0.3 ns either way, under one CLK cycle, and clock_loss_ns by 0.1 to 0.14 ns.
+At the ratio of the side-by-side runs the eight start-up runs would take
+about 40 of the 53.5 CPU minutes of section 1.43, an estimate that no whole
+run has checked.
+
+The offset bench had been capped at 10 ps since the threshold history of
+section 1.41 gave the detector conditions a step for the trim bench's trip
+run. offset::deck opens its settings with dict with, which wrote that step
+into the bench's own step variable, so from then on the 0.2 ns of section
+1.32 no longer reached the deck. The bench now keeps its own cap under another name, and a
+test fails if the settings' step reaches the deck. Its runs also stop 3.2
+ns after every comparator has flagged, with the trim bench's halt, now
+shared as detector::run_lines. ngspice's linearize padded a halted table
+with zeros up to the stop time, so the table now holds the solver's own
+points, which waveform::average interpolates (section 1.31), and edges are
+read up to 2.0 ns before its end. The ramp, its window of +8.1 to -44.1 mV
+at the die and the reading are unchanged. The last recorded 3 sigma bounds
+lie between -37.6 and -2.6 mV, and with the halt the deep end of the ramp
+costs nothing in a sample that flags earlier.
+
+At a 0.2 ns cap, comparator 0 of sample 1 read -22.570 mV against -23.695.
+At its sampling edge at 66.5 ns FAST_UV - REF read -1.5293 mV against
+-1.5224 mV, and the comparator flagged one edge earlier. At 50 ps the input
+read -1.5267 mV, with the same result. At 20 ps every trip point came within
+6 uV of the 10 ps run, so the cap is 20 ps. The two samples at tt
+(``signoff sim signoff/cuadecap.toml offset --corner tt --samples 2``, both
+at once) gave the trip points below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - trip0_mv
+     - trip1_mv
+     - trip2_mv
+     - trip3_mv
+     - Run ends, ns
+   * - 1, before
+     - -23.695
+     - -18.429
+     - -12.852
+     - -15.578
+     - 106.1
+   * - 1, after
+     - -23.701
+     - -18.430
+     - -12.854
+     - -15.579
+     - 72.6
+   * - 2, before
+     - -4.516
+     - -12.441
+     - -17.503
+     - -18.962
+     - 106.1
+   * - 2, after
+     - -4.517
+     - -12.442
+     - -17.504
+     - -18.963
+     - 64.1
+
+The two samples took 514.6 CPU s before and 226.0 s after, 56% less. A
+run ends about 4 ns after the edge at which its deepest comparator flags,
+so the saving depends on the sample. At the means and sigmas of the last
+whole run the deepest of four trip points averages -24.6 mV, which ends a
+run at about 74 of 106 ns, so the 20 samples should take about half their
+former CPU time. This is an estimate, not a run of the 20 samples.
+
+1.46 Switch gate on a fast VDD-first ramp
+-----------------------------------------
+
+The start-up gate peak does not move steadily with the supply ramps. Copies
+of the ss_cold start-up deck of commit 94ef136 were run up to 20 ns after
+the second ramp, before the clock starts, with both ramps shortened alike.
+The table gives the peaks of GN and OV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ramps
+     - VDD first, GN
+     - VDD first, OV
+     - VDDH first, GN
+     - VDDH first, OV
+   * - 20 ns
+     - 0.3026 V
+     - 0.0228 V
+     - 0.0267 V
+     - 0.0354 V
+   * - 50 ns
+     - 0.2689 V
+     - 0.0238 V
+     - 0.0482 V
+     - 0.0271 V
+   * - 100 ns
+     - 0.2749 V
+     - 0.0230 V
+     - 0.0418 V
+     - 0.0257 V
+
+With VDD up and VDDH held at 0 for 1.5 us, GN settled at 0.228 V and
+stayed there, so the peak is set by the VDDH ramp, which lifts GN further
+until the driver takes hold. On 20 ns ramps with VDD first, GN reached
+0.303 V, above the 0.3 V of startup_quiet. The bench keeps its 100 ns
+ramps, because a faster ramp is a different case and not a cheaper copy of
+this one. The fast ramp is not fixed, and is listed for the pending file.
