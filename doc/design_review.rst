@@ -230,9 +230,11 @@ bench, row or test that covers it.
        cap their steps only where an edge needs it. The whole .ci/run on
        commit 3f8ef9f took 26.9 minutes and 201 CPU minutes, and on commit
        1d050c4, with the drawn core extracted and its fingers merged, 32.9
-       minutes and 231 CPU minutes.
+       minutes and 231 CPU minutes. The start-up clock has no breakpoints,
+       and the offset runs keep their own time step and stop once every
+       comparator has flagged.
      - CPU minutes of every bench in the design notes (sections 1.18,
-       1.37 and 1.43)
+       1.37, 1.43 and 1.45)
    * - 18
      - Every droop run of the first build: OV stood at -16 to -25 V in the
        first time step, where the .ic values that start the macro armed
