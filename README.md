@@ -147,7 +147,8 @@ ratio 0.604). The four slices fire
 The project needs these tools, which the `chip` machine image carries:
 ngspice 45 with the IHP SG13G2 kit under `PDK_ROOT`, Tcl 8.6 with tcllib,
 KLayout's Python module (in `PYTHON_EXE`) for the drawn core, Icarus
-Verilog and OpenROAD with its flow for the trim logic, gnuplot
+Verilog and OpenROAD with its flow for the trim logic, Verilator (and
+Icarus) for the real-number model, gnuplot
 (installed from Debian's packages by `make droop` where it is missing), and
 `signoff`, the sign-off command
 installed on the machine. `signoff run` prints a verdict on its last line,
@@ -196,9 +197,10 @@ build/area.txt.
 | cells/ | one SPICE subcircuit a file; cuadecap.sp only connects blocks |
 | benches/ | ngspice decks, one a bench, and their shared includes |
 | rtl/ | trim_search, the tester's trim search in SystemVerilog |
+| model/ | the real-number SystemVerilog model of the macro and of the specification's bench |
 | tb/ | its testbenches, the behavioural model of the comparators and the tester wrapper for the cosim |
 | flow/ | its OpenROAD configuration, constraints and run script |
-| scripts/ | Tcl measurement, plotting and netlist code |
+| scripts/ | Tcl measurement, plotting and netlist code, and the model benches' block characterisation |
 | layout/ | KLayout scripts that draw detector_core from the kit's PCells and picture it |
 | runs/ | figures of the runs outside the sign-off, written by scripts/sweep.tcl and scripts/cosim.tcl |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
