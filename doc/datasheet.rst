@@ -224,7 +224,7 @@ trip point in section 6 is the settled one.
 
 The table lists every row of the specification with its limit and the worst
 figure over the corners, step offsets and mismatch samples of one whole
-sign-off run by .ci/run on a clean clone of commit 1d050c4. The
+sign-off run by .ci/run on a clean clone of commit 9fd4956. The
 whole-macro rows (droop, recovery, trip point, untrimmed trip points,
 latency, idle and start-up) are simulated with detector_core extracted from
 its layout and the other blocks as schematics with estimated wire loads,
@@ -276,25 +276,25 @@ spec/table.md.
      - met on the schematic
    * - Untrimmed trip point, comparator 0
      - at least -40, at most 0
-     - -37.553
+     - -37.412
      - mV
      - tt, 3sigma of 20 samples
      - met on the schematic (stretch)
    * - Untrimmed trip point, comparator 1
      - at least -40, at most 0
-     - -7.6108
+     - -7.6115
      - mV
      - tt, 3sigma of 20 samples
      - met on the schematic (stretch)
    * - Untrimmed trip point, comparator 2
      - at least -40, at most 0
-     - -4.5481
+     - -4.5484
      - mV
      - tt, 3sigma of 20 samples
      - met on the schematic (stretch)
    * - Untrimmed trip point, comparator 3
      - at least -40, at most 0
-     - -34.084
+     - -34.086
      - mV
      - tt, 3sigma of 20 samples
      - met on the schematic (stretch)
@@ -324,16 +324,16 @@ spec/table.md.
      - met on the schematic
    * - EN rising to bank charged and detectors armed
      - at most 1
-     - 0.14535
+     - 0.14561
      - us
      - ss_hot vdd_first=0
      - met on the schematic
    * - Worst droop, model against transistors
      - at most 5
-     -
+     - 7.598
      - mV
-     -
-     - not measured
+     - ss_cold
+     - missed on the schematic
    * - Trim search result against the best code
      - at most 1
      - 1
@@ -371,6 +371,34 @@ spec/table.md.
      - tt
      - met
 
+The droop ratio is met at tt and ff_hot and missed at ss_cold and ss_hot.
+Its worst value at each corner over the eight step offsets, from the same
+run, is given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Worst droop ratio
+     - Step offset
+     - Status
+   * - tt
+     - 0.6357
+     - 250 ps
+     - met
+   * - ss_cold
+     - 0.7129
+     - 187.5 ps
+     - missed
+   * - ss_hot
+     - 0.7276
+     - 375 ps
+     - missed
+   * - ff_hot
+     - 0.6406
+     - 250 ps
+     - met
+
 The corners move VDD and VDDH together. The droop bench was also run with
 the supplies crossed at the corners' process and temperature (``make
 sweep`` on commit 8bbe983, with detector_core extracted). The table gives
@@ -400,13 +428,25 @@ the range of the droop ratio over the eight step offsets.
 ===========
 
 The droop bench at tt with the load step at the start of a sampling slot is
-shown below (``make droop`` in the .ci/run of commit 1d050c4, with
-detector_core extracted, droop ratio 0.604). The worst offset at tt,
-250 ps, gave 0.636.
-The four slices fire 0.5 ns apart, their top plates fall from 3.3 V towards
-VDD, and the recharge starts once the switches open.
+shown below (``make droop`` in the .ci/run on a clean clone of commit
+9fd4956, with detector_core extracted, droop ratio 0.604). The four slices
+fire 0.5 ns apart, their top plates fall from 3.3 V towards VDD, and the
+recharge starts once the switches open.
 
 .. image:: droop_tt.png
+
+The active and passive die rails at each corner's worst step offset, from
+the droop runs of the same sign-off run, are shown below (``make plots``).
+The active rail bottoms out about 4.5 ns after the step, before the passive
+one at about 7 ns, and rings less afterwards.
+
+.. image:: droop_corners.png
+
+The trip points after trim of the four comparators over the six mismatch
+samples at each corner, from the trim bench of the same run, lie between
+-24.9 and -14.5 mV (``make plots``).
+
+.. image:: trip_points.png
 
 8 Layout
 ========
@@ -428,3 +468,157 @@ slice as load, read 1179 ps at ss_hot and 1133 ps at ss_cold on Magic's
 extraction against 700 ps (signoff/detector_core.toml in the same run).
 
 .. image:: detector_core_layout.png
+
+9 Real-number model
+===================
+
+A real-number SystemVerilog model of the macro (model/cuadecap_model.sv,
+module ``cuadecap_model``) and of the specification's bench
+(model/cuadecap_bench.sv) predicts the droop for system-level work. Its
+equations follow the circuit. The divider gives FAST_UV as its share of the
+rail plus a first-order lead, and REF as a share of the rail at once plus
+the rest through the filter. Each comparator's preamplifier lags the
+difference by one time constant, and at its phase's rising edge the
+comparator compares it with its threshold, moved by its trim code. A
+decision of undershoot ramps the switch gate to VDDH after a chain delay
+that grows as the overdrive falls and as the rail droops, and a quiet
+decision lets it fall after the release delay. Each slice's discharge
+current is a table against gate, top plate and rail, its recharge a table
+against VDDH less the top plate, and the clamp a table against the rail.
+The phase generator is a Johnson counter whose outputs follow CLK by a
+delay that grows as the rail droops.
+
+Every parameter comes from block simulations made at the corner by the
+model benches (scripts/model_bench.tcl), never from typed constants. They
+are listed below with their source.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameters
+     - Block simulation
+   * - slice current, recharge current, slice and decap unit capacitance
+     - DC sweeps and a ramp of bank_slice's top plate and of one decap unit
+   * - divider ratios, filter time constant
+     - sense_divider with plain loads, rail stepped 40 mV, 160 ns
+   * - FAST_UV lead, REF's share at once
+     - sense_divider with the eight comparators as loads, 100 mA load step
+   * - thresholds at code 8
+     - detector_core, taps ramped 0.16 mV/ns
+   * - trim step
+     - the trim bench's trip run at codes 10, 10, 6 and 6
+   * - preamplifier lag
+     - AC run of detector_core, group delay at 100 MHz
+   * - chain delay against overdrive and rail, gate ramps, release, recharge gate
+     - detector_core with gate drivers and slices, six runs
+   * - phase delays, clock loss
+     - phase_gen with the measured clock load of detector_core and the clamp
+   * - clamp threshold, delay and current
+     - overshoot_clamp, FAST_OV ramped past REF, rail raised
+
+The model's ports are the macro's, with real-valued rails: VDD, VSS and
+VDDH are voltages in, and I_VDD and I_VDDH are the currents the macro draws
+from VDD and VDDH, returning through VSS (I_VDD is negative while the bank
+discharges into the rail). The parameter file is named by the plusarg
+``+cuadecap_params=FILE``, and ``+cuadecap_trace`` prints every decision.
+``make model`` builds the bench with Verilator (build/model/Vcuadecap_bench)
+and Icarus (build/model/cuadecap_bench.vvp). The bench takes
+``+scenario=`` step, train, release, resonance or recovery,
+``+step_offset_ps=``, ``+vdd=``, ``+vddh=`` and ``+table=FILE``, and writes
+the droop bench's table.
+
+The model arms on the first stage-0 cycle after EN instead of the macro's
+72, draws no idle supply current and models no leakage or noise.
+
+The model's worst droop is compared with one transistor droop run at each
+corner, at the locked step offset whose model droop differs least from its
+two neighbours, because near a jump of the droop against the step offset a
+threshold a fraction of a millivolt off moves the first firing by a slot.
+The table gives the model bench's figures from the .ci/run on a clean
+clone of commit 9fd4956 (transistor runs with detector_core extracted).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Step offset
+     - Model droop
+     - Transistor droop
+     - Error
+     - Status
+   * - tt
+     - 125 ps
+     - 63.09 mV
+     - 63.80 mV
+     - 0.71 mV
+     - met
+   * - ss_cold
+     - 187.5 ps
+     - 63.37 mV
+     - 70.97 mV
+     - 7.60 mV
+     - missed
+   * - ss_hot
+     - 250 ps
+     - 67.02 mV
+     - 68.78 mV
+     - 1.76 mV
+     - met
+   * - ff_hot
+     - 187.5 ps
+     - 68.99 mV
+     - 69.92 mV
+     - 0.93 mV
+     - met
+
+At ss_cold the transistors' droop ratio jumps from 0.674 to 0.713 between
+the offsets of 125 and 187.5 ps, and the model's droop jumps two offsets
+later, between 250 and 312.5 ps. At the compared offset of 187.5 ps the
+transistors fire comparator 2's slice a cycle later than the model does
+(4.89 against 2.92 ns after the step), so the comparison falls between the
+two jumps. The limit of 5 mV is missed there and stands on the pending
+list.
+
+Over 64 step offsets across the 2 ns cycle and the corner's and crossed
+supplies, the model's worst droop ratio in the same run (model_sweep) is
+0.6606 at tt, 0.6850 at ss_cold, 0.7127 at ss_hot and 0.6636 at ff_hot.
+
+The model's long records are given below, from ``make records`` on commit
+b30edd7 (runs/model_records.txt), each at the corner's own supplies and a
+step offset of 0. All are figures of the model. In the train, each step
+comes 100 ns after the release of the one before, whose ring works against
+it, so its ratio is not the specification's droop ratio.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Record
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - Ten steps, worst active droop of one step
+     - 65.8 mV
+     - 65.3 mV
+     - 69.7 mV
+     - 75.0 mV
+   * - Ten steps, worst ratio of one step
+     - 0.713
+     - 0.695
+     - 0.738
+     - 0.693
+   * - Release of 100 mA, overshoot active against passive
+     - 68.4 / 104.1 mV
+     - 72.2 / 99.5 mV
+     - 70.7 / 99.5 mV
+     - 70.0 / 109.4 mV
+   * - Square wave at the package resonance, peak-to-peak active against passive
+     - 140 / 638 mV
+     - 226 / 582 mV
+     - 270 / 581 mV
+     - 126 / 707 mV
+   * - Recovery after a step
+     - 109 ns
+     - 130 ns
+     - 165 ns
+     - 103 ns

@@ -1752,3 +1752,132 @@ until the driver takes hold. On 20 ns ramps with VDD first, GN reached
 0.303 V, above the 0.3 V of startup_quiet. The bench keeps its 100 ns
 ramps, because a faster ramp is a different case and not a cheaper copy of
 this one. The fast ramp is not fixed, and is listed for the pending file.
+
+1.51 Run time and model agreement of the whole sign-off
+-------------------------------------------------------
+
+A whole .ci/run on a clean clone of commit 9fd4956 took 72.3 minutes on 8
+cores and 447 CPU minutes (user time, /usr/bin/time), with the model
+benches and the model's fault. This machine is slower than the one of the
+earlier records: the droop bench's 32 runs took 73.8 minutes against 36.6
+minutes on commit 1d050c4 (section 1.43), the trim bench 71.9 against 38.4
+and the recovery bench 52.7 against 27.5, about 1.9 times as long for
+unchanged benches. The table gives each bench's share in that run, as the
+sum over its runs of the time from a run folder's first file to its last
+(every run is one ngspice thread or one command).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Minutes
+     - Longest run, minutes
+   * - droop
+     - 32
+     - 73.8
+     - 2.8
+   * - trim
+     - 24
+     - 71.9
+     - 4.7
+   * - startup
+     - 8
+     - 70.7
+     - 10.5
+   * - recovery
+     - 4
+     - 52.7
+     - 15.2
+   * - offset
+     - 20
+     - 36.1
+     - 2.2
+   * - model
+     - 4
+     - 34.1
+     - 8.8
+   * - model_sweep
+     - 4
+     - 33.3
+     - 8.7
+   * - phases
+     - 9
+     - 12.4
+     - 1.8
+   * - idle, latency
+     - 4
+     - 16.8
+     - 4.7
+   * - comparator, comparator_offset
+     - 24
+     - 10.9
+     - 1.1
+   * - trim_flow, trim_logic, trim_reset
+     - 3
+     - 4.1
+     - 4.0
+   * - chain, slice, divider
+     - 12
+     - 2.4
+     - 0.4
+
+The start-up bench took 70.7 minutes against 53.5, or about 0.7 of its
+earlier cost once the machine's factor is taken out, and the offset bench
+36.1 against 43.0, about 0.45 (section 1.49). The model's fault reran
+model_sweep at every corner (590 s of the faults check) and failed, because
+the row it aimed at misses at ss_hot. It now aims at the same figure at tt
+alone, which reruns one model_sweep. The whole run stays above the 250 CPU
+minutes of the architecture on this machine, and at about 235 of the
+earlier machine's minutes.
+
+The model's agreement in the same run is given below, each at the offset
+whose model droop differs least from its neighbours.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Offset
+     - Model, mV
+     - Transistors, mV
+     - Error, mV
+   * - tt
+     - 125 ps
+     - 63.09
+     - 63.80
+     - 0.71
+   * - ss_cold
+     - 187.5 ps
+     - 63.37
+     - 70.97
+     - 7.60
+   * - ss_hot
+     - 250 ps
+     - 67.02
+     - 68.78
+     - 1.76
+   * - ff_hot
+     - 187.5 ps
+     - 68.99
+     - 69.92
+     - 0.93
+
+Three attempts are recorded for the row. The first model (commit bd0a933)
+read 5.62 mV at ss_hot, with the phases half a nanosecond early and the
+model run at 1.2 V. The second (rail-dependent chain delay and queued
+phases, commit 898aac8) read 7.02 mV at ss_cold at 250 ps. The third
+(phase loads, fine thresholds and the loaded divider of section 1.48, run
+on commit e89f4ea and again in the run above) reads 7.60 mV at ss_cold.
+At 250 ps in a transistor droop run at ss_cold with the taps saved,
+comparator 2's input one lag behind stood 0.21 mV on the quiet side of its
+threshold at its sampling edge and did not flag, while the model's stood
+0.05 mV past it and fired. At 187.5 ps the transistors still do not flag
+there, so their jump lies between 125 and 187.5 ps and the model's between
+250 and 312.5 ps, about 1 mV of effective threshold apart. The thresholds
+are taken with the rail still, and the divider's error against the same
+transistor run is within 0.8 mV, so the next step is a threshold taken
+while the rail droops, from the loaded divider run at several step
+offsets. In the same runs the model's chain was 0.15 to 0.17 ns faster
+than the transistors' once the rail had fallen 35 mV at ss_cold, of which
+a rail falling at 20 mV/ns in a chain run explains only 20 to 30 ps.

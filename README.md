@@ -40,22 +40,27 @@ table is doc/design_review.rst.
 ## Results
 
 The table below is spec/table.md of a whole `signoff run
-signoff/cuadecap.toml`, run by .ci/run on a clean clone of commit 1d050c4.
-The whole .ci/run took 32.9 minutes on 8 cores and 231 CPU minutes. Its
-verdict was SIGNOFF OPEN, so the macro is not signed off. The whole-macro
-rows (droop, recovery, trip point, untrimmed trip points, latency, idle and
-start-up) are simulated with detector_core extracted from its layout and
-the other blocks as schematics with estimated wire loads. The sign-off
-labels them "on the schematic", because not every block is extracted. The
-block benches (slice, divider, chain, comparator, phases) simulate
-schematics.
+signoff/cuadecap.toml`, run by .ci/run on a clean clone of commit 9fd4956.
+That .ci/run took 72.3 minutes on 8 cores and 447 CPU minutes (user time,
+/usr/bin/time), on a machine about 1.9 times slower than the one on which
+the architecture's CPU budgets were measured (design notes, section 1.51).
+Its verdict was SIGNOFF FAIL, because the model's fault was aimed at a row
+that misses at ss_hot; the fault now aims at the same figure at tt alone
+(row model_worst_ratio_typical), which that run did not include. Every
+other failing item was on the pending list. The whole-macro rows (droop,
+recovery, trip point, untrimmed trip points, latency, idle, start-up and
+the transistor side of the model's agreement) are simulated with
+detector_core extracted from its layout and the other blocks as schematics
+with estimated wire loads. The sign-off labels them "on the schematic",
+because not every block is extracted. The block benches (slice, divider,
+chain, comparator, phases) simulate schematics. The model rows are figures
+of the real-number model against those simulations.
 
-The main function is met at the typical corner (worst droop ratio 0.636)
-and at ss_cold and ff_hot, and missed at ss_hot (0.728), where the drawn
-comparator decides too slowly. The detection chain, the trip point after
-trim, the untrimmed trip points, idle power, leakage, start-up and the trim
-search logic are listed below with the block budgets of the project's own
-rows.
+The main function is met at tt (worst droop ratio 0.6357 at 250 ps) and
+ff_hot (0.6406 at 250 ps) and missed at ss_cold (0.7129 at 187.5 ps) and
+ss_hot (0.7276 at 375 ps), where the detection chain decides too slowly.
+The model agrees with the transistors within 5 mV at tt (0.71 mV), ss_hot
+(1.76 mV) and ff_hot (0.93 mV), and misses at ss_cold (7.60 mV).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -64,16 +69,16 @@ rows.
 | Peak overshoot after the step, active over passive | at most 1 | 0.13545 |  | ff_hot step_offset_ps=250 | 0 | 0.13545 | met on the schematic |
 | Switches open and bank recharged after the step | at most 1000 | 164.31 | ns | ss_hot | 101.42 | 164.31 | met on the schematic |
 | Undershoot trip point after trim, each comparator | at least -26, at most -14 | -14.549 | mV | ss_hot sample 2 | -24.891 | -14.549 | met on the schematic |
-| Untrimmed trip point, comparator 0 | at least -40, at most 0 | -37.553 | mV | tt, 3sigma of 20 samples | -37.553 | -2.5598 | met on the schematic (stretch) |
-| Untrimmed trip point, comparator 1 | at least -40, at most 0 | -7.6108 | mV | tt, 3sigma of 20 samples | -29.765 | -7.6108 | met on the schematic (stretch) |
-| Untrimmed trip point, comparator 2 | at least -40, at most 0 | -4.5481 | mV | tt, 3sigma of 20 samples | -32.829 | -4.5481 | met on the schematic (stretch) |
-| Untrimmed trip point, comparator 3 | at least -40, at most 0 | -34.084 | mV | tt, 3sigma of 20 samples | -34.084 | -8.0091 | met on the schematic (stretch) |
+| Untrimmed trip point, comparator 0 | at least -40, at most 0 | -37.412 | mV | tt, 3sigma of 20 samples | -37.412 | -2.5956 | met on the schematic (stretch) |
+| Untrimmed trip point, comparator 1 | at least -40, at most 0 | -7.6115 | mV | tt, 3sigma of 20 samples | -29.767 | -7.6115 | met on the schematic (stretch) |
+| Untrimmed trip point, comparator 2 | at least -40, at most 0 | -4.5484 | mV | tt, 3sigma of 20 samples | -32.831 | -4.5484 | met on the schematic (stretch) |
+| Untrimmed trip point, comparator 3 | at least -40, at most 0 | -34.086 | mV | tt, 3sigma of 20 samples | -34.086 | -8.0094 | met on the schematic (stretch) |
 | Sampling edge to switch gate at half the high rail | at most 0.9 | 1.4134 | ns | ss_hot | 1.3319 | 1.4134 | missed on the schematic |
 | VDD power when idle | at most 1.8 | 1.6131 | mW | tt | 1.6131 | 1.6131 | met on the schematic |
 | High-rail leakage when idle | at most 2 | 1.0136 | uA | ff_hot | 1.0136 | 1.0136 | met on the schematic |
 | Peak switch or clamp gate while disarmed and just after re-arming | at most 0.3 | 0.27493 | V | ss_cold vdd_first=1 | 0.029732 | 0.27493 | met on the schematic |
-| EN rising to bank charged and detectors armed | at most 1 | 0.14535 | us | ss_hot vdd_first=0 | 0.1445 | 0.14535 | met on the schematic |
-| Worst droop, model against transistors | at most 5 |  | mV |  |  |  | not measured |
+| EN rising to bank charged and detectors armed | at most 1 | 0.14561 | us | ss_hot vdd_first=0 | 0.14423 | 0.14561 | met on the schematic |
+| Worst droop, model against transistors | at most 5 | 7.598 | mV | ss_cold | 0.713 | 7.598 | missed on the schematic |
 | Trim search result against the best code | at most 1 | 1 | LSB | tt | 1 | 1 | met |
 | Failed checks of the self-checking trim bench | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Unknown trim outputs after reset, Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -91,7 +96,7 @@ rows.
 | Recharge gate at 0.9 x VDDH ahead of the switch gate at VDD + 0.5 V | at least 0 | 10.172 | ps | tt | 10.172 | 39.437 | met on the schematic |
 | Recharge gate at 0.9 x VDDH ahead of the switch gate at VDD + 0.5 V, VDD at 1.00 V | at least 0 | 10.008 | ps | ff_hot | 10.008 | 42.332 | met on the schematic |
 | Switch gate below VDD + 0.5 V ahead of the recharge gate below 0.9 x VDDH | at least 0 | 205.46 | ps | tt | 205.46 | 346.57 | met on the schematic |
-| Switch gate below VDD + 0.5 V ahead of the recharge gate below 0.9 x VDDH, VDD at 1.00 V | at least 0 | 192.69 | ps | tt | 192.69 | 330.92 | met on the schematic |
+| Switch gate below VDD + 0.5 V ahead of the recharge gate below 0.9 x VDDH, VDD at 1.00 V | at least 0 | 192.69 | ps | tt | 192.69 | 330.93 | met on the schematic |
 | Shifter load on each comparator output | at most 20 | 19.9 | fF | ff_hot | 17.996 | 19.9 | met on the schematic |
 | High-rail leakage of four idle shifters and drivers | at most 0.8 | 0.37974 | uA | ff_hot | 0.37974 | 0.37974 | met on the schematic |
 | Highest voltage on the thin-oxide pull-downs under the cascodes | at most 1.3 | 1.1916 | V | ff_hot | 1.0274 | 1.1916 | met on the schematic |
@@ -111,9 +116,10 @@ rows.
 | Comparator trip point at code 8 without mismatch, at the inputs | at least -1.2, at most 1.2 | 0.7667 | mV | ff_hot | 0.33835 | 0.7667 | met on the schematic |
 | Comparator trip point at code 8 with mismatch, at the inputs | at most 1.6 | 3.2372 | mV | tt, sigma of 20 samples | 3.2372 | 3.2372 | missed on the schematic |
 | Comparator VDD power at 500 MHz with the decision steady | at most 65 | 115.14 | uW | tt | 115.14 | 115.14 | missed on the schematic |
+| Worst droop ratio of the model over step offsets and crossed supplies | at most 0.7 | 0.7127 |  | ss_hot | 0.6606 | 0.7127 | missed on the schematic |
 | Largest excursion of phases, OV and switch gates outside their rails | at most 0.3 | 0.052012 | V | ff_hot step_offset_ps=0 | 0.037749 | 0.052012 | met on the schematic |
 | Slices that fire after the load step | at least 4 | 4 |  | tt step_offset_ps=0 | 4 | 4 | met on the schematic |
-| CLK stopping to ARM low | at most 10 | 4.5219 | ns | ss_hot vdd_first=1 | 2.2758 | 4.5219 | met on the schematic |
+| CLK stopping to ARM low | at most 10 | 4.617 | ns | ss_hot vdd_first=0 | 2.4099 | 4.617 | met on the schematic |
 | Shortest phase period at 1.00 V, 2 GHz CLK of 45% and 55% duty | at least 1.95 | 2 | ns | tt duty=0.45 | 2 | 2 | met on the schematic |
 | Longest phase period at 1.00 V; a lost CLK edge adds 0.5 ns | at most 2.05 | 2.0001 | ns | ss_cold duty=0.55 | 2 | 2.0001 | met on the schematic |
 | Shortest low time of any phase at 1.00 V, the comparator reset | at least 0.8 | 0.80698 | ns | ss_cold duty=0.45 | 0.80698 | 0.95957 | met on the schematic |
@@ -131,16 +137,41 @@ on Magic's extraction:
 |---|---|---|---|---|---|---|---|
 | Sampling edge to FIREB at VDDH/2, 10 mV of rail past the trip point, gate driver and slice as load | at most 700 | 1178.8 | ps | ss_hot | 1132.7 | 1178.8 | missed |
 
-Rows that are missed or not measured stand in signoff/pending with their
-reasons, and so does the real-number model with its fault, which is not
-built yet. Stretch rows are printed and gate nothing.
+Rows that are missed stand in signoff/pending with their reasons, and so
+do figures and findings outside the rows. Stretch rows are printed and
+gate nothing. Of the planted faults, the slice resistor, the divider step,
+the trim search's neighbour and the layout's stacked via were caught in
+that run.
 
 The droop bench at tt with the step at the start of a sampling slot
-(`make droop` in the same .ci/run, with detector_core extracted, droop
-ratio 0.604). The four slices fire
+(`make droop` in the same .ci/run, droop ratio 0.604). The four slices fire
 0.5 ns apart, discharge into VDD, and recharge once the rail has recovered.
 
 ![droop at tt](doc/droop_tt.png)
+
+## Real-number model
+
+model/cuadecap_model.sv is a real-number SystemVerilog model of the macro,
+with the macro's ports and real-valued rails (VDD, VSS and VDDH in, the
+currents drawn from VDD and VDDH out), and model/cuadecap_bench.sv holds the
+specification's bench around it. `make model` builds the bench with
+Verilator (build/model/Vcuadecap_bench) and Icarus
+(build/model/cuadecap_bench.vvp), for example:
+
+```
+build/model/Vcuadecap_bench +cuadecap_params=FILE +table=droop.dat \
+    +scenario=step +step_offset_ps=250 +vdd=1.14 +vddh=3.0
+tclsh scripts/droop.tcl droop.dat
+```
+
+Its parameters come from block simulations at a corner, never from typed
+constants: the sign-off's command benches `model` and `model_sweep`
+(scripts/model_bench.tcl) characterise every block at the corner they run
+at and write them to parameters.txt in their run folder. The datasheet,
+section 9, lists them with their sources. `make records` runs model_sweep
+at each corner and then the model's long records (ten steps, a release, a
+train at the package resonance and 2 us of recovery) into
+runs/model_records.txt.
 
 ## Tools
 
@@ -167,7 +198,8 @@ against the transistors:
 | `make check` | runs the project tests (`tclsh tests/run.tcl`), draws and extracts detector_core, and runs the whole sign-off of both configurations (`signoff run signoff/detector_core.toml`, then `signoff run signoff/cuadecap.toml`) |
 
 `.ci/run` installs what the image lacks and calls `make droop` and
-`make check`. `make sweep` runs the droop bench at the crossed supplies and
+`make check`. `make model` builds the real-number model, which the tests and
+the model benches use. `make sweep` runs the droop bench at the crossed supplies and
 each block's shortest bench at four crossed corners, outside the sign-off,
 and appends what they print to runs/crossed_supplies.txt and
 runs/crossed_corners.txt. It then runs model_sweep at each of the four
