@@ -497,17 +497,6 @@ proc model::mean {values} {
 # ---------------------------------------------------------------------------
 # Thresholds
 # ---------------------------------------------------------------------------
-# Each comparator's threshold at its inputs at the codes given, halfway
-# between its last quiet and first flagging edge along the trim bench's
-# trip run, which moves the inputs about 1.5 mV between one comparator's
-# edges.
-proc model::thresholds {codes} {
-    set settings [detector::conditions]
-    dict set settings codes $codes
-    detector::trip_run $settings
-    return [input_thresholds [waveform::read [path trip.dat]]]
-}
-
 proc model::input_thresholds {table} {
     set end [lindex [waveform::column $table 0] end]
     set crossings [detector::trip_crossings $table $detector::ramp_start \
@@ -515,15 +504,17 @@ proc model::input_thresholds {table} {
     return [lmap pair $crossings {expr {0.5 * ([lindex $pair 0] + [lindex $pair 1])}}]
 }
 
-# The same at code 8 from detector_core alone, REF driven through the
-# filter's 13 kohm and FAST_UV through the 200 ohm of the divider's step:
-# FAST_UV falls to 4 mV above REF and then at 0.16 mV/ns to 4 mV below it,
-# so a comparator's edges lie 0.3 mV apart. A threshold
-# 0.7 mV off moves a droop's first firing by a whole slot.
-proc model::fine_thresholds {} {
+# Each comparator's threshold at its inputs at the codes given, halfway
+# between its last quiet and first flagging edge, from detector_core alone
+# with REF driven through the filter's 13 kohm and FAST_UV through the
+# 200 ohm of the divider's step. FAST_UV falls to 5 mV above REF and then at
+# 0.2 mV/ns to 5 mV below it, so a comparator's edges lie 0.4 mV apart. A
+# threshold 0.7 mV off moves a droop's first firing by a whole slot, and the
+# trip run of the trim bench brackets them 1.5 mV apart.
+proc model::fine_thresholds {codes} {
     set settings [corner]
     dict with settings {}
-    set lines [head "thresholds at code 8"]
+    set lines [head "thresholds at codes $codes"]
     set settled [expr {0.597 * $vdd}]
     lappend lines \
         "Vboard_a board_a 0 $vdd" \
@@ -546,12 +537,12 @@ proc model::fine_thresholds {} {
         "Rref   ref_tap ref 13k" \
         "Cref   ref vss_a 4p" \
         "Vuv    uv_tap vss_a pwl(0 [expr {$settled + 0.012}] 2n [expr {$settled + 0.012}]\
-         3n [expr {$settled + 0.004}] 53n [expr {$settled - 0.004}])" \
+         3n [expr {$settled + 0.005}] 53n [expr {$settled - 0.005}])" \
         "Ruv    uv_tap fast_uv 200" \
-        "Xcode0 t00 t01 t02 t03 vdd_a vss_a code_pins code=8" \
-        "Xcode1 t10 t11 t12 t13 vdd_a vss_a code_pins code=8" \
-        "Xcode2 t20 t21 t22 t23 vdd_a vss_a code_pins code=8" \
-        "Xcode3 t30 t31 t32 t33 vdd_a vss_a code_pins code=8" \
+        "Xcode0 t00 t01 t02 t03 vdd_a vss_a code_pins code=[lindex $codes 0]" \
+        "Xcode1 t10 t11 t12 t13 vdd_a vss_a code_pins code=[lindex $codes 1]" \
+        "Xcode2 t20 t21 t22 t23 vdd_a vss_a code_pins code=[lindex $codes 2]" \
+        "Xcode3 t30 t31 t32 t33 vdd_a vss_a code_pins code=[lindex $codes 3]" \
         "Xcore vdd_a vss_a vddh_a ph0 ph1 ph2 ph3 fast_uv ref clr arm" \
         "+ t00 t01 t02 t03 t10 t11 t12 t13 t20 t21 t22 t23 t30 t31 t32 t33" \
         "+ uv0 uv1 uv2 uv3 fireb0 fireb1 fireb2 fireb3 detector_core" \
@@ -905,13 +896,13 @@ proc model::characterise {} {
     set parameters [slice]
     set parameters [dict merge $parameters [divider]]
     set parameters [dict merge $parameters [phases]]
-    set thresholds [fine_thresholds]
+    set thresholds [fine_thresholds {8 8 8 8}]
     foreach value $thresholds k {0 1 2 3} {
         dict set parameters threshold$k $value
     }
-    # Two codes either side of 8 keep every trip inside the trip run's ramp,
-    # which at ff_hot reaches 6 mV below a settled input difference.
-    set trimmed [thresholds {10 10 6 6}]
+    # Two codes either side of 8 move a threshold about 2.4 mV, inside the
+    # ramp of the taps, whatever the divider does.
+    set trimmed [fine_thresholds {10 10 6 6}]
     set steps {}
     foreach base $thresholds moved $trimmed code {10 10 6 6} {
         lappend steps [expr {($base - $moved) / ($code - 8)}]
