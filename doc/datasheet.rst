@@ -503,10 +503,8 @@ are listed below with their source.
      - sense_divider with plain loads, rail stepped 40 mV, 160 ns
    * - FAST_UV lead, REF's share at once
      - sense_divider with the eight comparators as loads, 100 mA load step
-   * - thresholds at code 8
-     - detector_core, taps ramped 0.16 mV/ns
-   * - trim step
-     - the trim bench's trip run at codes 10, 10, 6 and 6
+   * - thresholds at code 8, trim step
+     - detector_core, taps ramped 0.2 mV/ns, at code 8 and at codes 10, 10, 6 and 6
    * - preamplifier lag
      - AC run of detector_core, group delay at 100 MHz
    * - chain delay against overdrive and rail, gate ramps, release, recharge gate

@@ -1515,10 +1515,14 @@ The failures met while building it, each with its cause and fix:
 - The thresholds from the trip run are bracketed 1.5 mV apart, and the
   droop's first firing sits on a 0.5 ns sampling slot, so a threshold
   0.7 mV off moves it by a slot. A run of detector_core alone with its taps
-  ramped at 0.16 mV/ns now brackets them 0.3 mV apart.
+  ramped at 0.2 mV/ns now brackets them 0.4 mV apart.
 - At ff_hot the trim step's trip run at codes 12 and 4 never flagged,
-  because the rail ramp there takes the inputs only 6 mV past settled. The
-  trim step is taken at codes 10 and 6.
+  because the rail ramp there takes the inputs only 6 mV past settled, and
+  with the planted fault of the lead capacitor (FAST_UV lagging the rail by
+  about 110 ns) the trip run at codes 10 and 6 never flagged either, so the
+  bench stopped instead of giving the model's figure. The trim step is now
+  taken at codes 10 and 6 from the same run of detector_core alone, whose
+  taps the divider does not drive.
 - Icarus stops on a case statement over strings at run time, so the
   parameter reader compares names with if and else.
 
