@@ -45,9 +45,11 @@ That .ci/run took 72.3 minutes on 8 cores and 447 CPU minutes (user time,
 /usr/bin/time), on a machine about 1.9 times slower than the one on which
 the architecture's CPU budgets were measured (design notes, section 1.51).
 Its verdict was SIGNOFF FAIL, because the model's fault was aimed at a row
-that misses at ss_hot; the fault now aims at the same figure at tt alone
-(row model_worst_ratio_typical), which that run did not include. Every
-other failing item was on the pending list. The whole-macro rows (droop,
+that misses at ss_hot. The fault now aims at the same figure at tt alone
+(row model_worst_ratio_typical, 0.6605 clean and 0.9439 with the fault in
+single model_sweep runs on commit d7f0e0b), which that run did not include,
+and the model's trim step now comes from detector_core alone. Every other
+failing item was on the pending list. The whole-macro rows (droop,
 recovery, trip point, untrimmed trip points, latency, idle, start-up and
 the transistor side of the model's agreement) are simulated with
 detector_core extracted from its layout and the other blocks as schematics
