@@ -1833,7 +1833,8 @@ model_sweep at every corner (590 s of the faults check) and failed, because
 the row it aimed at misses at ss_hot. It now aims at the same figure at tt
 alone, which reruns one model_sweep. On commit d7f0e0b, model_sweep at tt
 read 0.6605 clean and 0.9439 with the fault's patch applied to a copy of the
-project (signoff sim, one run each), and 0.7127 at ss_hot. The whole run stays above the 250 CPU
+project (signoff sim, one run each), 0.6886 at ss_cold, 0.7127 at ss_hot and
+0.6636 at ff_hot. The whole run stays above the 250 CPU
 minutes of the architecture on this machine, and at about 235 of the
 earlier machine's minutes.
 
