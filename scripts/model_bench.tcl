@@ -1009,14 +1009,16 @@ proc model::agreement {} {
     characterise
     set binary [compile]
     set droops {}
+    set runs {}
     foreach offset $offsets {
         set figures [run_model $binary model_$offset [list +step_offset_ps=$offset]]
+        lappend runs $figures
         lappend droops [dict get $figures droop_active_mv]
         puts [format "model_droop_%s_mv = %.3f" [string map {. p} $offset] [dict get $figures droop_active_mv]]
     }
     set chosen [steadiest $droops]
     set offset [lindex $offsets $chosen]
-    set model [run_model $binary model_$offset [list +step_offset_ps=$offset]]
+    set model [lindex $runs $chosen]
     set transistor [transistor_droop $offset]
     puts "compared_offset_ps = $offset"
     puts [format "model_droop_mv = %.3f" [dict get $model droop_active_mv]]
