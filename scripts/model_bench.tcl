@@ -929,14 +929,16 @@ proc model::compile {} {
 }
 
 # One model run of a scenario; returns the figures of its table through the
-# droop bench's own measurement.
-proc model::run_model {binary name arguments} {
+# droop bench's own measurement. The table keeps a row every record
+# picoseconds; the sweep takes 40, which moved the worst ratio at ss_cold by
+# 2e-6 against 20 and halves the time spent reading its 320 tables.
+proc model::run_model {binary name arguments {record 20}} {
     set settings [corner]
     set table [path $name.dat]
     # The model takes the first of repeated plusargs, so the corner's
     # supplies come after those of the run.
     set arguments [concat $arguments [list +vdd=[dict get $settings vdd] +vddh=[dict get $settings vddh]]]
-    if {[catch {exec $binary +cuadecap_params=[path parameters.txt] +table=$table +record_ps=20 {*}$arguments} message]} {
+    if {[catch {exec $binary +cuadecap_params=[path parameters.txt] +table=$table +record_ps=$record {*}$arguments} message]} {
         error "model: the model run $name failed: $message"
     }
     return [droop::figures [waveform::read $table]]
@@ -1046,7 +1048,7 @@ proc model::sweep {} {
         lassign $supplies rail high
         for {set i 0} {$i < $sweep_count} {incr i} {
             set offset [expr {2000.0 * $i / $sweep_count}]
-            set figures [run_model $binary sweep [list +step_offset_ps=$offset +vdd=$rail +vddh=$high]]
+            set figures [run_model $binary sweep [list +step_offset_ps=$offset +vdd=$rail +vddh=$high] 40]
             set ratio [dict get $figures droop_ratio]
             if {$worst eq {} || $ratio > [lindex $worst 0]} {
                 set worst [list $ratio $offset $rail $high]
