@@ -14,10 +14,10 @@ Xother_a  vdd_a   vss_a  die_decap units=3600
 Xhigh     vddh_a  vss_a  die_decap units=1000
 
 * phases, 500 MHz, 0.5 ns apart
-Vphase0 phase_in0 vss_a pulse(0 {vdd} 0.5n 30p 30p 0.97n 2n)
-Vphase1 phase_in1 vss_a pulse(0 {vdd} 1.0n 30p 30p 0.97n 2n)
-Vphase2 phase_in2 vss_a pulse(0 {vdd} 1.5n 30p 30p 0.97n 2n)
-Vphase3 phase_in3 vss_a pulse(0 {vdd} 2.0n 30p 30p 0.97n 2n)
+Bphase0 phase_in0 vss_a V = {vdd} * trapezoid(time, 0.5n, 2n, 30p, 0.97n)
+Bphase1 phase_in1 vss_a V = {vdd} * trapezoid(time, 1.0n, 2n, 30p, 0.97n)
+Bphase2 phase_in2 vss_a V = {vdd} * trapezoid(time, 1.5n, 2n, 30p, 0.97n)
+Bphase3 phase_in3 vss_a V = {vdd} * trapezoid(time, 2.0n, 2n, 30p, 0.97n)
 Xphase0 phase_in0 ph0 vdd_a vss_a pin_driver
 Xphase1 phase_in1 ph1 vdd_a vss_a pin_driver
 Xphase2 phase_in2 ph2 vdd_a vss_a pin_driver

@@ -21,7 +21,7 @@
 
 Vboard_a board_a  0     {vdd}
 Vboard_h board_h  0     {vddh}
-Vclock   clock_in vss_a pulse(0 {vdd} 0.25n 30p 30p 0.22n 0.5n)
+Bclock   clock_in vss_a V = {vdd} * trapezoid(time, 0.25n, 0.5n, 30p, 0.22n)
 Ven      en_in    vss_a {vdd}
 Vtm      tm_in    vss_a 0
 Rvref    vref     vss_a 100k

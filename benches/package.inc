@@ -15,6 +15,18 @@ Rpackage mid   DIE 0.1
 Xunit TOP BOTTOM cap_cmim w=25.82u l=25.82u m={units}
 .ends die_decap
 
+* breakpoint-free pulse train
+* The waveform of pulse(0 1 start edge edge width period) from its start:
+* edges of the same length and a plateau of width between them. A pulse
+* source sets four breakpoints a cycle, after each of which the solver
+* restarts with short steps; a B source with this function sets none. In
+* a copy of the droop deck at ss_cold (step offset 187.5 ps) the 2 GHz
+* clock drawn this way took 7494 transient iterations against 10028, and
+* the droop and firing times moved by less than 0.1 mV and 10 ps.
+.func trapezoid(t, start, period, edge, width) {(t >= start) * max(0, min(1,
++ min((t - start - period*floor((t - start)/period))/edge,
++ (2*edge + width - (t - start - period*floor((t - start)/period)))/edge)))}
+
 * on-die logic driver
 * The macro's inputs come from kit buffers on the die rails, so their edges
 * and levels move with the rail as a real driver's do.

@@ -230,7 +230,7 @@ proc model::divider {} {
         "Xdecap_h vddh_a vss_a die_decap units=1000"
     foreach k {0 1 2 3} {
         set start [expr {0.5 * (1 + $k)}]
-        lappend lines "Vph$k ph${k}_in vss_a pulse(0 $vdd ${start}n 30p 30p 0.97n 2n)" \
+        lappend lines "Bph$k ph${k}_in vss_a V = $vdd * trapezoid(time, ${start}n, 2n, 30p, 0.97n)" \
             "Xph$k ph${k}_in ph$k vdd_a vss_a pin_driver"
     }
     lappend lines \
@@ -526,7 +526,7 @@ proc model::fine_thresholds {codes} {
         "Xdecap_h vddh_a vss_a die_decap units=1000"
     foreach k {0 1 2 3} {
         set start [expr {0.5 * (1 + $k)}]
-        lappend lines "Vph$k ph${k}_in vss_a pulse(0 $vdd ${start}n 30p 30p 0.97n 2n)" \
+        lappend lines "Bph$k ph${k}_in vss_a V = $vdd * trapezoid(time, ${start}n, 2n, 30p, 0.97n)" \
             "Xph$k ph${k}_in ph$k vdd_a vss_a pin_driver" \
             "Cclamp$k ph$k vss_a 30f"
     }
@@ -582,7 +582,7 @@ proc model::chain {thresholds} {
         "Xdecap_h vddh_a vss_a die_decap units=1000"
     foreach k {0 1 2 3} {
         set start [expr {1.5 + 0.5 * $k}]
-        lappend lines "Vph$k ph${k}_in vss_a pulse(0 {rail} ${start}n 30p 30p 0.97n 2n)" \
+        lappend lines "Bph$k ph${k}_in vss_a V = {rail} * trapezoid(time, ${start}n, 2n, 30p, 0.97n)" \
             "Xph$k ph${k}_in ph$k vdd_a vss_a pin_driver" \
             "Cclamp$k ph$k vss_a 30f"
     }
