@@ -224,7 +224,7 @@ trip point in section 6 is the settled one.
 
 The table lists every row of the specification with its limit and the worst
 figure over the corners, step offsets and mismatch samples of one whole
-sign-off run by .ci/run on a clean clone of commit 9fd4956. The
+sign-off run by .ci/run on a clean clone of commit 711c1fb. The
 whole-macro rows (droop, recovery, trip point, untrimmed trip points,
 latency, idle and start-up) are simulated with detector_core extracted from
 its layout and the other blocks as schematics with estimated wire loads,
@@ -246,25 +246,25 @@ spec/table.md.
      - Status
    * - Worst droop, active over passive, typical corner
      - at most 0.7
-     - 0.63572
+     - 0.63629
      -
      - tt step_offset_ps=250
      - met on the schematic
    * - Worst droop, active over passive
      - at most 0.7
-     - 0.72762
+     - 0.7283
      -
      - ss_hot step_offset_ps=375
      - missed on the schematic
    * - Peak overshoot after the step, active over passive
      - at most 1
-     - 0.13545
+     - 0.13979
      -
      - ff_hot step_offset_ps=250
      - met on the schematic
    * - Switches open and bank recharged after the step
      - at most 1000
-     - 164.31
+     - 164.28
      - ns
      - ss_hot
      - met on the schematic
@@ -276,19 +276,19 @@ spec/table.md.
      - met on the schematic
    * - Untrimmed trip point, comparator 0
      - at least -40, at most 0
-     - -37.412
+     - -37.411
      - mV
      - tt, 3sigma of 20 samples
      - met on the schematic (stretch)
    * - Untrimmed trip point, comparator 1
      - at least -40, at most 0
-     - -7.6115
+     - -7.6114
      - mV
      - tt, 3sigma of 20 samples
      - met on the schematic (stretch)
    * - Untrimmed trip point, comparator 2
      - at least -40, at most 0
-     - -4.5484
+     - -4.5474
      - mV
      - tt, 3sigma of 20 samples
      - met on the schematic (stretch)
@@ -300,19 +300,19 @@ spec/table.md.
      - met on the schematic (stretch)
    * - Sampling edge to switch gate at half the high rail
      - at most 0.9
-     - 1.4134
+     - 1.4135
      - ns
      - ss_hot
      - missed on the schematic
    * - VDD power when idle
      - at most 1.8
-     - 1.6131
+     - 1.6128
      - mW
      - tt
      - met on the schematic
    * - High-rail leakage when idle
      - at most 2
-     - 1.0136
+     - 1.0177
      - uA
      - ff_hot
      - met on the schematic
@@ -330,10 +330,10 @@ spec/table.md.
      - met on the schematic
    * - Worst droop, model against transistors
      - at most 5
-     - 7.598
+     - 2.968
      - mV
      - ss_cold
-     - missed on the schematic
+     - met on the schematic
    * - Trim search result against the best code
      - at most 1
      - 1
@@ -383,19 +383,19 @@ run, is given below.
      - Step offset
      - Status
    * - tt
-     - 0.6357
+     - 0.6363
      - 250 ps
      - met
    * - ss_cold
-     - 0.7129
+     - 0.7135
      - 187.5 ps
      - missed
    * - ss_hot
-     - 0.7276
+     - 0.7283
      - 375 ps
      - missed
    * - ff_hot
-     - 0.6406
+     - 0.6422
      - 250 ps
      - met
 
@@ -429,7 +429,7 @@ the range of the droop ratio over the eight step offsets.
 
 The droop bench at tt with the load step at the start of a sampling slot is
 shown below (``make droop`` in the .ci/run on a clean clone of commit
-9fd4956, with detector_core extracted, droop ratio 0.604). The four slices
+711c1fb, with detector_core extracted, droop ratio 0.604). The four slices
 fire 0.5 ns apart, their top plates fall from 3.3 V towards VDD, and the
 recharge starts once the switches open.
 
@@ -533,7 +533,7 @@ corner, at the locked step offset whose model droop differs least from its
 two neighbours, because near a jump of the droop against the step offset a
 threshold a fraction of a millivolt off moves the first firing by a slot.
 The table gives the model bench's figures from the .ci/run on a clean
-clone of commit 9fd4956 (transistor runs with detector_core extracted).
+clone of commit 711c1fb (transistor runs with detector_core extracted).
 
 .. list-table::
    :header-rows: 1
@@ -547,20 +547,20 @@ clone of commit 9fd4956 (transistor runs with detector_core extracted).
    * - tt
      - 125 ps
      - 63.09 mV
-     - 63.80 mV
-     - 0.71 mV
+     - 63.77 mV
+     - 0.68 mV
      - met
    * - ss_cold
-     - 187.5 ps
-     - 63.37 mV
-     - 70.97 mV
-     - 7.60 mV
-     - missed
+     - 125 ps
+     - 64.02 mV
+     - 66.99 mV
+     - 2.97 mV
+     - met
    * - ss_hot
-     - 250 ps
-     - 67.02 mV
-     - 68.78 mV
-     - 1.76 mV
+     - 312.5 ps
+     - 66.43 mV
+     - 68.42 mV
+     - 1.99 mV
      - met
    * - ff_hot
      - 187.5 ps
@@ -569,17 +569,16 @@ clone of commit 9fd4956 (transistor runs with detector_core extracted).
      - 0.93 mV
      - met
 
-At ss_cold the transistors' droop ratio jumps from 0.674 to 0.713 between
-the offsets of 125 and 187.5 ps, and the model's droop jumps two offsets
-later, between 250 and 312.5 ps. At the compared offset of 187.5 ps the
-transistors fire comparator 2's slice a cycle later than the model does
-(4.89 against 2.92 ns after the step), so the comparison falls between the
-two jumps. The limit of 5 mV is missed there and stands on the pending
-list.
+At ss_cold the transistors' droop ratio jumps from 0.673 to 0.713 between
+the offsets of 125 and 187.5 ps. The compared offset of 125 ps lies before
+that jump, and there the model still fires comparator 2's slice 0.34 ns
+before the transistors do (2.95 against 3.29 ns after the step), about
+1 mV of effective threshold (design notes, sections 1.51 and 1.52). The
+error is largest at ss_cold for that reason.
 
 Over 64 step offsets across the 2 ns cycle and the corner's and crossed
 supplies, the model's worst droop ratio in the same run (model_sweep) is
-0.6606 at tt, 0.6850 at ss_cold, 0.7127 at ss_hot and 0.6636 at ff_hot.
+0.6606 at tt, 0.6886 at ss_cold, 0.7127 at ss_hot and 0.6635 at ff_hot.
 
 The model's long records are given below, from ``make records`` on commit
 b30edd7 (runs/model_records.txt), each at the corner's own supplies and a

@@ -1888,3 +1888,181 @@ while the rail droops, from the loaded divider run at several step
 offsets. In the same runs the model's chain was 0.15 to 0.17 ns faster
 than the transistors' once the rail had fallen 35 mV at ss_cold, of which
 a rail falling at 20 mV/ns in a chain run explains only 20 to 30 ps.
+
+1.52 Model agreement on the trim step from detector_core alone
+----------------------------------------------------------------
+
+After the run of section 1.51 the model's trim step was taken from
+detector_core alone with its taps ramped, as the thresholds are, so that a
+fault in the divider cannot stop the model benches. The .ci/run on a clean
+clone of commit 6e60783, which holds that change, met model_agreement at
+every corner. Its SIGNOFF line read OPEN, with every failing row on the
+pending list and the four faults caught. The table gives the model bench's
+figures in that run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Offset
+     - Model, mV
+     - Transistors, mV
+     - Error, mV
+   * - tt
+     - 125 ps
+     - 63.09
+     - 63.80
+     - 0.71
+   * - ss_cold
+     - 125 ps
+     - 64.02
+     - 67.10
+     - 3.07
+   * - ss_hot
+     - 312.5 ps
+     - 66.43
+     - 68.39
+     - 1.96
+   * - ff_hot
+     - 187.5 ps
+     - 68.99
+     - 69.92
+     - 0.93
+
+The circuits did not change, and the transistor droops at each offset are
+those of section 1.51. The model's droops at ss_cold moved with the new
+trim step, and the offset whose model droop differs least from its two
+neighbours moved from 187.5 to 125 ps, on the early side of the
+transistors' jump (between 125 and 187.5 ps). The row is met there because
+both sides lie before their jumps, not because the jumps now coincide. At
+125 ps the model still fires comparator 2's slice 0.37 ns before the
+transistors do (2.95 against 3.32 ns from the step), and comparator 3's
+0.13 ns before, which is the gap of about 1 mV of effective threshold that
+section 1.51 describes. The threshold taken while the rail droops remains
+the next step for the model if a later change moves the compared offset
+back onto the jump.
+
+1.53 Breakpoint-free clock and phases, and the run time
+--------------------------------------------------------
+
+The whole-macro benches drove CLK from a pulse source, and the detector
+benches (trim, offset and the model benches' threshold, divider and chain
+decks) drove the four phases from pulse sources. A pulse sets four
+breakpoints a cycle, which at 2 GHz, or four phases at 500 MHz, is one every
+125 ps, and the solver restarts with short steps after each. The benches
+now draw the same waveforms with a B source and the function trapezoid of
+benches/package.inc, which sets no breakpoints. tests/test_stimulus.tcl runs
+it beside the pulse sources: the two agree within 0.13 pV at 1.14 V and
+cross mid-rail at the same times.
+
+A copy of the droop deck at ss_cold, step offset 187.5 ps, of the run of
+commit 6e60783 (section 1.52) took 10,028 transient iterations and 2,563
+accepted time points with the pulse clock, and 7,494 and 1,737 with the
+trapezoid. Its droop ratio read 0.71292 and 0.71350, and the four slices
+fired within 10 ps of each other. A clock of tanh edges (the start-up
+bench's, section 1.49), tried first, took 7,419 iterations, but with its 60
+ps edges against the pulse's 30 ps the same deck fired comparator 2 a cycle
+sooner (ratio 0.6767), so it was not used. Single benches after the change
+(signoff sim, one corner each) gave the droop ratios at ss_cold within
+0.0011 of the run of commit 6e60783, the same trim codes at ss_hot with the
+trip points within 0.001 mV, and the same model_worst_ratio at ss_cold
+(0.6886), with the model's thresholds 0.014 mV and its chain delays 0.2 ps
+away.
+
+The cut does not show in the whole run's total. The .ci/run on a clean clone
+of commit 6e60783 took 71.0 minutes and 456.5 CPU minutes, and the one on
+commit 711c1fb, with the change, 72.4 minutes and 460.4 CPU minutes. This
+machine's speed moves over hours: the pulse copy of the droop deck above
+took 110 CPU seconds in one run and 134 in a run about ninety minutes later
+with the same load, and the unchanged start-up bench took 78.6 minutes in
+the first run and 90.4 in the second. The runs' cost is therefore compared
+with the architecture's budgets through the block benches that have not
+changed since the run of section 1.43 (phases, comparator,
+comparator_offset, slice and divider, and the chain bench, whose solver
+alone changed), which took 15.5 minutes there, 31.2 minutes in the run of
+commit 6e60783 and 34.8 minutes in the run of commit 711c1fb. That is 2.0
+and 2.25 times as long, which puts the two whole runs at about 228 and 205
+of the architecture's CPU minutes, against 250. The estimate rests on 35
+minutes of short runs and on the assumption that the whole run slowed as
+they did.
+
+The table gives each bench's share in the run of commit 711c1fb, as the sum
+over its runs of the time from a run folder's first file to its last (every
+run is one ngspice thread or one command), and the same divided by 2.25
+beside the budget of architecture section 6.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Minutes here
+     - Longest run, minutes
+     - Scaled by 2.25
+     - Budget
+   * - startup
+     - 8
+     - 90.4
+     - 14.1
+     - 40.2
+     - 50
+   * - trim
+     - 24
+     - 76.5
+     - 5.4
+     - 34.0
+     - 35
+   * - droop
+     - 32
+     - 58.5
+     - 2.3
+     - 26.0
+     - 40
+   * - recovery
+     - 4
+     - 46.5
+     - 13.8
+     - 20.7
+     - 25
+   * - offset
+     - 20
+     - 42.4
+     - 2.4
+     - 18.8
+     - 25
+   * - model
+     - 4
+     - 40.5
+     - 10.7
+     - 18.0
+     - 20
+   * - model_sweep
+     - 4
+     - 35.6
+     - 9.1
+     - 15.8
+     - 10
+   * - idle, latency
+     - 4
+     - 17.2
+     - 4.7
+     - 7.6
+     - 15
+   * - phases, comparator, comparator_offset, chain, slice, divider
+     - 45
+     - 34.8
+     - 2.3
+     - 15.5
+     - 20
+   * - trim_flow, trim_logic, trim_reset
+     - 3
+     - 5.2
+     - 5.0
+     - 2.3
+     - 10
+
+model_sweep stays above its budget: its block runs are the model bench's
+own (benches share no results), about 6.5 minutes a corner here, and the
+64 offsets at five supplies add about one minute. Reading 40 ps rows
+instead of 20 ps rows cut the second part by 45 seconds a corner and moved
+the worst ratio by 7e-6 over 320 model runs on the ss_cold parameters.

@@ -398,7 +398,9 @@ still open.
      - The model holds the preamplifier's lag, and its one transistor run
        is taken at the locked offset whose model droop differs least from
        that of its two neighbours.
-     - model bench (model_agreement at every corner)
+     - model bench (model_agreement at every corner; met in the .ci/run on
+       a clean clone of commit 711c1fb: 0.68, 2.97, 1.99 and 0.93 mV at tt,
+       ss_cold, ss_hot and ff_hot)
    * - 29
      - trim_search is signed off with a 10 ns clock, and its five steps of
        128 + 15 + 1 cycles take 7.2 us. At about 2 CPU minutes for 100 ns

@@ -40,47 +40,44 @@ table is doc/design_review.rst.
 ## Results
 
 The table below is spec/table.md of a whole `signoff run
-signoff/cuadecap.toml`, run by .ci/run on a clean clone of commit 9fd4956.
-That .ci/run took 72.3 minutes on 8 cores and 447 CPU minutes (user time,
-/usr/bin/time), on a machine about 1.9 times slower than the one on which
-the architecture's CPU budgets were measured (design notes, section 1.51).
-Its verdict was SIGNOFF FAIL, because the model's fault was aimed at a row
-that misses at ss_hot. The fault now aims at the same figure at tt alone
-(row model_worst_ratio_typical, 0.6605 clean and 0.9439 with the fault in
-single model_sweep runs on commit d7f0e0b), which that run did not include,
-and the model's trim step now comes from detector_core alone. Every other
-failing item was on the pending list. The whole-macro rows (droop,
-recovery, trip point, untrimmed trip points, latency, idle, start-up and
-the transistor side of the model's agreement) are simulated with
-detector_core extracted from its layout and the other blocks as schematics
-with estimated wire loads. The sign-off labels them "on the schematic",
-because not every block is extracted. The block benches (slice, divider,
-chain, comparator, phases) simulate schematics. The model rows are figures
-of the real-number model against those simulations.
+signoff/cuadecap.toml`, run by .ci/run on a clean clone of commit 711c1fb.
+That .ci/run ended with SIGNOFF OPEN: every failing row is on the pending
+list and the four planted faults were caught. It took 72.4 minutes on 8
+cores and 460 CPU minutes (user time, /usr/bin/time). The block benches
+that are unchanged since the run on which the architecture's CPU budgets
+were measured took 2.25 times as long in it, which puts the whole run at
+about 205 of those minutes (design notes, section 1.53). The whole-macro
+rows (droop, recovery, trip point, untrimmed trip points, latency, idle,
+start-up and the transistor side of the model's agreement) are simulated
+with detector_core extracted from its layout and the other blocks as
+schematics with estimated wire loads. The sign-off labels them "on the
+schematic", because not every block is extracted. The block benches (slice,
+divider, chain, comparator, phases) simulate schematics. The model rows are
+figures of the real-number model against those simulations.
 
-The main function is met at tt (worst droop ratio 0.6357 at 250 ps) and
-ff_hot (0.6406 at 250 ps) and missed at ss_cold (0.7129 at 187.5 ps) and
-ss_hot (0.7276 at 375 ps), where the detection chain decides too slowly.
-The model agrees with the transistors within 5 mV at tt (0.71 mV), ss_hot
-(1.76 mV) and ff_hot (0.93 mV), and misses at ss_cold (7.60 mV).
+The main function is met at tt (worst droop ratio 0.6363 at 250 ps) and
+ff_hot (0.6422 at 250 ps) and missed at ss_cold (0.7135 at 187.5 ps) and
+ss_hot (0.7283 at 375 ps), where the detection chain decides too slowly.
+The model agrees with the transistors within 5 mV at every corner: tt
+0.68 mV, ss_cold 2.97 mV, ss_hot 1.99 mV and ff_hot 0.93 mV.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Worst droop, active over passive, typical corner | at most 0.7 | 0.63572 |  | tt step_offset_ps=250 | 0.60408 | 0.63572 | met on the schematic |
-| Worst droop, active over passive | at most 0.7 | 0.72762 |  | ss_hot step_offset_ps=375 | 0.60408 | 0.72762 | missed on the schematic |
-| Peak overshoot after the step, active over passive | at most 1 | 0.13545 |  | ff_hot step_offset_ps=250 | 0 | 0.13545 | met on the schematic |
-| Switches open and bank recharged after the step | at most 1000 | 164.31 | ns | ss_hot | 101.42 | 164.31 | met on the schematic |
+| Worst droop, active over passive, typical corner | at most 0.7 | 0.63629 |  | tt step_offset_ps=250 | 0.60376 | 0.63629 | met on the schematic |
+| Worst droop, active over passive | at most 0.7 | 0.7283 |  | ss_hot step_offset_ps=375 | 0.60376 | 0.7283 | missed on the schematic |
+| Peak overshoot after the step, active over passive | at most 1 | 0.13979 |  | ff_hot step_offset_ps=250 | 0 | 0.13979 | met on the schematic |
+| Switches open and bank recharged after the step | at most 1000 | 164.28 | ns | ss_hot | 101.42 | 164.28 | met on the schematic |
 | Undershoot trip point after trim, each comparator | at least -26, at most -14 | -14.549 | mV | ss_hot sample 2 | -24.891 | -14.549 | met on the schematic |
-| Untrimmed trip point, comparator 0 | at least -40, at most 0 | -37.412 | mV | tt, 3sigma of 20 samples | -37.412 | -2.5956 | met on the schematic (stretch) |
-| Untrimmed trip point, comparator 1 | at least -40, at most 0 | -7.6115 | mV | tt, 3sigma of 20 samples | -29.767 | -7.6115 | met on the schematic (stretch) |
-| Untrimmed trip point, comparator 2 | at least -40, at most 0 | -4.5484 | mV | tt, 3sigma of 20 samples | -32.831 | -4.5484 | met on the schematic (stretch) |
-| Untrimmed trip point, comparator 3 | at least -40, at most 0 | -34.086 | mV | tt, 3sigma of 20 samples | -34.086 | -8.0094 | met on the schematic (stretch) |
-| Sampling edge to switch gate at half the high rail | at most 0.9 | 1.4134 | ns | ss_hot | 1.3319 | 1.4134 | missed on the schematic |
-| VDD power when idle | at most 1.8 | 1.6131 | mW | tt | 1.6131 | 1.6131 | met on the schematic |
-| High-rail leakage when idle | at most 2 | 1.0136 | uA | ff_hot | 1.0136 | 1.0136 | met on the schematic |
+| Untrimmed trip point, comparator 0 | at least -40, at most 0 | -37.411 | mV | tt, 3sigma of 20 samples | -37.411 | -2.5958 | met on the schematic (stretch) |
+| Untrimmed trip point, comparator 1 | at least -40, at most 0 | -7.6114 | mV | tt, 3sigma of 20 samples | -29.768 | -7.6114 | met on the schematic (stretch) |
+| Untrimmed trip point, comparator 2 | at least -40, at most 0 | -4.5474 | mV | tt, 3sigma of 20 samples | -32.832 | -4.5474 | met on the schematic (stretch) |
+| Untrimmed trip point, comparator 3 | at least -40, at most 0 | -34.086 | mV | tt, 3sigma of 20 samples | -34.086 | -8.0096 | met on the schematic (stretch) |
+| Sampling edge to switch gate at half the high rail | at most 0.9 | 1.4135 | ns | ss_hot | 1.332 | 1.4135 | missed on the schematic |
+| VDD power when idle | at most 1.8 | 1.6128 | mW | tt | 1.6128 | 1.6128 | met on the schematic |
+| High-rail leakage when idle | at most 2 | 1.0177 | uA | ff_hot | 1.0177 | 1.0177 | met on the schematic |
 | Peak switch or clamp gate while disarmed and just after re-arming | at most 0.3 | 0.27493 | V | ss_cold vdd_first=1 | 0.029732 | 0.27493 | met on the schematic |
 | EN rising to bank charged and detectors armed | at most 1 | 0.14561 | us | ss_hot vdd_first=0 | 0.14423 | 0.14561 | met on the schematic |
-| Worst droop, model against transistors | at most 5 | 7.598 | mV | ss_cold | 0.713 | 7.598 | missed on the schematic |
+| Worst droop, model against transistors | at most 5 | 2.968 | mV | ss_cold | 0.681 | 2.968 | met on the schematic |
 | Trim search result against the best code | at most 1 | 1 | LSB | tt | 1 | 1 | met |
 | Failed checks of the self-checking trim bench | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Unknown trim outputs after reset, Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -112,14 +109,15 @@ The model agrees with the transistors within 5 mV at tt (0.71 mV), ss_hot
 | Comparator sampling edge to OUT at half the rail, 6 mV past the trip point | at most 250 | 708.95 | ps | ss_hot | 585.85 | 708.95 | missed on the schematic |
 | Comparator decision as above with the rail at 1.00 V | at most 1000 | 952.12 | ps | ss_hot | 854.41 | 952.12 | met on the schematic |
 | Comparator trip point while toggling, less the trip point from rest, referred to the rail | at least -1, at most 1 | -1.3898 | mV | ss_cold | -1.3898 | 0.10354 | missed on the schematic |
-| Trip point after flagging less the trip point from rest, worst trimmed comparator, referred to the rail | at least -1, at most 1 | 0.835 | mV | tt sample 1 | 0.37 | 0.835 | met on the schematic |
+| Trip point after flagging less the trip point from rest, worst trimmed comparator, referred to the rail | at least -1, at most 1 | 0.835 | mV | tt sample 1 | 0.499 | 0.835 | met on the schematic |
 | Comparator preamplifier output time constant | at most 200 | 80.6 | ps | ss_hot | 80.6 | 80.6 | met on the schematic |
 | Comparator trim step referred to the rail, positive when a higher code trips deeper | at least 1.6, at most 2.4 | 2.0907 | mV | tt | 2.0907 | 2.0907 | met on the schematic |
 | Comparator trip point at code 8 without mismatch, at the inputs | at least -1.2, at most 1.2 | 0.7667 | mV | ff_hot | 0.33835 | 0.7667 | met on the schematic |
 | Comparator trip point at code 8 with mismatch, at the inputs | at most 1.6 | 3.2372 | mV | tt, sigma of 20 samples | 3.2372 | 3.2372 | missed on the schematic |
 | Comparator VDD power at 500 MHz with the decision steady | at most 65 | 115.14 | uW | tt | 115.14 | 115.14 | missed on the schematic |
 | Worst droop ratio of the model over step offsets and crossed supplies | at most 0.7 | 0.7127 |  | ss_hot | 0.6606 | 0.7127 | missed on the schematic |
-| Largest excursion of phases, OV and switch gates outside their rails | at most 0.3 | 0.052012 | V | ff_hot step_offset_ps=0 | 0.037749 | 0.052012 | met on the schematic |
+| Worst droop ratio of the model over step offsets and crossed supplies, typical corner | at most 0.7 | 0.6606 |  | tt | 0.6606 | 0.6606 | met on the schematic |
+| Largest excursion of phases, OV and switch gates outside their rails | at most 0.3 | 0.051803 | V | ff_hot step_offset_ps=0 | 0.037436 | 0.051803 | met on the schematic |
 | Slices that fire after the load step | at least 4 | 4 |  | tt step_offset_ps=0 | 4 | 4 | met on the schematic |
 | CLK stopping to ARM low | at most 10 | 4.617 | ns | ss_hot vdd_first=0 | 2.4099 | 4.617 | met on the schematic |
 | Shortest phase period at 1.00 V, 2 GHz CLK of 45% and 55% duty | at least 1.95 | 2 | ns | tt duty=0.45 | 2 | 2 | met on the schematic |
