@@ -13,7 +13,7 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 # Runs a deck under tests/cases and returns its measurements; a deck that
 # fails or a log without one of them is an error.
 proc run_deck {root deck} {
-    set folder [file join [::tcltest::temporaryDirectory] stimulus]
+    set folder [file join $root build tests stimulus]
     file mkdir $folder
     set log [file join $folder [file rootname [file tail $deck]].log]
     # ngspice reads the include relative to the repository's root.
