@@ -930,8 +930,9 @@ proc model::compile {} {
 
 # One model run of a scenario; returns the figures of its table through the
 # droop bench's own measurement. The table keeps a row every record
-# picoseconds; the sweep takes 40, which moved the worst ratio at ss_cold by
-# 2e-6 against 20 and halves the time spent reading its 320 tables.
+# picoseconds; the sweep takes 40, which moved its worst ratio by 7e-6
+# against 20 over 320 runs on the ss_cold parameters and halves the time
+# spent reading their tables.
 proc model::run_model {binary name arguments {record 20}} {
     set settings [corner]
     set table [path $name.dat]
