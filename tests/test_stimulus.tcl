@@ -62,7 +62,7 @@ test trapezoid-phase-edges {mid-rail crossings of a phase} -body {
 
 test trapezoid-missing-deck-fails {a missing deck is an error, not a pass} -body {
     run_deck $root tests/cases/no_such_deck.sp
-} -returnCodes error -match glob -result {*}
+} -returnCodes error -match glob -result {ngspice failed on tests/cases/no_such_deck.sp: *}
 
 test trapezoid-unmeasured-log-fails {a log without the measurements is an error} -body {
     run_deck $root tests/cases/trapezoid_unmeasured.sp
