@@ -51,6 +51,44 @@ namespace eval detector {
     # package loop of package.inc, rail and return together
     variable loop_inductance 4e-9
     variable loop_resistance 0.2
+
+    # The tester reads REF through the least meter resistance that the
+    # trim procedure allows, so the trip points hold for every meter that
+    # the datasheet lets a tester use.
+    variable datasheet [file join $root doc datasheet.rst]
+}
+
+# ---------------------------------------------------------------------------
+# Tester's meter
+# ---------------------------------------------------------------------------
+# Least input resistance of the meter on VREF_TRIM, in ohms, from the text
+# of the datasheet's trim procedure: its one phrase "a meter of at least
+# N Mohm", which may break across lines.
+proc detector::meter_resistance {text} {
+    set pattern {a\s+meter\s+of\s+at\s+least\s+(\S+)\s+([kMG]?)ohm\M}
+    set found [regexp -all -inline $pattern $text]
+    if {[llength $found] == 0} {
+        error "detector: the datasheet names no least meter resistance"
+    }
+    if {[llength $found] > 3} {
+        error "detector: the datasheet names the least meter resistance more than once"
+    }
+    lassign $found -> number prefix
+    if {![string is double -strict $number] || $number <= 0.0} {
+        error "detector: the least meter resistance reads '$number', not a positive number"
+    }
+    return [expr {$number * [dict get {"" 1.0 k 1e3 M 1e6 G 1e9} $prefix]}]
+}
+
+proc detector::datasheet_meter {} {
+    variable datasheet
+    if {![file readable $datasheet]} {
+        error "detector: no datasheet at $datasheet to read the meter from"
+    }
+    set handle [open $datasheet r]
+    set text [read $handle]
+    close $handle
+    return [meter_resistance $text]
 }
 
 # ---------------------------------------------------------------------------
@@ -238,8 +276,14 @@ proc detector::deck {settings} {
     }
 
     if {$vref eq "open"} {
-        lappend lines "Rvref vref vss_a 100meg" ".op" ".control" "run" \
-            "print v(vref)-v(vss_a)" ".endc"
+        # meter is "tester", the datasheet's least meter on VREF_TRIM, or
+        # "none", no load at all
+        if {$meter eq "tester"} {
+            lappend lines "Rvref vref vss_a [format %.6g [datasheet_meter]]"
+        } elseif {$meter ne "none"} {
+            error "detector: no meter '$meter' on VREF_TRIM; choose tester or none"
+        }
+        lappend lines ".op" ".control" "run" "print v(vref)-v(vss_a)" ".endc"
     } else {
         lappend lines "Vvref vref_source vss_a $vref" "Rvref vref_source vref 100" \
             ".tran [format %.3g $step] $stop" ".save v(uv0) v(uv1) v(uv2) v(uv3) v(vdd_a) v(vss_a) v(ref) v(fast_uv)" \
@@ -325,21 +369,38 @@ proc detector::conditions {} {
     set factor [dict get {typ 1.0 wcs 1.1 bcs 0.9} $::env(SIGNOFF_CAP)]
     return [dict create title "" name run vdd $::env(SIGNOFF_VDD) vddh $::env(SIGNOFF_VDDH) \
         temp $::env(SIGNOFF_TEMP) rail $::env(SIGNOFF_VDD) codes {8 8 8 8} \
-        trim_mode 0 enable 1 vref 0 load {} stop 6.1e-9 step 10e-12 halt "" servo "" decap [expr {3.6e-9 * $factor + 10e-12}]]
+        trim_mode 0 enable 1 vref 0 meter none load {} stop 6.1e-9 step 10e-12 halt "" servo "" \
+        decap [expr {3.6e-9 * $factor + 10e-12}]]
 }
 
-# The tester's read of REF through the undriven VREF_TRIM pin, rail at 1.220 V.
-proc detector::read_reference {settings} {
-    dict set settings name read
-    dict set settings title "REF read at 1.220 V"
-    dict set settings vdd 1.22
-    dict set settings rail 1.22
+# The tester's read of REF through the undriven VREF_TRIM pin, rail at
+# 1.220 V, with the datasheet's least meter resistance on the pin (step 1 of
+# the trim procedure). meter none reads the pin unloaded, at the rail given.
+proc detector::read_reference {settings {meter tester} {rail 1.22}} {
+    dict set settings name [expr {$meter eq "tester" ? "read" : "read_[string map {. _} $rail]"}]
+    dict set settings title "REF read at $rail V, meter $meter"
+    dict set settings vdd $rail
+    dict set settings rail $rail
     dict set settings vref open
+    dict set settings meter $meter
     set text [simulate $settings]
     if {![regexp -line {^v\(vref\)-v\(vss_a\)\s*=\s*(\S+)} $text -> volts] || ![string is double -strict $volts]} {
         error "detector: the read of REF printed no voltage"
     }
     return $volts
+}
+
+# Depth of the trim condition, in volts: how far the rail of step 2
+# (1.200 V) stands below the settled rail whose unloaded REF equals the
+# value read in step 1. Unloaded reads at 1.200 and 1.220 V place it, so a
+# meter that loads the pin makes it less than 20 mV.
+proc detector::trim_condition {settings reading} {
+    set high [read_reference $settings none 1.22]
+    set low [read_reference $settings none 1.2]
+    if {!($high > $low)} {
+        error "detector: REF reads [format %.4g $high] V at 1.220 V and [format %.4g $low] V at 1.200 V, so it does not follow the rail"
+    }
+    return [expr {0.02 * ($reading - $low) / ($high - $low)}]
 }
 
 proc detector::trim_run {settings reference codes shift} {
@@ -678,8 +739,11 @@ proc detector::main {} {
 
     # trim at 27 C and nominal supplies, on this sample
     set nominal [dict merge $corner {temp 27 vdd 1.2 rail 1.2 vddh 3.3 trim_mode 1 enable 0}]
+    puts [format "meter_mohm = %.6g" [expr {[datasheet_meter] / 1e6}]]
     set reference [read_reference [dict merge $nominal {enable 1}]]
     puts [format "vref_read_mv = %.4f" [expr {$reference * 1e3}]]
+    set condition [trim_condition [dict merge $nominal {enable 1}] $reference]
+    puts [format "trim_condition_mv = %.3f" [expr {$condition * 1e3}]]
     set codes [trim_search [list detector::trim_run $nominal $reference]]
     foreach code $codes index {0 1 2 3} {
         puts "code$index = $code"

@@ -409,4 +409,158 @@ test history-profile-span "a span whose ends are out of order fails" -body {
     detector::history_profile -22.0e-3 -19.5e-3
 } -returnCodes error -match glob -result {*places no threshold*}
 
+# ---------------------------------------------------------------------------
+# Tester's meter
+# ---------------------------------------------------------------------------
+test meter-known "the least meter resistance is read with its prefix" -body {
+    list [detector::meter_resistance "read VREF_TRIM with a meter of at\n   least 10 Mohm. This is REF"] \
+        [detector::meter_resistance "with a meter of at least 100 Mohm."] \
+        [detector::meter_resistance "with a meter of at least 470 kohm."]
+} -result {10000000.0 100000000.0 470000.0}
+
+test meter-missing "a datasheet that names no meter fails" -body {
+    detector::meter_resistance "read VREF_TRIM with a high-impedance meter."
+} -returnCodes error -result {detector: the datasheet names no least meter resistance}
+
+test meter-twice "a datasheet that names the meter twice fails" -body {
+    detector::meter_resistance "a meter of at least 10 Mohm, or a meter of at least 100 Mohm"
+} -returnCodes error -result {detector: the datasheet names the least meter resistance more than once}
+
+test meter-garbled "a meter that reads no number fails" -body {
+    detector::meter_resistance "a meter of at least ten Mohm"
+} -returnCodes error -result {detector: the least meter resistance reads 'ten', not a positive number}
+
+test meter-no-datasheet "a missing datasheet fails" -setup {
+    set saved $detector::datasheet
+    set detector::datasheet [file join [file dirname [info script]] cases no_such.rst]
+} -body {
+    detector::datasheet_meter
+} -cleanup {
+    set detector::datasheet $saved
+} -returnCodes error -match glob -result {detector: no datasheet at *no_such.rst to read the meter from}
+
+test meter-datasheet "the product's datasheet names one least meter resistance" -body {
+    expr {[detector::datasheet_meter] > 0.0}
+} -result 1
+
+# A datasheet copy under build/ that names a meter of at least mohm Mohm,
+# made the bench's datasheet, with the deck's environment set. restore
+# undoes both.
+proc use_datasheet {mohm} {
+    set folder [file join [file dirname [info script]] .. build tests detector]
+    file mkdir $folder
+    if {![info exists ::saved_datasheet]} {
+        set ::saved_datasheet $detector::datasheet
+        set ::saved_env [array get ::env SIGNOFF_*]
+        lappend ::saved_env {*}[array get ::env PDK_ROOT]
+    }
+    set detector::datasheet [file join $folder datasheet_$mohm.rst]
+    set handle [open $detector::datasheet w]
+    puts $handle "1. Set TRIM_MODE and EN high, hold VDD at 1.220 V, wait 1 us and read"
+    puts $handle "   VREF_TRIM with a meter of at least $mohm Mohm. This is REF for a settled"
+    close $handle
+    set ::env(SIGNOFF_HEADER) header.inc
+    set ::env(SIGNOFF_NETLIST) netlist.sp
+    set ::env(PDK_ROOT) /pdk
+}
+
+proc restore {} {
+    set detector::datasheet $::saved_datasheet
+    unset -nocomplain ::env(SIGNOFF_HEADER) ::env(SIGNOFF_NETLIST) ::env(PDK_ROOT)
+    array set ::env $::saved_env
+    unset ::saved_datasheet ::saved_env
+    if {[info exists ::saved_simulate]} {
+        proc detector::simulate {*}$::saved_simulate
+        unset ::saved_simulate
+    }
+}
+
+# Settings of the read at the trim condition, as main gives them.
+proc read_settings {} {
+    dict create title "" name read vdd 1.2 vddh 3.3 temp 27 rail 1.2 codes {8 8 8 8} \
+        trim_mode 1 enable 1 vref 0 meter none load {} servo {}
+}
+
+# Stands in for ngspice on the read deck: keeps the deck in ::decks and
+# prints REF as ratio times the rail, less what the deck's meter draws
+# through a 20 kohm source.
+proc stub_simulate {ratio} {
+    set ::saved_simulate [list [info args detector::simulate] [info body detector::simulate]]
+    set ::decks {}
+    proc detector::simulate {settings} [string map [list RATIO $ratio] {
+        set deck [detector::deck $settings]
+        lappend ::decks $deck
+        set volts [expr {RATIO * [dict get $settings rail]}]
+        if {[regexp -line {^Rvref vref vss_a (\S+)$} $deck -> meter]} {
+            set volts [expr {$volts * $meter / ($meter + 20e3)}]
+        }
+        return "v(vref)-v(vss_a) = [format %.10e $volts]"
+    }]
+}
+
+test meter-deck "the read deck loads VREF_TRIM with the datasheet's meter, or with nothing" -setup {
+    use_datasheet 33
+} -body {
+    set settings [dict merge [read_settings] {vref open meter tester}]
+    set tester [lsearch -all -inline -glob [split [detector::deck $settings] "\n"] Rvref*]
+    dict set settings meter none
+    list $tester [lsearch -all -inline -glob [split [detector::deck $settings] "\n"] Rvref*]
+} -cleanup restore -result {{{Rvref vref vss_a 3.3e+07}} {}}
+
+test meter-unknown "a meter that is neither the tester's nor none fails" -setup {
+    use_datasheet 33
+} -body {
+    detector::deck [dict merge [read_settings] {vref open meter 10meg}]
+} -cleanup restore -returnCodes error -result {detector: no meter '10meg' on VREF_TRIM; choose tester or none}
+
+test read-tester "the tester's read is made at 1.220 V through the datasheet's meter" -setup {
+    use_datasheet 10
+    stub_simulate 0.6
+} -body {
+    set volts [detector::read_reference [read_settings]]
+    set deck [lindex $::decks 0]
+    list [format %.6f $volts] [regexp -line {^\.param vdd=1.22 } $deck] [regexp -line {rail=1.22$} $deck] \
+        [lsearch -all -inline -glob [split $deck "\n"] Rvref*]
+} -cleanup restore -result {0.730539 1 1 {{Rvref vref vss_a 1e+07}}}
+
+# Through 10 Mohm from 20 kohm the read loses 0.2% of REF, 1.461 mV at
+# 0.6 x 1.22 V, which is 2.435 mV of rail at 0.6 V/V; through 100 Mohm a
+# tenth of that.
+test trim-condition-known "the trim condition falls short of 20 mV by the meter's loss" -body {
+    set result {}
+    foreach mohm {10 100} {
+        use_datasheet $mohm
+        stub_simulate 0.6
+        set reading [detector::read_reference [read_settings]]
+        lappend result [format %.3f [expr {1e3 * [detector::trim_condition [read_settings] $reading]}]]
+        restore
+    }
+    set result
+} -result {17.565 19.756}
+
+test trim-condition-unloaded "the condition's own reads are unloaded, at 1.220 and 1.200 V" -setup {
+    use_datasheet 10
+    stub_simulate 0.6
+} -body {
+    detector::trim_condition [read_settings] 0.732
+    lmap deck $::decks {
+        list [regexp -line {^Rvref} $deck] [regexp -line -inline {rail=\S+$} $deck]
+    }
+} -cleanup restore -result {{0 rail=1.22} {0 rail=1.2}}
+
+test trim-condition-flat "a REF that does not rise with the rail fails" -setup {
+    use_datasheet 10
+    stub_simulate -0.6
+} -body {
+    detector::trim_condition [read_settings] 0.72
+} -cleanup restore -returnCodes error -match glob -result {detector: REF reads * at 1.220 V and * at 1.200 V, so it does not follow the rail}
+
+test read-garbled "a read that prints no voltage fails" -setup {
+    use_datasheet 10
+    set ::saved_simulate [list [info args detector::simulate] [info body detector::simulate]]
+    proc detector::simulate {settings} {return "v(vref)-v(vss_a) = nan-ish"}
+} -body {
+    detector::read_reference [read_settings]
+} -cleanup restore -returnCodes error -result {detector: the read of REF printed no voltage}
+
 cleanupTests
