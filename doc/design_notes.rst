@@ -2066,3 +2066,72 @@ own (benches share no results), about 6.5 minutes a corner here, and the
 64 offsets at five supplies add about one minute. Reading 40 ps rows
 instead of 20 ps rows cut the second part by 45 seconds a corner and moved
 the worst ratio by 7e-6 over 320 model runs on the ss_cold parameters.
+
+1.54 Trim condition through the tester's meter
+----------------------------------------------
+
+Step 1 of the trim procedure has the tester read REF on VREF_TRIM, and
+step 2 drives that value back with the rail 20 mV lower. The datasheet
+allowed a meter of at least 10 Mohm, but the trim bench read REF through
+100 Mohm, so its trip points held only for a meter ten times better than
+the documented one. REF reaches VREF_TRIM through about 18 kohm (filter
+resistor, transmission gate and the divider behind them), so a 10 Mohm
+meter reads it 1.3 mV low, and step 2 then stands about 2.2 mV of rail
+short of its 20 mV, more than a trim step.
+
+The trim bench now takes the meter from the datasheet's phrase "a meter of
+at least N Mohm", and the row trim_condition gives the depth of step 2's
+condition from two unloaded reads of REF at 1.220 and 1.200 V. Its limit,
+19.5 to 20.5 mV, allows a quarter of a trim step, half the search's own
+rounding. With the datasheet at 10 Mohm, the trim bench at ff_hot with the
+six mismatch samples (``signoff sim`` on the tree of commit f30fd16) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - REF read, mV
+     - Trim condition, mV
+     - Codes
+     - Shallowest trip point, mV
+   * - 1
+     - 726.732
+     - 17.773
+     - 6 8 11 9
+     - -17.301
+   * - 2
+     - 726.274
+     - 17.782
+     - 15 11 9 8
+     - -15.380
+   * - 3
+     - 726.153
+     - 17.775
+     - 9 11 10 6
+     - -15.915
+   * - 4
+     - 726.822
+     - 17.790
+     - 6 7 3 5
+     - -15.375
+   * - 5
+     - 725.809
+     - 17.767
+     - 2 7 9 5
+     - -15.932
+   * - 6
+     - 726.091
+     - 17.768
+     - 4 7 10 10
+     - -18.157
+
+trim_condition missed on every sample. trip_point was met at ff_hot in
+that run (worst -15.375 mV, against -14 mV): the bench's own Tcl search
+ends on other codes than trim_search does on the same die (the pending
+finding trim_bench_settling), so it did not land on the code that leaves a
+comparator 11.2 mV below the settled rail at ff_hot when trim_search runs
+on the die's trip points through 10 Mohm. The condition row shows the
+meter's error on every die, whatever code a search ends on. On sample 1,
+reads of the same deck by hand gave REF 728.061 mV unloaded, 727.928 mV
+through 100 Mohm and 726.732 mV through 10 Mohm, which put step 2 at
+19.78 and 17.77 mV below the settled rail.
