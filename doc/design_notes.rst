@@ -2127,11 +2127,13 @@ six mismatch samples (``signoff sim`` on the tree of commit f30fd16) gave:
 
 trim_condition missed on every sample. trip_point was met at ff_hot in
 that run (worst -15.375 mV, against -14 mV): the bench's own Tcl search
-ends on other codes than trim_search does on the same die (the pending
-finding trim_bench_settling), so it did not land on the code that leaves a
-comparator 11.2 mV below the settled rail at ff_hot when trim_search runs
-on the die's trip points through 10 Mohm. The condition row shows the
-meter's error on every die, whatever code a search ends on. On sample 1,
+can end on other codes than trim_search does on the same die (the pending
+finding trim_bench_settling), and on none of these six dice did it end on
+a code that leaves a comparator shallower than -14 mV at ff_hot. A search
+by trim_search on a die's own trip points through 10 Mohm has been seen to
+end on such a code, one that leaves a comparator 11.2 mV below the
+settled rail at ff_hot; that run was not repeated here. The condition row
+shows the meter's error on every die, whatever code a search ends on. On sample 1,
 reads of the same deck by hand gave REF 728.061 mV unloaded, 727.928 mV
 through 100 Mohm and 726.732 mV through 10 Mohm, which put step 2 at
 19.78 and 17.77 mV below the settled rail.
