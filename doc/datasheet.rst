@@ -119,8 +119,10 @@ code step is about 2 mV referred to the rail, and code 8 is near zero
 offset.
 
 1. Set TRIM_MODE and EN high, hold VDD at 1.220 V, wait 1 us and read
-   VREF_TRIM with a meter of at least 10 Mohm. This is REF for a settled
-   rail of 1.220 V on this die, divider mismatch included.
+   VREF_TRIM with a meter of at least 100 Mohm. This is REF for a settled
+   rail of 1.220 V on this die, divider mismatch included. The meter
+   draws REF down through the filter, and the trim condition row of
+   section 6 gives how far below the settled rail step 2 stands with it.
 2. Set EN low, hold VDD at 1.200 V and drive VREF_TRIM with the value read.
    The rail now stands 20 mV below the settled rail that VREF_TRIM
    represents.

@@ -286,7 +286,8 @@ the drawn core's sign-off report, the latency bench's stage times at ss_hot
 and the droop waveform at ss_cold with the step offset at 187.5 ps. The
 revised plan was then reviewed by reading against the specification, the
 earlier findings and the circuits. Findings 22, 26 and 27 come from the
-build, the others from that reading. Findings 22 to 26 wait for the
+build, 30 from a trim through the documented meter, the others from that
+reading. Findings 22 to 26 wait for the
 redesign of the detection chain, a StrongARM comparator that drives the
 DCVS stage directly and a compact core drawn under the bank, so they are
 still open.
@@ -413,3 +414,10 @@ still open.
        SETTLE_CYCLES of 4, about 1 us of detector simulation. Its result
        is recorded, failures too.
      - ``make cosim`` and its record in runs/cosim.txt
+   * - 30
+     - The trim procedure allowed a 10 Mohm meter, which reads REF 1.3 mV
+       low; the trim bench read through 100 Mohm.
+     - high
+     - The procedure names 100 Mohm, and the trim bench reads the
+       datasheet's meter.
+     - trim_condition and trip_point rows
