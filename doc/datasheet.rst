@@ -121,8 +121,9 @@ offset.
 1. Set TRIM_MODE and EN high, hold VDD at 1.220 V, wait 1 us and read
    VREF_TRIM with a meter of at least 100 Mohm. This is REF for a settled
    rail of 1.220 V on this die, divider mismatch included. The meter
-   draws REF down through the filter, and the trim condition row of
-   section 6 gives how far below the settled rail step 2 stands with it.
+   draws REF down through the filter, so step 2 stands a little less than
+   20 mV below the settled rail; the table at the end of this section gives
+   by how much.
 2. Set EN low, hold VDD at 1.200 V and drive VREF_TRIM with the value read.
    The rail now stands 20 mV below the settled rail that VREF_TRIM
    represents.
@@ -180,6 +181,41 @@ table lists the ports of trim_search.
      - high from the end of a search until the next START; the codes are
        final while it is high
 
+The trim bench trims each of six mismatch samples at each corner's process
+and passives by steps 1 and 2 through a 100 Mohm meter, and then finds the
+trip points at the corner. The table gives, from the .ci/run on a clean
+clone of commit a099f7b (detector_core extracted), the depth of step 2's
+condition below the settled rail that step 1's read stands for, and the
+trip points after trim, against 19.5 to 20.5 mV and -26 to -14 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Trim condition, mV
+     - Deepest trip point, mV
+     - Shallowest trip point, mV
+   * - tt
+     - 19.742 to 19.745
+     - -21.872 (sample 1)
+     - -18.740 (sample 3)
+   * - ss_cold
+     - 19.698 to 19.702
+     - -21.645 (sample 2)
+     - -17.884 (sample 2)
+   * - ss_hot
+     - 19.698 to 19.702
+     - -21.101 (sample 3)
+     - -14.549 (sample 2)
+   * - ff_hot
+     - 19.776 to 19.779
+     - -24.891 (sample 6)
+     - -18.787 (sample 4)
+
+The trim bench's search is made in Tcl on the transistor detectors, three
+decisions a step; trim_search itself runs on them outside CI (``make
+cosim``).
+
 5 Integration
 =============
 
@@ -226,7 +262,7 @@ trip point in section 6 is the settled one.
 
 The table lists every row of the specification with its limit and the worst
 figure over the corners, step offsets and mismatch samples of one whole
-sign-off run by .ci/run on a clean clone of commit 711c1fb. The
+sign-off run by .ci/run on a clean clone of commit a099f7b. The
 whole-macro rows (droop, recovery, trip point, untrimmed trip points,
 latency, idle and start-up) are simulated with detector_core extracted from
 its layout and the other blocks as schematics with estimated wire loads,
@@ -431,7 +467,7 @@ the range of the droop ratio over the eight step offsets.
 
 The droop bench at tt with the load step at the start of a sampling slot is
 shown below (``make droop`` in the .ci/run on a clean clone of commit
-711c1fb, with detector_core extracted, droop ratio 0.604). The four slices
+a099f7b, with detector_core extracted, droop ratio 0.604). The four slices
 fire 0.5 ns apart, their top plates fall from 3.3 V towards VDD, and the
 recharge starts once the switches open.
 
@@ -535,7 +571,7 @@ corner, at the locked step offset whose model droop differs least from its
 two neighbours, because near a jump of the droop against the step offset a
 threshold a fraction of a millivolt off moves the first firing by a slot.
 The table gives the model bench's figures from the .ci/run on a clean
-clone of commit 711c1fb (transistor runs with detector_core extracted).
+clone of commit a099f7b (transistor runs with detector_core extracted).
 
 .. list-table::
    :header-rows: 1

@@ -2137,3 +2137,22 @@ shows the meter's error on every die, whatever code a search ends on. On sample 
 reads of the same deck by hand gave REF 728.061 mV unloaded, 727.928 mV
 through 100 Mohm and 726.732 mV through 10 Mohm, which put step 2 at
 19.78 and 17.77 mV below the settled rail.
+
+Step 1 of the trim procedure now names a meter of at least 100 Mohm, and
+the trim bench follows it. In the .ci/run on a clean clone of commit
+a099f7b (SIGNOFF OPEN, every failing row on the pending list, the four
+faults caught), trim_condition was met at every corner on the six samples:
+19.742 to 19.745 mV at tt, 19.698 to 19.702 mV at ss_cold and at ss_hot
+(the same trim, at 27 C on the ss process), and 19.776 to 19.779 mV at
+ff_hot. trip_point was met at every corner: the shallowest trip points were
+-18.740 mV at tt, -17.884 mV at ss_cold, -14.549 mV at ss_hot (sample 2)
+and -18.787 mV at ff_hot, and the deepest -24.891 mV at ff_hot. Every
+other row read the same figure as in the run of section 1.53.
+
+That run took 35.1 minutes on 8 cores and 226 CPU minutes, against 72.4
+and 460 in the run of section 1.53 with the same benches and two more
+operating points a trim run: the machine ran about twice as fast. The
+unchanged block benches (phases, comparator, comparator_offset, chain,
+slice, divider) took 17.5 minutes against 15.5 in the architecture's
+recorded run, a factor of 1.13, which puts the whole run at about 200 of
+the architecture's CPU minutes. The trim bench took 40.5 minutes.

@@ -40,13 +40,13 @@ table is doc/design_review.rst.
 ## Results
 
 The table below is spec/table.md of a whole `signoff run
-signoff/cuadecap.toml`, run by .ci/run on a clean clone of commit 711c1fb.
+signoff/cuadecap.toml`, run by .ci/run on a clean clone of commit a099f7b.
 That .ci/run ended with SIGNOFF OPEN: every failing row is on the pending
-list and the four planted faults were caught. It took 72.4 minutes on 8
-cores and 460 CPU minutes (user time, /usr/bin/time). The block benches
+list and the four planted faults were caught. It took 35.1 minutes on 8
+cores and 226 CPU minutes (user time, /usr/bin/time). The block benches
 that are unchanged since the run on which the architecture's CPU budgets
-were measured took 2.25 times as long in it, which puts the whole run at
-about 205 of those minutes (design notes, section 1.53). The whole-macro
+were measured took 1.13 times as long in it, which puts the whole run at
+about 200 of those minutes (design notes, section 1.54). The whole-macro
 rows (droop, recovery, trip point, untrimmed trip points, latency, idle,
 start-up and the transistor side of the model's agreement) are simulated
 with detector_core extracted from its layout and the other blocks as
@@ -60,6 +60,18 @@ ff_hot (0.6422 at 250 ps) and missed at ss_cold (0.7135 at 187.5 ps) and
 ss_hot (0.7283 at 375 ps), where the detection chain decides too slowly.
 The model agrees with the transistors within 5 mV at every corner: tt
 0.68 mV, ss_cold 2.97 mV, ss_hot 1.99 mV and ff_hot 0.93 mV.
+
+The trip point after trim is met at every corner on the six mismatch
+samples, each die trimmed at 27 C through the 100 Mohm meter that the
+datasheet's trim procedure names (limit -26 to -14 mV for the trip points,
+19.5 to 20.5 mV for the trim condition):
+
+| Corner | Trip points, mV, deepest to shallowest | Trim condition, mV |
+|---|---|---|
+| tt | -21.872 (sample 1) to -18.740 (sample 3) | 19.742 to 19.745 |
+| ss_cold | -21.645 (sample 2) to -17.884 (sample 2) | 19.698 to 19.702 |
+| ss_hot | -21.101 (sample 3) to -14.549 (sample 2) | 19.698 to 19.702 |
+| ff_hot | -24.891 (sample 6) to -18.787 (sample 4) | 19.776 to 19.779 |
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -109,6 +121,7 @@ The model agrees with the transistors within 5 mV at every corner: tt
 | Comparator sampling edge to OUT at half the rail, 6 mV past the trip point | at most 250 | 708.95 | ps | ss_hot | 585.85 | 708.95 | missed on the schematic |
 | Comparator decision as above with the rail at 1.00 V | at most 1000 | 952.12 | ps | ss_hot | 854.41 | 952.12 | met on the schematic |
 | Comparator trip point while toggling, less the trip point from rest, referred to the rail | at least -1, at most 1 | -1.3898 | mV | ss_cold | -1.3898 | 0.10354 | missed on the schematic |
+| Rail of trim step 2 below the settled rail read in step 1, through the least meter that the trim procedure allows | at least 19.5, at most 20.5 | 19.698 | mV | ss_cold sample 5 | 19.698 | 19.779 | met on the schematic |
 | Trip point after flagging less the trip point from rest, worst trimmed comparator, referred to the rail | at least -1, at most 1 | 0.835 | mV | tt sample 1 | 0.499 | 0.835 | met on the schematic |
 | Comparator preamplifier output time constant | at most 200 | 80.6 | ps | ss_hot | 80.6 | 80.6 | met on the schematic |
 | Comparator trim step referred to the rail, positive when a higher code trips deeper | at least 1.6, at most 2.4 | 2.0907 | mV | tt | 2.0907 | 2.0907 | met on the schematic |
